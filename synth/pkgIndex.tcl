@@ -1,0 +1,6 @@
+package ifneeded newt::synth 0.1 [list apply {{dir} {
+    foreach file {table.tcl dvl.tcl netlist.tcl} {
+        source [file join $dir $file]
+    }
+    package provide newt::synth 0.1
+}} $dir]

@@ -1,0 +1,468 @@
+source [file join [file dirname [info script]] common.tcl]
+package require newt::synth
+package require newt::ngspice
+
+# Run folders and the run log
+set work [file join $::root build tests synth]
+file delete -force $work
+file mkdir $work
+set env(NEWT_RUN_LOG) [file join $work runs.txt]
+set env(NEWT_STAGE) synth-test
+newt::ngspice::budget 20
+
+proc with_env {name value script} {
+    set saved [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+    if {$value eq ""} {
+        unset -nocomplain ::env($name)
+    } else {
+        set ::env($name) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        if {[llength $saved]} {
+            set ::env($name) [lindex $saved 0]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+}
+
+# Networks under test
+set and_net [newt::synth::dvl 0001]
+set nand_net [newt::synth::dvl 1110]
+set nmos_half_and [dict create table 0001 inputs {A B} branches {
+    {type nmos gates A_N source VSS}
+    {type nmos gates B_N source VSS}
+    {type nmos gates B source A}
+}]
+set static_nand [dict create table 1110 inputs {A B} branches {
+    {type nmos gates {A B} source VSS}
+    {type pmos gates A source VDD}
+    {type pmos gates B source VDD}
+}]
+
+# Stepped bench: the vectors follow in index order, one period each, and
+# every output is read 100 ps before the next step.
+set bench_period 1000
+set bench_load 5f
+
+proc level_bench {corner networks} {
+    set period $::bench_period
+    set vdd [dict get [newt::ngspice::corner $corner] vdd]
+    set deck "* synth level bench\n[join [newt::ngspice::model_lines $corner] \n]\n"
+    foreach {name net} $networks {
+        append deck [newt::synth::subckt $net $name]
+    }
+    append deck "VDD VDD 0 $vdd\nVSS VSS 0 0\n"
+
+    set inputs [dict get [lindex $networks 1] inputs]
+    set vectors [expr {1 << [llength $inputs]}]
+    foreach literal [newt::synth::literals $inputs] {
+        set points {}
+        for {set vector 0} {$vector < $vectors} {incr vector} {
+            set level [expr {[newt::synth::literal_value $literal $inputs $vector] ? $vdd : 0}]
+            set start [expr {$vector * $period}]
+            if {$vector == 0} {
+                lappend points 0 $level
+            } else {
+                lappend points ${start}p $previous [expr {$start + 20}]p $level
+            }
+            set previous $level
+        }
+        lappend points [expr {$vectors * $period}]p $level
+        append deck "V$literal $literal 0 PWL([join $points])\n"
+    }
+
+    foreach {name net} $networks {
+        set ports [newt::synth::ports $net]
+        append deck "X$name out_$name [lrange $ports 1 end] $name\n"
+        append deck "C$name out_$name 0 $::bench_load\n"
+    }
+
+    append deck ".control\ntran 10p [expr {$vectors * $period}]p\n"
+    set reads {}
+    set expected {}
+    foreach {name net} $networks {
+        set vector 0
+        foreach value [dict get [newt::synth::parse_table [dict get $net table]] values] {
+            set read ${name}_$vector
+            append deck "meas tran $read find v(out_$name) at=[expr {($vector + 1) * $period - 100}]p\n"
+            lappend reads $read
+            dict set expected $read $value
+            incr vector
+        }
+    }
+    append deck "print [join $reads]\n.endc\n.end\n"
+    return [dict create deck $deck expected $expected vdd $vdd]
+}
+
+proc bench_levels {folder bench} {
+    set output [newt::ngspice::run $folder [dict get $bench deck]]
+    return [newt::ngspice::print_values $output [dict keys [dict get $bench expected]]]
+}
+
+proc swing_misses {bench levels} {
+    set misses {}
+    dict for {read value} [dict get $bench expected] {
+        if {![newt::ngspice::full_swing [dict get $levels $read] $value [dict get $bench vdd]]} {
+            lappend misses $read [dict get $levels $read]
+        }
+    }
+    return $misses
+}
+
+# Truth tables
+test synth-1.1 "the AND2 table reads A as the most significant bit" -body {
+    newt::synth::parse_table 0001
+} -result {table 0001 inputs {A B} values {0 0 0 1}}
+
+test synth-1.2 "one and three inputs" -body {
+    list [dict get [newt::synth::parse_table 01] inputs] \
+        [dict get [newt::synth::parse_table 00010111] inputs]
+} -result {A {A B C}}
+
+test synth-1.3 "an empty table fails" -body {
+    newt::synth::parse_table ""
+} -returnCodes error -result {truth table is empty}
+
+test synth-1.4 "lengths just past each limit fail" -body {
+    set messages {}
+    foreach bits {0 000 0000000 000000000} {
+        catch {newt::synth::parse_table $bits} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {truth table "0" has 1 entries; expected 2, 4 or 8
+truth table "000" has 3 entries; expected 2, 4 or 8
+truth table "0000000" has 7 entries; expected 2, 4 or 8
+truth table "000000000" has 9 entries; expected 2, 4 or 8}
+
+test synth-1.5 "a character other than 0 and 1 fails" -body {
+    set messages {}
+    foreach bits {0021 {00 1} x001} {
+        catch {newt::synth::parse_table $bits} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {truth table "0021" holds a character other than 0 and 1
+truth table "00 1" holds a character other than 0 and 1
+truth table "x001" holds a character other than 0 and 1}
+
+# DVL networks
+test synth-2.1 "AND2 is two NMOS to VSS and one PMOS passing A" -body {
+    list [dict get $and_net branches] [newt::synth::count $and_net]
+} -result {{{type nmos gates A_N source VSS} {type nmos gates B_N source VSS} {type pmos gates B_N source A}} {nmos 2 pmos 1 terminations 1}}
+
+test synth-2.2 "NAND2 is two PMOS to VDD and one NMOS passing A_N" -body {
+    list [dict get $nand_net branches] [newt::synth::count $nand_net]
+} -result {{{type nmos gates B source A_N} {type pmos gates A source VDD} {type pmos gates B source VDD}} {nmos 1 pmos 2 terminations 1}}
+
+# "Differential and pass-transistor CMOS logic for high performance systems",
+# Section 3.3, gives the DVL AND/NAND gate built from the faster halves as
+# 3 p-transistors and 3 n-transistors.
+test synth-2.3 "AND2 and NAND2 together are 3 NMOS and 3 PMOS" -body {
+    set and [newt::synth::count $and_net]
+    set nand [newt::synth::count $nand_net]
+    list [expr {[dict get $and nmos] + [dict get $nand nmos]}] \
+        [expr {[dict get $and pmos] + [dict get $nand pmos]}]
+} -result {3 3}
+
+test synth-2.4 "transistor counts of every two-input table" -body {
+    set counts {}
+    for {set code 0} {$code < 16} {incr code} {
+        set bits [format %04b $code]
+        set count [newt::synth::count [newt::synth::dvl $bits]]
+        lappend counts $bits [expr {[dict get $count nmos] + [dict get $count pmos]}]
+    }
+    set counts
+} -result {0000 2 0001 3 0010 3 0011 2 0100 3 0101 2 0110 4 0111 3 1000 3 1001 4 1010 2 1011 3 1100 2 1101 3 1110 3 1111 2}
+
+test synth-2.5 "OR2 keeps a lone NMOS half whose weak 1 a PMOS to VDD also drives" -body {
+    dict get [newt::synth::dvl 0111] branches
+} -result {{type nmos gates B_N source A} {type pmos gates A_N source VDD} {type pmos gates B_N source VDD}}
+
+test synth-2.6 "an unknown cover fails" -body {
+    newt::synth::dvl 0001 -cover smallest
+} -returnCodes error -result {unknown DVL cover "smallest"; expected largest or split}
+
+test synth-2.7 "the split cover is not built yet" -body {
+    newt::synth::dvl 0001 -cover split
+} -returnCodes error -result {DVL cover "split" is not built yet; use -cover largest}
+
+test synth-2.8 "a garbled table fails in the builder" -body {
+    newt::synth::dvl 00a1
+} -returnCodes error -result {truth table "00a1" holds a character other than 0 and 1}
+
+test synth-2.9 "an unknown option fails" -body {
+    newt::synth::dvl 0001 -style dpl
+} -returnCodes error -result {newt::synth::dvl: unknown option "-style"; expected -cover}
+
+test synth-2.10 "the cheaper of two costs wins in both orders" -body {
+    list \
+        [newt::synth::compare_costs {3 1 b} {4 0 a}] [newt::synth::compare_costs {4 0 a} {3 1 b}] \
+        [newt::synth::compare_costs {3 2 a} {3 1 b}] [newt::synth::compare_costs {3 1 b} {3 2 a}] \
+        [newt::synth::compare_costs {3 1 b} {3 1 a}] [newt::synth::compare_costs {3 1 a} {3 1 b}]
+} -result {-1 1 1 -1 1 -1}
+
+# Network check
+test synth-3.1 "check rejects opposite values on the output" -body {
+    set bad [dict replace $and_net branches [concat [dict get $and_net branches] \
+        [list {type pmos gates A_N source VDD}]]]
+    newt::synth::check $bad
+} -returnCodes error -result {network for table 0001 drives opposite values onto the output at AB=10}
+
+test synth-3.2 "check rejects a floating output" -body {
+    newt::synth::check [dict replace $and_net branches {{type pmos gates B_N source A}}]
+} -returnCodes error -result {network for table 0001 leaves the output floating at AB=00}
+
+test synth-3.3 "check rejects a level the table does not give" -body {
+    newt::synth::check [dict replace $and_net table 0011]
+} -returnCodes error -result {network for table 0011 drives 0 at AB=10 where the table gives 1}
+
+test synth-3.4 "check rejects a level driven only weakly" -body {
+    newt::synth::check $nmos_half_and
+} -returnCodes error -result {network for table 0001 drives 1 only weakly at AB=11}
+
+test synth-3.5 "check accepts the built networks" -body {
+    list [newt::synth::check $and_net] [newt::synth::check $nand_net] [newt::synth::check $static_nand]
+} -result {{0 0 0 1} {1 1 1 0} {1 1 1 0}}
+
+test synth-3.6 "garbled networks fail and name the fault" -body {
+    set messages {}
+    foreach net [list \
+            {table 0001 inputs {A B}} \
+            {table 0001 inputs {A C} branches {}} \
+            {table 0001 inputs {A B} branches {{type cmos gates A source VSS}}} \
+            {table 0001 inputs {A B} branches {{type nmos gates C source VSS}}} \
+            {table 0001 inputs {A B} branches {{type nmos gates {} source VSS}}} \
+            {table 0001 inputs {A B} branches {{type nmos gates A source GND}}} \
+            {table 0001 inputs {A B} branches {{type nmos gates A}}} \
+            {table 0001 inputs} \
+        ] {
+        catch {newt::synth::check $net} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {network has no "branches" entry
+network for table 0001 lists inputs {A C}; the table has {A B}
+network for table 0001, branch 0 has type "cmos"; expected nmos or pmos
+network for table 0001, branch 0 has gate "C"; expected one of A A_N B B_N
+network for table 0001, branch 0 has no gates
+network for table 0001, branch 0 has source "GND"; expected VSS, VDD or one of A A_N B B_N
+network for table 0001, branch 0 has no "source" entry
+network is not a dict: "table 0001 inputs"}
+
+test synth-3.7 "count reads stacks and terminations" -body {
+    list [newt::synth::count $nmos_half_and] [newt::synth::count $static_nand]
+} -result {{nmos 3 pmos 0 terminations 1} {nmos 2 pmos 2 terminations 0}}
+
+# Netlists
+test synth-4.1 "AND2 subcircuit in the kit's device spelling" -body {
+    newt::synth::subckt $and_net newt_dvl_and2
+} -result {.subckt newt_dvl_and2 X A A_N B_N VDD VSS
+XN0 X A_N VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN1 X B_N VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 X B_N A VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+}
+
+test synth-4.2 "a series stack gets inner nets named after the output" -body {
+    newt::synth::subckt $static_nand nand2 -output Y -nmos_w 1.48 -pmos_w 0.84
+} -result {.subckt nand2 Y A B VDD VSS
+XN0 Y A Y_n1 VSS sg13_lv_nmos w=1.48u l=130.00n ng=1 m=1
+XN1 Y_n1 B VSS VSS sg13_lv_nmos w=1.48u l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 m=1
+XP1 Y B VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 m=1
+.ends
+}
+
+test synth-4.3 "three-input stacks number their inner nets across branches" -body {
+    set net [dict create table 00000001 inputs {A B C} branches {
+        {type nmos gates {A_N B} source VSS}
+        {type pmos gates {B_N C_N} source A}
+    }]
+    lrange [split [newt::synth::subckt $net and3] \n] 0 4
+} -result {{.subckt and3 X A A_N B B_N C_N VDD VSS} {XN0 X A_N X_n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XN1 X_n1 B VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XP0 X B_N X_n2 VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1} {XP1 X_n2 C_N A VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1}}
+
+test synth-4.4 "bad sizes, names and options fail" -body {
+    set messages {}
+    foreach arguments {
+        {and2 -nmos_w 0}
+        {and2 -pmos_w wide}
+        {and2 -l}
+        {and2 -fins 2}
+        {and2 -output A_N}
+        {{and 2}}
+    } {
+        catch {newt::synth::subckt $and_net {*}$arguments} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {newt::synth::subckt: -nmos_w "0" is not a positive size in microns
+newt::synth::subckt: -pmos_w "wide" is not a positive size in microns
+usage: newt::synth::subckt net name ?-output X? ?-nmos_w um? ?-pmos_w um? ?-l um?
+newt::synth::subckt: unknown option "-fins"; expected one of -output -nmos_w -pmos_w -l
+output name "A_N" is not a plain identifier apart from the inputs and rails
+subcircuit name "and 2" is not a plain identifier}
+
+# Runner setup
+test synth-5.1 "corners" -body {
+    list [newt::ngspice::corner tt] [newt::ngspice::corner ss]
+} -result {{name tt models mos_tt vdd 1.2 temp 25} {name ss models mos_ss vdd 1.08 temp 125}}
+
+test synth-5.2 "an unknown corner fails" -body {
+    newt::ngspice::corner ff
+} -returnCodes error -result {unknown corner "ff"; expected one of tt ss}
+
+test synth-5.3 "model lines load the corner's section of the kit's MOS library" -body {
+    list [newt::ngspice::model_lines tt] [newt::ngspice::model_lines ss]
+} -result [list \
+    [list ".lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] mos_tt" ".temp 25"] \
+    [list ".lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib] mos_ss" ".temp 125"]]
+
+test synth-5.4 "model lines fail on a PDK_ROOT without the kit" -body {
+    with_env PDK_ROOT $work {
+        newt::ngspice::model_lines tt
+    }
+} -returnCodes error -match glob -result {kit file */build/tests/synth/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib is missing}
+
+test synth-5.5 "budgets must be counts" -body {
+    set messages {}
+    foreach count {-1 two 1.5 {}} {
+        catch {newt::ngspice::budget $count} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {ngspice budget "-1" is not a count of runs
+ngspice budget "two" is not a count of runs
+ngspice budget "1.5" is not a count of runs
+ngspice budget "" is not a count of runs}
+
+test synth-5.6 "the default run log is under build/runs" -body {
+    with_env NEWT_RUN_LOG "" {
+        newt::ngspice::run_log
+    }
+} -result [file join $::root build runs ngspice.txt]
+
+# Runner failures
+set quiet_deck "* quiet\nV1 a 0 1\nR1 a 0 1k\n.control\necho threads=\$num_threads\nop\nprint v(a)\n.endc\n.end\n"
+
+test synth-6.1 "a run without PDK_ROOT fails and is not counted" -body {
+    set before [newt::ngspice::count]
+    set status [with_env PDK_ROOT "" {
+        catch {newt::ngspice::run [file join $work no-kit] $quiet_deck} message
+    }]
+    list $status $message [expr {[newt::ngspice::count] - $before}]
+} -match glob -result {1 {cannot run */no-kit/deck.sp: PDK_ROOT is not set; ngspice needs the kit's models and osdi files under it} 0}
+
+test synth-6.2 "a run without ngspice on PATH fails" -setup {
+    file mkdir [file join $work empty-bin]
+} -body {
+    with_env PATH [file join $work empty-bin] {
+        array unset ::auto_execs
+        try {
+            newt::ngspice::run [file join $work no-ngspice] $quiet_deck
+        } finally {
+            array unset ::auto_execs
+        }
+    }
+} -returnCodes error -match glob -result {ngspice is not on PATH; cannot run */no-ngspice/deck.sp}
+
+test synth-6.3 "a garbled deck fails, naming the deck and quoting the error" -body {
+    newt::ngspice::run [file join $work garbled] "* garbled\nV1 a 0 1\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+} -returnCodes error -match glob -result {ngspice failed on */garbled/deck.sp (exit 1):*Error: unknown subckt: x1 a b nosuchcell*}
+
+test synth-6.4 "a print of a missing vector fails although ngspice exits 0" -body {
+    newt::ngspice::run [file join $work missing-vector] "* missing\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+} -returnCodes error -match glob -result {ngspice failed on */missing-vector/deck.sp (exit 0):*nowhere is not available*}
+
+test synth-6.5 "the run folder's .spiceinit sets one thread and loads the kit's osdi models" -body {
+    set output [newt::ngspice::run [file join $work threads] $quiet_deck]
+    set fh [open [file join $work threads .spiceinit]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    list [lindex $lines 0] [llength $lines] [string match *psp103.osdi* [lindex $lines 1]] \
+        [regexp -line {^threads=1$} $output]
+} -result {{set num_threads=1} 5 1 1}
+
+test synth-6.6 "a run past the stage's stated count fails and gives the count" -body {
+    with_env NEWT_STAGE synth-budget {
+        newt::ngspice::budget 1
+        newt::ngspice::run [file join $work budget-1] $quiet_deck
+        newt::ngspice::run [file join $work budget-2] $quiet_deck
+    }
+} -returnCodes error -match glob -result {stage "synth-budget" has run ngspice 1 times against its stated count of 1; */budget-2/deck.sp not run}
+
+test synth-6.7 "a stage without a stated count cannot run" -body {
+    with_env NEWT_STAGE synth-unstated {
+        newt::ngspice::run [file join $work unstated] $quiet_deck
+    }
+} -returnCodes error -result {stage "synth-unstated" has no stated ngspice count; call newt::ngspice::budget first}
+
+test synth-6.8 "each run appends its stage to the log" -body {
+    set before [newt::ngspice::count]
+    newt::ngspice::run [file join $work counted] $quiet_deck
+    set fh [open $env(NEWT_RUN_LOG)]
+    set last [lindex [split [string trim [read $fh]] \n] end]
+    close $fh
+    list [expr {[newt::ngspice::count] - $before}] $last
+} -result {1 synth-test}
+
+# Reading levels
+test synth-7.1 "printed values are read by name" -body {
+    newt::ngspice::print_values "junk\nv(x) = 1.200000e+00\nand2_3              =  9.8e-08\n" {v(x) and2_3}
+} -result {v(x) 1.200000e+00 and2_3 9.8e-08}
+
+test synth-7.2 "a missing or garbled printed value fails" -body {
+    set messages {}
+    foreach output {"v(y) = 1.2\n" "v(x) = nan-ish\n"} {
+        catch {newt::ngspice::print_values $output v(x)} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {ngspice output has no printed value for v(x)
+ngspice printed "nan-ish" for v(x), not a number}
+
+test synth-7.3 "full swing is within 10 % of a rail, tested just past each limit" -body {
+    list \
+        [newt::ngspice::full_swing 1.081 1 1.2] [newt::ngspice::full_swing 1.079 1 1.2] \
+        [newt::ngspice::full_swing 1.319 1 1.2] [newt::ngspice::full_swing 1.321 1 1.2] \
+        [newt::ngspice::full_swing 0.119 0 1.2] [newt::ngspice::full_swing 0.121 0 1.2] \
+        [newt::ngspice::full_swing -0.119 0 1.2] [newt::ngspice::full_swing -0.121 0 1.2] \
+        [newt::ngspice::full_swing 0.973 1 1.08] [newt::ngspice::full_swing 0.971 1 1.08]
+} -result {1 0 1 0 1 0 1 0 1 0}
+
+test synth-7.4 "garbled level arguments fail" -body {
+    set messages {}
+    foreach arguments {{high 1 1.2} {1.2 2 1.2} {1.2 1 0} {1.2 1 -}} {
+        catch {newt::ngspice::full_swing {*}$arguments} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {level "high" is not a voltage
+expected level "2" is not 0 or 1
+supply "0" is not a positive voltage
+supply "-" is not a positive voltage}
+
+# Levels in ngspice
+test synth-8.1 "AND2 and NAND2 swing full on every vector at tt, in one run" -body {
+    set bench [level_bench tt [list and2 $and_net nand2 $nand_net]]
+    set before [newt::ngspice::count]
+    set levels [bench_levels [file join $work and-nand] $bench]
+    list [expr {[newt::ngspice::count] - $before}] [dict size $levels] [swing_misses $bench $levels]
+} -result {1 8 {}}
+
+# Hand figure for AB = 11 with only the NMOS half of the AND's pass pair: an
+# NMOS passing a 1 stops near VDD minus its threshold. The 10 % limit at
+# VDD = 1.2 V is 1.08 V, so any threshold above 0.12 V (and the body effect of
+# a source near VDD raises it further) leaves the level below the limit,
+# while it stays a logic 1 above VDD/2.
+test synth-8.2 "the level check flags the threshold drop of a lone NMOS half" -body {
+    set bench [level_bench tt [list nmos_half $nmos_half_and]]
+    set levels [bench_levels [file join $work nmos-half] $bench]
+    set high [dict get $levels nmos_half_3]
+    list [dict keys [swing_misses $bench $levels]] [expr {$high > 0.6 && $high < 1.08}]
+} -result {nmos_half_3 1}
+
+cleanupTests
