@@ -6,7 +6,10 @@ package require newt::ngspice
 set work [file join $::root build tests synth]
 file delete -force $work
 file mkdir $work
-set env(NEWT_RUN_LOG) [file join $work runs.txt]
+# make test names the stage's log; a bare run keeps its own
+if {![info exists env(NEWT_RUN_LOG)]} {
+    set env(NEWT_RUN_LOG) [file join $work runs.txt]
+}
 set env(NEWT_STAGE) synth-test
 newt::ngspice::budget 20
 

@@ -1,0 +1,72 @@
+CELLS = newt_and2_1
+
+CONFIG = signoff/newt.toml
+RUNS = build/runs
+
+SHELL = /bin/bash
+.SHELLFLAGS = -euo pipefail -c
+.DELETE_ON_ERROR:
+.SUFFIXES:
+.SECONDEXPANSION:
+
+SCHEMATICS = $(CELLS:%=build/schematic/%.spice)
+GDS = $(CELLS:%=build/gds/%.gds)
+LEFS = $(CELLS:%=build/lef/%.lef)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+
+SYNTH_SOURCES = $(wildcard synth/*.tcl)
+MAGIC_SOURCES = $(wildcard magic/*)
+TEMPLATE = tech/template.tcl
+
+# Every ngspice run appends a line to NEWT_RUN_LOG. Each stage has its own
+# log, emptied when the stage starts, so a count covers one make run.
+stage = NEWT_STAGE=$(1) NEWT_RUN_LOG=$(CURDIR)/$(RUNS)/$(1).txt
+start = mkdir -p $(RUNS) && rm -f $(RUNS)/$(1).txt && : > $(RUNS)/$(1).txt
+
+.PHONY: all test views-build views-start signoff views clean kit
+
+all: signoff
+
+# Kit
+kit:
+	@if [[ -z "$${PDK_ROOT:-}" ]]; then echo "make: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2" >&2; exit 1; fi
+	@if [[ ! -d "$$PDK_ROOT/ihp-sg13g2" ]]; then echo "make: PDK_ROOT ($$PDK_ROOT) holds no ihp-sg13g2 folder" >&2; exit 1; fi
+
+# Unit tests
+test: kit
+	$(call start,test)
+	$(call stage,test) tclsh tests/all.tcl $(TESTS)
+
+# Views
+views-build: $(SCHEMATICS) $(GDS) $(LEFS) $(EXTRACTED)
+
+# Order-only, so that it runs once before any view and forces no rebuild.
+views-start: kit
+	$(call start,views)
+
+$(SCHEMATICS): build/schematic/%.spice: cells/$$*/cell.tcl cells/make_schematic.tcl $(SYNTH_SOURCES) | views-start
+	$(call stage,views) tclsh cells/make_schematic.tcl $*
+
+$(GDS): build/gds/%.gds: cells/$$*/$$*.mag $(MAGIC_SOURCES) $(TEMPLATE) | views-start
+	$(call stage,views) magic/run.sh gds $*
+
+$(LEFS): build/lef/%.lef: cells/$$*/$$*.mag $(MAGIC_SOURCES) $(TEMPLATE) | views-start
+	$(call stage,views) magic/run.sh lef $*
+
+$(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.mag cells/$$*/$$*.spice $(CONFIG) spec/newt.limits.toml | views-start
+	$(call stage,views) signoff extract $(CONFIG) $*
+
+# Sign-off
+signoff: views-build
+	$(call start,signoff)
+	$(call stage,signoff) signoff run $(CONFIG)
+
+# Committed views
+views: $(SCHEMATICS) $(LEFS)
+	for cell in $(CELLS); do \
+		cp build/schematic/$$cell.spice cells/$$cell/$$cell.spice; \
+		cp build/lef/$$cell.lef lef/$$cell.lef; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+Design review findings
+======================
+
+This table keeps the findings of "Design review of the architecture" and of "Cases from a second review of the plan" (issue 5, whose cases were found by reading the plan and have not been simulated), with the test or run that covers each. The fix column names the section of the plan, "newt-tally architecture", that the fix belongs to, and a test or run of a part not built yet is named with its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - Magic's device records hold only one corner of a channel and no taps, so distances taken from them pass real spacing and tap violations.
+     - high
+     - Distances come from the flattened layout's own tiles in the same Magic session, and the records only tell which device sits on which node (Template).
+     - The hardening geometry tool, ``plan:tool:hardening_geometry``, with a case whose record corner lies inside a limit while its far edge lies outside. The planted spacing and tap faults, ``plan:fault:node_spacing`` and ``plan:fault:tap_distance``.
+   * - 2
+     - Two adjacent DICE nodes flip together at far less charge than the same-level pairs, and spacing measured between channels hides drains that sit much closer.
+     - high
+     - Spacing covers every pair of a latch's four storage nodes and is measured between source/drain diffusions, with master and slave columns alternating (Template, Cell conventions). A two-node bench reports each pair's critical charge.
+     - Spec row ``node_spacing`` through the hardening bench, ``plan:bench:hardening``. The planted spacing fault, ``plan:fault:node_spacing``. The two-node bench, ``plan:bench:two_node``.
+   * - 3
+     - The kit's unhardened flip-flop already meets the tap distance rule, so the rule cannot tell a hardened cell from it.
+     - low
+     - None beyond stating its purpose. The rule is kept to catch a missing or shortened tap strip and devices placed away from it (Template).
+     - Spec row ``tap_distance`` through the hardening bench, ``plan:bench:hardening``. The planted tap fault, ``plan:fault:tap_distance``.
+   * - 4
+     - A level-set hit latch that is cleared while HIT is still high sets again and counts one hit several times.
+     - high
+     - newt_hitlat_1 sets on the rising edge of HIT, and CLR is an asynchronous clear that wins (Cell conventions). Case R2-1 shows how the edge must be built.
+     - The pixel block testbench, with HIT held for several clock periods and with HIT and CLR released together, ``plan:block:pixel``.
+   * - 5
+     - Choosing the strike polarity by the node's level drives an NMOS-only inner node far above the rail and reports a critical charge far too high.
+     - high
+     - The polarity follows the diffusion, and a struck node that leaves the rails by more than the stated margin is an error (Hardening analysis).
+     - The pull-down stack as a case in the critical-charge tests, ``plan:study:critical_charge``.
+   * - 6
+     - A constraint whose correct result is an output that does not switch has no edge to push out, so its bisection finds nothing or returns the end of its bracket.
+     - high
+     - Two pass criteria, one where the output must switch and one where it must not, each with its own tests (Characterisation). Case R2-3 adds the final state to the first.
+     - Characteriser tests of both criteria and the signoff arcs at each constraint, ``plan:char:tt`` and ``plan:char:ss``.
+   * - 7
+     - The one planned block needs five cells that do not exist while only the central cells are drawn, so routing before drawing them deadlocks.
+     - high
+     - A central block of the four central cells is the routed block until the pixel block replaces it (Pixel block).
+     - Signoff check ``routed`` on the central block, ``plan:block:central``.
+   * - 8
+     - A build that writes over the committed views lets a stale committed LEF pass CI.
+     - high
+     - The build writes only under ``build/``, signoff reads the committed views, and ``make views`` updates them on purpose (From truth table to signed-off views).
+     - Signoff check ``rebuilt`` on the ``[[rebuilt]]`` pairs for schematics and LEF in ``signoff/newt.toml``. The Liberty and Verilog pairs come with ``plan:char:tt`` and ``plan:verilog:specify``.
+   * - 9
+     - The 2-core CI time came out over the 60-minute cap once characterisation and the critical-charge study were counted by the plan's own rules.
+     - high
+     - Budgets in core-minutes from measured costs, smaller tables, seeded bisections, and a run count per stage that stops the stage past its stated count (CI and budgets).
+     - ``.ci/run`` prints the wall time and ngspice run count of each stage and the number of cores. It prints signoff's own ngspice runs as not counted, with a lower bound. A 2-core total over the cap becomes a pending row.
+   * - 10
+     - Pins sized for a 0.48 um track miss the router's vertical Metal2 tracks, which repeat every 0.42 um, in most placements.
+     - medium
+     - The template records both grids, and every signal pin is wide enough in Metal1 to hold a Via1 under a track at any offset (Template, Cell conventions).
+     - ``tests/lef.test`` checks the pin rule on newt_and2_1's LEF with ``tech/pins.tcl``. Detailed routing without pin-access errors comes with the central block, ``plan:block:central``.
+   * - 11
+     - Under the kit's start-up file ngspice runs multithreaded, and parallel workers then run several times slower than one.
+     - medium
+     - Each ngspice run gets a start-up file of its own that sets one thread (Characterisation).
+     - ``newt::ngspice::run`` writes a ``.spiceinit`` with ``set num_threads=1`` into each run folder, and ``tests/synth.test`` checks the file and the thread count that ngspice reports.
+   * - 12
+     - A single strike does not flip a DICE latch even at zero node spacing, so the strike gate cannot see a spacing fault.
+     - medium
+     - Spacing is judged by its own geometric spec row, and the single-node gate stays for what it catches, a cut interlock (Hardening analysis).
+     - Spec rows ``node_spacing`` and ``dice_upsets``, ``plan:bench:hardening`` and ``plan:bench:dice_strike``. The planted feedback-cut fault, ``plan:fault:feedback_cut``.
+   * - R2-1
+     - A hit latch of one DICE stage is transparent while HIT is high, so a clear released during a long HIT pulse lets it set again and count one hit twice.
+     - high
+     - Build newt_hitlat_1 from a master and a slave DICE latch, both cleared by CLR, with all eight storage nodes labelled and reached by the strike and spacing benches. The plan's Template section still names the labels h1 to h4.
+     - newt_hitlat_1, ``plan:cell:newt_hitlat_1``, with its rule listed as ``review2:hitlat_edge``. The pixel block testbench, ``plan:block:pixel``.
+   * - R2-2
+     - A strike gate that strikes each node in one direction never strikes a low node upward, which can be the worse case.
+     - high
+     - Strike every labelled node both upward and downward, and count a flip from either direction (Hardening analysis).
+     - The ``dice_strike`` bench, ``plan:bench:dice_strike``, with its rule listed as ``review2:strike_direction``.
+   * - R2-3
+     - A constraint search that accepts an on-time output edge passes pulse widths and hold times at which the DICE latch later restores the old value.
+     - high
+     - Where the output must switch, also require Q and Q_N to reach the correct final state after the latch has closed and recovered (Characterisation).
+     - Characteriser tests of the must-switch criterion, ``plan:char:tt`` and ``plan:char:ss``, with the rule listed as ``review2:switch_final_state``.

@@ -1,0 +1,302 @@
+namespace eval newt::synth {
+    variable cell_keys {name ports networks sizes}
+    variable network_keys {style table inputs}
+    variable size_keys {nmos_w pmos_w l}
+    variable styles {dvl}
+}
+
+# Cell descriptions
+#
+# The file is data, so it runs in a safe interpreter. It may set a variable
+# "cell" or return the dict.
+proc newt::synth::read_cell {file} {
+    if {![file exists $file]} {
+        error "cell description $file is missing"
+    }
+    set reader [interp create -safe]
+    try {
+        if {[catch {interp invokehidden $reader source $file} result]} {
+            error "cell description $file does not read as Tcl: $result"
+        }
+        if {[$reader eval {info exists cell}]} {
+            set result [$reader eval {set cell}]
+        }
+    } finally {
+        interp delete $reader
+    }
+    return [validate_cell $result $file]
+}
+
+proc newt::synth::validate_cell {cell where} {
+    variable cell_keys
+    variable network_keys
+    variable size_keys
+    variable styles
+
+    if {[catch {dict size $cell}] || [dict size $cell] == 0} {
+        error "cell description $where is not a dict of [join $cell_keys {, }]"
+    }
+    foreach key [dict keys $cell] {
+        if {$key ni $cell_keys} {
+            error "cell description $where has unknown key \"$key\"; expected one of $cell_keys"
+        }
+    }
+    foreach key $cell_keys {
+        if {![dict exists $cell $key]} {
+            error "cell description $where has no \"$key\" entry"
+        }
+    }
+
+    # Name and ports
+    set name [dict get $cell name]
+    if {![plain_name $name]} {
+        error "cell description $where names the cell \"$name\", not a plain identifier"
+    }
+    set ports [dict get $cell ports]
+    set seen {}
+    foreach port $ports {
+        if {![plain_name $port]} {
+            error "cell description $where has port \"$port\", not a plain identifier"
+        }
+        set key [string toupper $port]
+        if {[dict exists $seen $key]} {
+            error "cell description $where lists port \"$port\" twice (SPICE names ignore case)"
+        }
+        dict set seen $key 1
+    }
+    foreach rail {VDD VSS} {
+        if {$rail ni $ports} {
+            error "cell description $where has no $rail port"
+        }
+    }
+
+    # Networks
+    set networks [dict get $cell networks]
+    if {[catch {dict size $networks}] || [dict size $networks] == 0} {
+        error "cell description $where has no networks, or they are not a dict of output to network"
+    }
+    set inputs {}
+    dict for {output network} $networks {
+        set context "cell description $where, network $output"
+        if {$output ni $ports || $output in {VDD VSS}} {
+            error "$context: output \"$output\" is not a signal port of the cell"
+        }
+        if {[catch {dict size $network}]} {
+            error "$context is not a dict of [join $network_keys {, }]"
+        }
+        foreach key [dict keys $network] {
+            if {$key ni $network_keys} {
+                error "$context has unknown key \"$key\"; expected one of $network_keys"
+            }
+        }
+        foreach key $network_keys {
+            if {![dict exists $network $key]} {
+                error "$context has no \"$key\" entry"
+            }
+        }
+        set style [dict get $network style]
+        if {$style ni $styles} {
+            error "$context has style \"$style\"; cell networks are built in [join $styles {, }] only"
+        }
+        if {[catch {parse_table [dict get $network table]} parsed]} {
+            error "$context: $parsed"
+        }
+        set network_inputs [dict get $network inputs]
+        if {[llength $network_inputs] != [llength [dict get $parsed inputs]]} {
+            error "$context lists inputs {$network_inputs} for a table of [llength [dict get $parsed inputs]] inputs"
+        }
+        foreach input $network_inputs {
+            if {$input ni $ports || $input in {VDD VSS}} {
+                error "$context has input \"$input\", not a signal port of the cell"
+            }
+            if {$input in [dict keys $networks]} {
+                error "$context has input \"$input\", which is also an output"
+            }
+            if {[llength [lsearch -all -exact $network_inputs $input]] > 1} {
+                error "$context lists input \"$input\" twice"
+            }
+            dict set inputs $input 1
+        }
+    }
+    foreach port $ports {
+        if {$port ni {VDD VSS} && ![dict exists $inputs $port] && ![dict exists $networks $port]} {
+            error "cell description $where has port \"$port\", which no network uses or drives"
+        }
+    }
+
+    # Sizes
+    set sizes [dict get $cell sizes]
+    if {[catch {dict size $sizes}]} {
+        error "cell description $where has sizes that are not a dict of [join $size_keys {, }]"
+    }
+    foreach key [dict keys $sizes] {
+        if {$key ni $size_keys} {
+            error "cell description $where has unknown size \"$key\"; expected one of $size_keys"
+        }
+    }
+    foreach key $size_keys {
+        if {![dict exists $sizes $key]} {
+            error "cell description $where has no size \"$key\""
+        }
+        set value [dict get $sizes $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "cell description $where has size $key \"$value\", not a positive length in microns"
+        }
+    }
+    return $cell
+}
+
+proc newt::synth::plain_name {name} {
+    return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]
+}
+
+# Devices of one cell
+#
+# Every pass variable (an input that reaches a source anywhere in the cell) is
+# buffered by two inverters, PIN to PIN_N to PIN_BUF, so that the pin drives
+# gates only. An input whose complement is only a gate gets the first inverter.
+proc newt::synth::cell_devices {cell} {
+    set cell [validate_cell $cell "passed to newt::synth::cell_devices"]
+    set ports [dict get $cell ports]
+
+    # Networks over the cell's pins, each literal as {pin inverted}
+    set networks {}
+    dict for {output network} [dict get $cell networks] {
+        set net [dvl [dict get $network table]]
+        check $net
+        set literal {VDD VDD VSS VSS}
+        foreach variable [dict get $net inputs] pin [dict get $network inputs] {
+            dict set literal $variable [list $pin 0]
+            dict set literal ${variable}_N [list $pin 1]
+        }
+        set branches {}
+        foreach branch [dict get $net branches] {
+            set gates {}
+            foreach gate [dict get $branch gates] {
+                lappend gates [dict get $literal $gate]
+            }
+            lappend branches [dict create type [dict get $branch type] gates $gates \
+                source [dict get $literal [dict get $branch source]]]
+        }
+        dict set networks $output $branches
+    }
+
+    # Which inputs need which inverters
+    set pass {}
+    set complement {}
+    dict for {output branches} $networks {
+        foreach branch $branches {
+            set source [dict get $branch source]
+            if {$source ni {VDD VSS}} {
+                dict set pass [lindex $source 0] 1
+            }
+            foreach gate [dict get $branch gates] {
+                lassign $gate pin inverted
+                if {$inverted} {
+                    dict set complement $pin 1
+                }
+            }
+        }
+    }
+
+    set devices {}
+    set inner {}
+    foreach pin $ports {
+        if {[dict exists $pass $pin]} {
+            lappend devices {*}[inverter $pin ${pin}_N] {*}[inverter ${pin}_N ${pin}_BUF]
+            lappend inner ${pin}_N ${pin}_BUF
+        } elseif {[dict exists $complement $pin]} {
+            lappend devices {*}[inverter $pin ${pin}_N]
+            lappend inner ${pin}_N
+        }
+    }
+
+    # Branches
+    # A gate takes the pin or its inverter output. A source takes the buffered
+    # net, so that no pin reaches a source or drain.
+    dict for {output branches} $networks {
+        set stack 0
+        foreach branch $branches {
+            set source [dict get $branch source]
+            if {$source ni {VDD VSS}} {
+                lassign $source pin inverted
+                set source [expr {$inverted ? "${pin}_N" : "${pin}_BUF"}]
+            }
+            set gates {}
+            foreach gate [dict get $branch gates] {
+                lassign $gate pin inverted
+                lappend gates [expr {$inverted ? "${pin}_N" : $pin}]
+            }
+
+            # stack nodes from the output to the source
+            set nodes [list $output]
+            for {set step 1} {$step < [llength $gates]} {incr step} {
+                set node ${output}_n[incr stack]
+                lappend nodes $node
+                lappend inner $node
+            }
+            lappend nodes $source
+
+            set position 0
+            foreach gate $gates {
+                lappend devices [dict create type [dict get $branch type] \
+                    drain [lindex $nodes $position] gate $gate source [lindex $nodes [incr position]]]
+            }
+        }
+    }
+
+    # Inner nets must meet no port and no other inner net, read without case as SPICE does
+    set seen {}
+    foreach port $ports {
+        dict set seen [string toupper $port] $port
+    }
+    foreach net $inner {
+        set key [string toupper $net]
+        if {[dict exists $seen $key]} {
+            error "cell [dict get $cell name]: inner net \"$net\" clashes with \"[dict get $seen $key]\""
+        }
+        dict set seen $key $net
+    }
+
+    # Names in order of appearance, one count per type
+    set number(nmos) 0
+    set number(pmos) 0
+    set prefix(nmos) XN
+    set prefix(pmos) XP
+    set named {}
+    foreach device $devices {
+        set type [dict get $device type]
+        lappend named [dict merge [dict create name $prefix($type)$number($type)] $device]
+        incr number($type)
+    }
+    return $named
+}
+
+proc newt::synth::inverter {in out} {
+    return [list \
+        [dict create type nmos drain $out gate $in source VSS] \
+        [dict create type pmos drain $out gate $in source VDD]]
+}
+
+proc newt::synth::cell_netlist {cell command} {
+    set devices [cell_devices $cell]
+    set sizes [dict get $cell sizes]
+    set width(nmos) "w=[spice_length [dict get $sizes nmos_w]]"
+    set width(pmos) "w=[spice_length [dict get $sizes pmos_w]]"
+    set length "l=[spice_length [dict get $sizes l]]"
+    set model(nmos) sg13_lv_nmos
+    set model(pmos) sg13_lv_pmos
+    set bulk(nmos) VSS
+    set bulk(pmos) VDD
+
+    set lines [list "* generated by $command; do not edit"]
+    lappend lines ".subckt [dict get $cell name] [join [dict get $cell ports]]"
+    foreach device $devices {
+        set type [dict get $device type]
+        lappend lines [format "%s %s %s %s %s %s %s %s ng=1 m=1" \
+            [dict get $device name] [dict get $device drain] [dict get $device gate] \
+            [dict get $device source] $bulk($type) $model($type) $width($type) $length]
+    }
+    lappend lines ".ends"
+    return "[join $lines \n]\n"
+}

@@ -1,0 +1,69 @@
+# newt-tally
+
+newt-tally is a small standard-cell library for IHP SG13G2 that carries the counter and hit logic of a hybrid pixel detector readout. Its combinational cells are pass-transistor gates in the DVL and DPL styles, synthesised from truth tables by our Tcl scripts. Its storage cells keep every bit in a DICE latch of four interlocked nodes, so that a particle strike on one node cannot flip the bit. Each cell is drawn by hand in Magic on the kit's row grid, so that it abuts the kit's own cells.
+
+The first cell is newt_and2_1, a DVL AND with its NAND. Every other part of the plan is listed in `signoff/pending` until it is built.
+
+## Building and testing
+
+Two commands build and check the library from a clean clone.
+
+```
+make
+make test
+```
+
+`make` builds every view of every listed cell under `build/` and ends with `signoff run signoff/newt.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which also holds a row for each part of the plan that is not built yet.
+
+`make test` runs the tcltest suite (`tclsh tests/all.tcl`) and ends with a line "N passed, M failed". A failing test whose row stands in `signoff/pending` is a listed miss and does not fail the run, and a listed test that passes does. `make test TESTS=tests/synth.test` runs one file.
+
+| Target | What it does |
+|---|---|
+| `all` (default) | `views-build`, then `signoff run signoff/newt.toml` |
+| `test` | the tcltest suite |
+| `views-build` | schematics, GDS, LEF and extracted netlists under `build/` |
+| `views` | copies the built schematics and LEF over the committed ones |
+| `clean` | removes `build/` |
+
+The list of cells is the `CELLS` line at the top of the `Makefile`. Only `make views` writes over committed files. Every other target writes under `build/`.
+
+Every ngspice run appends a line to the file named by `NEWT_RUN_LOG`. The `Makefile` gives each stage its own log in `build/runs/` and empties it when the stage starts. CI (`.ci/run`) installs what it needs, runs `make test` and then `make`, prints the pending list, and prints the wall time and ngspice run count of each stage with the number of cores.
+
+## Tools
+
+The project needs the tools below. `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE` must be set in the environment.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | judges the built views against the kit's DRC and LVS and the specification, and extracts the netlists that we simulate |
+| Magic, with the kit's magicrc | hand layout, GDS and LEF |
+| netgen | LVS, run by `signoff` |
+| ngspice | network simulation in the tests, characterisation and benches |
+| KLayout, with the `klayout` module in `$PYTHON_EXE` | reading the kit's cells (`tech/read_kit.py`) and the kit's DRC deck |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | placing and routing the blocks |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | devices, models, tech files and the reference cells |
+| tclsh 8.6 with tcltest and tcllib | synthesis, build scripts and tests |
+| Icarus Verilog | the block testbenches |
+
+Every tool that the plan names is available on the build machine, so no substitute is used. CI installs tclsh, tcllib, make, git, rsync and python3 with apt where they are missing. The EDA tools and the kit come with the machine, and CI stops with a message naming any that is absent.
+
+## Updating the committed views
+
+Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and `signoff` checks that they equal the ones just built. After a change to a cell description, the synthesis scripts or a layout, run `make views`, look at the difference and commit it with the change. A view that was not updated fails the `rebuilt` check.
+
+## Repository layout
+
+| Folder | Contents |
+|---|---|
+| `.ci/` | the CI script |
+| `cells/` | the schematic writer and one folder per cell with its description, layout and schematic |
+| `char/` | the ngspice runner that counts runs and gives each run one thread |
+| `doc/` | the design review table |
+| `lef/` | committed LEF views |
+| `magic/` | Magic batch scripts for GDS and LEF |
+| `signoff/` | the signoff configuration and the pending list |
+| `spec/` | the specification's locked limits, `newt.limits.toml` |
+| `synth/` | the network synthesis package |
+| `tech/` | the row template, the kit reader and the pin check |
+| `tests/` | tcltest files and the runner, with our own inputs in `cases/` and files taken from elsewhere in `fixtures/` |
+| `verilog/` | the Verilog model, `newt.v` |
