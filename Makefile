@@ -23,9 +23,9 @@ TEMPLATE = tech/template.tcl
 stage = NEWT_STAGE=$(1) NEWT_RUN_LOG=$(CURDIR)/$(RUNS)/$(1).txt
 start = mkdir -p $(RUNS) && rm -f $(RUNS)/$(1).txt && : > $(RUNS)/$(1).txt
 
-.PHONY: all test views-build views-start signoff views clean kit
+.PHONY: all test views-build views-start summary signoff views clean kit
 
-all: signoff
+all: summary signoff
 
 # Kit
 kit:
@@ -55,6 +55,10 @@ $(LEFS): build/lef/%.lef: cells/$$*/$$*.mag $(MAGIC_SOURCES) $(TEMPLATE) | views
 
 $(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.mag cells/$$*/$$*.spice $(CONFIG) spec/newt.limits.toml | views-start
 	$(call stage,views) signoff extract $(CONFIG) $*
+
+# Size, devices and wiring of each cell
+summary: views-build
+	tclsh cells/summary.tcl $(CELLS)
 
 # Sign-off
 signoff: views-build

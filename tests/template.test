@@ -470,4 +470,29 @@ test template-6.7 "a LEF without SITE CoreSite is an error naming it" -body {
     list [dict get $run status] [string match "read_kit: LEF file *no_site.lef defines no SITE CoreSite*" [dict get $run stderr]]
 } -result {2 1}
 
+# Our own cells, written to GDS by Magic and read like the kit's
+test template-7.1 "every drawn cell has the template's rails, taps, NWell and pSD" -body {
+    set problems {}
+    foreach layout [lsort [glob -nocomplain [file join $::root cells * *.mag]]] {
+        set cell [file rootname [file tail $layout]]
+        set folder [file join $::scratch gds]
+        if {[catch {exec env NEWT_OUT=$folder [file join $::root magic run.sh] gds $cell 2>@1} output]} {
+            lappend problems "$cell: magic/run.sh gds failed: $output"
+            continue
+        }
+        set measured [reading --gds [file join $folder $cell.gds] --cells $cell]
+        dict for {key value} [dict get $measured shared] {
+            set listed [template_value $template $key]
+            if {![near $listed $value]} {
+                lappend problems "$cell $key: drawn $value, template $listed"
+            }
+        }
+        dict for {name keys} [dict get $measured differs] {
+            lappend problems "$name differs: $keys"
+        }
+        lappend problems "$cell measured"
+    }
+    set problems
+} -result {{newt_and2_1 measured}}
+
 cleanupTests

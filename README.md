@@ -19,7 +19,7 @@ make test
 
 | Target | What it does |
 |---|---|
-| `all` (default) | `views-build`, then `signoff run signoff/newt.toml` |
+| `all` (default) | `views-build`, the cell summary (`cells/summary.tcl`: size, transistors and wiring capacitance from the extracted netlist), then `signoff run signoff/newt.toml` |
 | `test` | the tcltest suite |
 | `views-build` | schematics, GDS, LEF and extracted netlists under `build/` |
 | `views` | copies the built schematics and LEF over the committed ones |
