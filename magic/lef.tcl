@@ -1,16 +1,3 @@
-# A Tcl error in a Magic batch script leaves Magic at its prompt and its exit
-# status at 0, so every step runs inside one catch that ends in "exit 1".
-
-proc newt_fail {message} {
-    puts stderr "magic/lef.tcl: $message"
-    exit 1
-}
-
-proc newt_usage {} {
-    return "usage: NEWT_CELL=CELL \[NEWT_CELLS=DIR\] \[NEWT_OUT=DIR\] magic -dnull -noconsole\
-        -rcfile \$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc magic/lef.tcl < /dev/null"
-}
-
 proc newt_units {microns} {
     return [expr {round($microns * 10000)}]
 }
@@ -42,40 +29,12 @@ proc newt_drop_poly {text} {
     return $text
 }
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 if {[catch {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-
-    # Inputs
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set; Magic needs the kit's tech file under it\n[newt_usage]"
-    }
-    if {![info exists env(NEWT_CELL)] || $env(NEWT_CELL) eq ""} {
-        error "NEWT_CELL is not set\n[newt_usage]"
-    }
-    set cell $env(NEWT_CELL)
-    set cells [file join $root cells]
-    if {[info exists env(NEWT_CELLS)] && $env(NEWT_CELLS) ne ""} {
-        set cells [file normalize $env(NEWT_CELLS)]
-    }
-    set outdir [file join $root build lef]
-    if {[info exists env(NEWT_OUT)] && $env(NEWT_OUT) ne ""} {
-        set outdir [file normalize $env(NEWT_OUT)]
-    }
-    set folder [file join $cells $cell]
-    set layout [file join $folder $cell.mag]
-    if {![file exists $layout]} {
-        error "layout $layout is missing"
-    }
-    if {[tech name] ne "ihp-sg13g2"} {
-        error "Magic runs tech \"[tech name]\", not ihp-sg13g2; start it with the kit's magicrc"
-    }
+    set loaded [newt_load lef]
+    dict with loaded {}
     set template [source [file join $root tech template.tcl]]
-
-    # Layout
-    # Magic's "load" of a missing file makes an empty cell, hence the test above.
-    random seed 1
-    addpath $folder
-    load [file join $folder $cell] -silent
 
     # Macro size
     # SIZE comes from FIXED_BBOX. Without it Magic would take the bounding box,
@@ -101,22 +60,8 @@ if {[catch {
     property LEFsymmetry "X Y"
 
     # Abstract
-    file mkdir $outdir
     set target [file join $outdir $cell.lef]
-    file delete $target
-    feedback clear
-    lef write $target
-    set problems [feedback count]
-    if {$problems > 0} {
-        for {set entry 1} {$entry <= $problems} {incr entry} {
-            feedback find $entry
-        }
-        file delete $target
-        error "Magic reported $problems problems writing $target from $layout (listed above)"
-    }
-    if {![file exists $target] || [file size $target] == 0} {
-        error "Magic wrote no LEF to $target"
-    }
+    newt_write {lef write} $target $layout
 
     set fh [open $target]
     set text [read $fh]
@@ -139,6 +84,6 @@ if {[catch {
     close $fh
     puts "magic/lef.tcl: wrote $target"
 } message]} {
-    newt_fail $message
+    newt_fail lef $message
 }
 exit 0

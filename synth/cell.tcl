@@ -27,6 +27,23 @@ proc newt::synth::read_cell {file} {
     return [validate_cell $result $file]
 }
 
+# Every key known, every known key present
+proc newt::synth::exact_keys {value keys context {what key}} {
+    foreach key [dict keys $value] {
+        if {$key ni $keys} {
+            error "$context has unknown $what \"$key\"; expected one of $keys"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            if {$what eq "key"} {
+                error "$context has no \"$key\" entry"
+            }
+            error "$context has no $what \"$key\""
+        }
+    }
+}
+
 proc newt::synth::validate_cell {cell where} {
     variable cell_keys
     variable network_keys
@@ -36,16 +53,7 @@ proc newt::synth::validate_cell {cell where} {
     if {[catch {dict size $cell}] || [dict size $cell] == 0} {
         error "cell description $where is not a dict of [join $cell_keys {, }]"
     }
-    foreach key [dict keys $cell] {
-        if {$key ni $cell_keys} {
-            error "cell description $where has unknown key \"$key\"; expected one of $cell_keys"
-        }
-    }
-    foreach key $cell_keys {
-        if {![dict exists $cell $key]} {
-            error "cell description $where has no \"$key\" entry"
-        }
-    }
+    exact_keys $cell $cell_keys "cell description $where"
 
     # Name and ports
     set name [dict get $cell name]
@@ -84,16 +92,7 @@ proc newt::synth::validate_cell {cell where} {
         if {[catch {dict size $network}]} {
             error "$context is not a dict of [join $network_keys {, }]"
         }
-        foreach key [dict keys $network] {
-            if {$key ni $network_keys} {
-                error "$context has unknown key \"$key\"; expected one of $network_keys"
-            }
-        }
-        foreach key $network_keys {
-            if {![dict exists $network $key]} {
-                error "$context has no \"$key\" entry"
-            }
-        }
+        exact_keys $network $network_keys $context
         set style [dict get $network style]
         if {$style ni $styles} {
             error "$context has style \"$style\"; cell networks are built in [join $styles {, }] only"
@@ -129,15 +128,8 @@ proc newt::synth::validate_cell {cell where} {
     if {[catch {dict size $sizes}]} {
         error "cell description $where has sizes that are not a dict of [join $size_keys {, }]"
     }
-    foreach key [dict keys $sizes] {
-        if {$key ni $size_keys} {
-            error "cell description $where has unknown size \"$key\"; expected one of $size_keys"
-        }
-    }
+    exact_keys $sizes $size_keys "cell description $where" size
     foreach key $size_keys {
-        if {![dict exists $sizes $key]} {
-            error "cell description $where has no size \"$key\""
-        }
         set value [dict get $sizes $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "cell description $where has size $key \"$value\", not a positive length in microns"
