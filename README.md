@@ -58,7 +58,7 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | `.ci/` | the CI script |
 | `cells/` | the schematic writer and one folder per cell with its description, layout and schematic |
 | `char/` | the ngspice runner that counts runs and gives each run one thread |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the cell notes |
 | `lef/` | committed LEF views |
 | `magic/` | Magic batch scripts for GDS and LEF |
 | `signoff/` | the signoff configuration and the pending list |
