@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Size, device count and wiring capacitance of each cell, from its committed LEF,
-# its committed schematic and the netlist that signoff extract wrote.
 
 namespace eval newt::summary {
     variable models {sg13_lv_nmos nmos sg13_lv_pmos pmos}

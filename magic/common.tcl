@@ -1,6 +1,5 @@
-# Shared by the Magic batch scripts. A Tcl error in a batch script leaves Magic
-# at its prompt with exit status 0, so each script runs its steps inside one
-# catch that ends in newt_fail.
+# A Tcl error in a batch script leaves Magic at its prompt with exit status 0,
+# so each script runs its steps inside one catch that ends in newt_fail.
 
 proc newt_fail {script message} {
     puts stderr "magic/$script.tcl: $message"

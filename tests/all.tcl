@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test in its own tclsh and closes with "N passed, M failed".
-# A failing test whose key test:FILE:NAME stands in signoff/pending is a listed miss
-# and does not fail the run; a listed test that passes is an error, so stale rows go.
+# A failing test listed in signoff/pending as test:FILE:NAME does not fail the run.
+# A listed test that passes does, so that stale rows are removed.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
