@@ -53,7 +53,7 @@ $(GDS): build/gds/%.gds: cells/$$*/$$*.mag $(MAGIC_SOURCES) $(TEMPLATE) | views-
 $(LEFS): build/lef/%.lef: cells/$$*/$$*.mag $(MAGIC_SOURCES) $(TEMPLATE) | views-start
 	$(call stage,views) magic/run.sh lef $*
 
-$(EXTRACTED): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.mag cells/$$*/$$*.spice $(CONFIG) spec/newt.limits.toml | views-start
+$(EXTRACTED): build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice $(CONFIG) spec/newt.limits.toml | views-start
 	$(call stage,views) signoff extract $(CONFIG) $*
 
 # Size, devices and wiring of each cell

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech pins.tcl]
+
 namespace eval newt::summary {
     variable models {sg13_lv_nmos nmos sg13_lv_pmos pmos}
 }
@@ -28,14 +30,14 @@ proc newt::summary::spice_lines {text} {
 }
 
 proc newt::summary::size {path cell} {
-    set text [read_text $path LEF]
-    if {![regexp -line "^\\s*MACRO\\s+$cell\\s*\$" $text]} {
+    if {![file exists $path]} {
+        error "LEF $path is missing"
+    }
+    set macros [newt::pins::read_lef $path]
+    if {![dict exists $macros $cell]} {
         error "LEF $path has no MACRO $cell"
     }
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "LEF $path has no SIZE line for $cell"
-    }
-    return [list $width $height]
+    return [lmap value [dict get $macros $cell size] {newt::pins::microns $value}]
 }
 
 # Transistors by kind and capacitance to ground or between nets, in fF

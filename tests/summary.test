@@ -80,9 +80,9 @@ test summary-4.1 "a LEF without the macro or its size fails" -body {
     close $fh
     catch {newt::summary::size [file join $folder lef newt_case_1.lef] newt_case_1} message
     lappend messages $message
-    join [lmap message $messages {regsub {^LEF \S+ } $message {LEF }}] \n
-} -result {LEF has no MACRO newt_other_1
-LEF has no SIZE line for newt_case_1}
+    join $messages \n
+} -match glob -result {LEF */lef/newt_case_1.lef has no MACRO newt_other_1
+LEF file */lef/newt_case_1.lef: MACRO newt_case_1 has no SIZE}
 
 test summary-4.2 "the script exits non-zero without a cell or on a missing one" -body {
     set codes {}
