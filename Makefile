@@ -13,6 +13,7 @@ SCHEMATICS = $(CELLS:%=build/schematic/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt
 
 SYNTH_SOURCES = $(wildcard synth/*.tcl)
 MAGIC_SOURCES = $(wildcard magic/*)
@@ -23,7 +24,7 @@ TEMPLATE = tech/template.tcl
 stage = NEWT_STAGE=$(1) NEWT_RUN_LOG=$(CURDIR)/$(RUNS)/$(1).txt
 start = mkdir -p $(RUNS) && rm -f $(RUNS)/$(1).txt && : > $(RUNS)/$(1).txt
 
-.PHONY: all test views-build views-start summary signoff views clean kit
+.PHONY: all test views-build views-start reports summary signoff views clean kit
 
 all: summary signoff
 
@@ -56,21 +57,33 @@ $(LEFS): build/lef/%.lef: cells/$$*/$$*.mag $(MAGIC_SOURCES) $(TEMPLATE) | views
 $(EXTRACTED): build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice $(CONFIG) spec/newt.limits.toml | views-start
 	$(call stage,views) signoff extract $(CONFIG) $*
 
+# Reports
+reports: $(REPORTS)
+
+build/reports/paper_example.md: study/paper_example.tcl $(SYNTH_SOURCES) | kit
+	tclsh study/paper_example.tcl
+
+# make test writes this report as well, so after make test it is current
+build/reports/generator_sweep.txt: tests/sweep.test tests/cases/paper_example_split.sp $(SYNTH_SOURCES) char/ngspice.tcl | kit
+	$(call start,sweep)
+	$(call stage,sweep) tclsh tests/all.tcl tests/sweep.test
+
 # Size, devices and wiring of each cell
 summary: views-build
 	tclsh cells/summary.tcl $(CELLS)
 
 # Sign-off
-signoff: views-build
+signoff: views-build reports
 	$(call start,signoff)
 	$(call stage,signoff) signoff run $(CONFIG)
 
 # Committed views
-views: $(SCHEMATICS) $(LEFS)
+views: $(SCHEMATICS) $(LEFS) $(REPORTS)
 	for cell in $(CELLS); do \
 		cp build/schematic/$$cell.spice cells/$$cell/$$cell.spice; \
 		cp build/lef/$$cell.lef lef/$$cell.lef; \
 	done
+	cp $(REPORTS) reports/
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ namespace eval newt::ngspice {
     }
     variable osdi_files {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
     variable budgets {}
+    variable serial 0
 
     # full swing is within this fraction of VDD from its rail
     variable swing_margin 0.10
@@ -119,27 +120,30 @@ proc newt::ngspice::spiceinit {} {
     return "[join $lines \n]\n"
 }
 
-proc newt::ngspice::run {folder deck} {
-    variable budgets
-    variable error_patterns
-
-    set deck_file [file join $folder deck.sp]
+# Kit files and ngspice, checked before a run starts
+proc newt::ngspice::prepare {deck_file} {
     if {[catch {spiceinit} init]} {
         error "cannot run $deck_file: $init"
     }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH; cannot run $deck_file"
     }
+    return $init
+}
+
+# Runs used and the stated count of the current stage
+proc newt::ngspice::allowance {} {
+    variable budgets
     set stage [stage]
     if {![dict exists $budgets $stage]} {
         error "stage \"$stage\" has no stated ngspice count; call newt::ngspice::budget first"
     }
-    set used [count]
-    set allowed [dict get $budgets $stage]
-    if {$used >= $allowed} {
-        error "stage \"$stage\" has run ngspice $used times against its stated count of $allowed; $deck_file not run"
-    }
+    return [list [count] [dict get $budgets $stage]]
+}
 
+# Run folder, log line and pipe
+proc newt::ngspice::start {deck_file folder deck init} {
+    set folder [file normalize $folder]
     file mkdir $folder
     foreach {name text} [list deck.sp $deck .spiceinit $init] {
         set fh [open [file join $folder $name] w]
@@ -148,13 +152,27 @@ proc newt::ngspice::run {folder deck} {
     }
     record_run
 
-    # run in the folder, where ngspice finds this .spiceinit and writes its files
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b deck.sp 2>@1} output options]
-    } finally {
-        cd $here
+    # The shell moves into the run folder, where ngspice finds this
+    # .spiceinit and writes its files, and leaves our own cwd alone.
+    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder 2>@1]
+    if {[catch {open |$command r} pipe]} {
+        error "ngspice could not run $deck_file: $pipe"
+    }
+    return $pipe
+}
+
+# Exit status from the pipe's close, then the output's error lines
+proc newt::ngspice::finish {deck_file pipe output} {
+    variable error_patterns
+
+    # Close in blocking mode. A nonblocking close leaves the child behind
+    # and reports no exit status.
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message options]
+
+    # Drop one trailing newline, as exec did for run before the pipes.
+    if {[string index $output end] eq "\n"} {
+        set output [string range $output 0 end-1]
     }
 
     set exit_code 0
@@ -163,13 +181,12 @@ proc newt::ngspice::run {folder deck} {
         switch -- [lindex $code 0] {
             CHILDSTATUS {
                 set exit_code [lindex $code 2]
-                set output [regsub {\nchild process exited abnormally$} $output ""]
             }
             CHILDKILLED {
                 error "ngspice was killed by [lindex $code 2] on $deck_file"
             }
             default {
-                error "ngspice could not run $deck_file: $output"
+                error "ngspice could not run $deck_file: $message"
             }
         }
     }
@@ -190,6 +207,180 @@ proc newt::ngspice::run {folder deck} {
         error "ngspice failed on $deck_file (exit $exit_code):\n    [join $bad "\n    "]"
     }
     return $output
+}
+
+proc newt::ngspice::run {folder deck} {
+    set deck_file [file join $folder deck.sp]
+    set init [prepare $deck_file]
+    lassign [allowance] used allowed
+    if {$used >= $allowed} {
+        error "stage \"[stage]\" has run ngspice $used times against its stated count of $allowed; $deck_file not run"
+    }
+
+    set pipe [start $deck_file $folder $deck $init]
+    return [finish $deck_file $pipe [read $pipe]]
+}
+
+# Batches
+proc newt::ngspice::positive {value} {
+    return [regexp {^[1-9][0-9]*$} $value]
+}
+
+proc newt::ngspice::workers {} {
+    if {[info exists ::env(NEWT_JOBS)] && $::env(NEWT_JOBS) ne ""} {
+        if {![positive $::env(NEWT_JOBS)]} {
+            error "NEWT_JOBS \"$::env(NEWT_JOBS)\" is not a positive whole number of ngspice workers"
+        }
+        return $::env(NEWT_JOBS)
+    }
+    if {[catch {exec nproc} cores] || ![positive $cores]} {
+        error "cannot read the number of cores from nproc ($cores); set NEWT_JOBS instead"
+    }
+    return $cores
+}
+
+proc newt::ngspice::run_batch {jobs args} {
+    variable serial
+
+    # Arguments
+    if {[llength $args] > 1} {
+        error "usage: newt::ngspice::run_batch jobs ?workers?"
+    }
+    if {[llength $args] == 0} {
+        set workers [workers]
+    } else {
+        set workers [lindex $args 0]
+        if {![positive $workers]} {
+            error "ngspice workers \"$workers\" is not a positive whole number"
+        }
+    }
+    if {[llength $jobs] % 2} {
+        error "ngspice batch has [llength $jobs] entries; expected folder and deck pairs"
+    }
+    set total [expr {[llength $jobs] / 2}]
+    if {$total == 0} {
+        return {}
+    }
+
+    # Checks for the whole batch
+    set init [prepare [file join [lindex $jobs 0] deck.sp]]
+    lassign [allowance] used allowed
+    if {$used + $total > $allowed} {
+        error "stage \"[stage]\" has run ngspice $used times and a batch of $total runs would pass its stated count of $allowed; the batch was not run"
+    }
+
+    # Folders are made absolute now, as the cwd may move while we wait.
+    set folders {}
+    set decks {}
+    set deck_files {}
+    foreach {folder deck} $jobs {
+        lappend deck_files [file join $folder deck.sp]
+        lappend folders [file normalize $folder]
+        lappend decks $deck
+    }
+
+    # Each batch keeps its state in its own array, so that a batch started
+    # from an event handler of another does not share it.
+    set state [namespace current]::batch[incr serial]
+    upvar #0 $state batch
+    array set batch {running 0 failed 0}
+    set next 0
+    try {
+        while 1 {
+            while {$batch(running) < $workers && $next < $total && !$batch(failed)} {
+                set deck_file [lindex $deck_files $next]
+                if {[catch {start $deck_file [lindex $folders $next] [lindex $decks $next] $init} pipe]} {
+                    set batch(error,$next) $pipe
+                    set batch(failed) 1
+                    break
+                }
+                fconfigure $pipe -blocking 0
+                set batch(pipe,$next) $pipe
+                set batch(output,$next) ""
+                fileevent $pipe readable [list [namespace current]::batch_read $state $next $deck_file]
+                incr batch(running)
+                incr next
+            }
+            if {$batch(running) == 0} {
+                break
+            }
+            vwait ${state}(running)
+        }
+
+        # Results in job order
+        set outputs {}
+        set failures {}
+        for {set index 0} {$index < $total} {incr index} {
+            if {[info exists batch(error,$index)]} {
+                lappend failures $batch(error,$index)
+            } elseif {$index >= $next} {
+                lappend failures "[lindex $deck_files $index] not run after an earlier failure"
+            } else {
+                lappend outputs $batch(output,$index)
+            }
+        }
+        if {[llength $failures]} {
+            error [join $failures \n]
+        }
+        return $outputs
+    } finally {
+        # wait for any run still open, so that none is left behind
+        foreach name [array names batch pipe,*] {
+            catch {fconfigure $batch($name) -blocking 1}
+            catch {close $batch($name)}
+        }
+        unset batch
+    }
+}
+
+proc newt::ngspice::batch_read {state index deck_file} {
+    upvar #0 $state batch
+    set pipe $batch(pipe,$index)
+    set status [catch {read $pipe} text]
+    if {!$status} {
+        append batch(output,$index) $text
+        if {![eof $pipe]} {
+            return
+        }
+    }
+
+    fileevent $pipe readable {}
+    unset batch(pipe,$index)
+    if {$status} {
+        catch {fconfigure $pipe -blocking 1}
+        catch {close $pipe}
+        set batch(error,$index) "cannot read the ngspice output of $deck_file: $text"
+        set batch(failed) 1
+    } elseif {[catch {finish $deck_file $pipe $batch(output,$index)} output]} {
+        set batch(error,$index) $output
+        set batch(failed) 1
+    } else {
+        set batch(output,$index) $output
+    }
+    incr batch(running) -1
+}
+
+# Processor time of finished child processes
+#
+# Fields 16 and 17 of /proc/self/stat count the user and system time of every
+# child that has been waited for, in clock ticks, so the difference over a
+# batch is the core time its ngspice runs took.
+proc newt::ngspice::child_seconds {{stat /proc/self/stat}} {
+    if {[catch {open $stat} fh]} {
+        error "cannot read child processor time from $stat: $fh"
+    }
+    set text [read $fh]
+    close $fh
+    # the command name in field 2 may hold spaces, so fields count from its closing parenthesis
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]] " "]
+    lassign [lrange $fields 13 14] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "$stat does not read as a process status line: \"[string range $text 0 60]\""
+    }
+    if {[catch {exec getconf CLK_TCK} ticks] || ![positive $ticks]} {
+        error "cannot read the clock tick rate from getconf CLK_TCK: $ticks"
+    }
+    return [expr {double($user + $system) / $ticks}]
 }
 
 # Reading results

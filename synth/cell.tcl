@@ -2,7 +2,7 @@ namespace eval newt::synth {
     variable cell_keys {name ports networks sizes}
     variable network_keys {style table inputs}
     variable size_keys {nmos_w pmos_w l}
-    variable styles {dvl}
+    variable cell_styles {dvl}
 }
 
 # Cell descriptions
@@ -48,7 +48,7 @@ proc newt::synth::validate_cell {cell where} {
     variable cell_keys
     variable network_keys
     variable size_keys
-    variable styles
+    variable cell_styles
 
     if {[catch {dict size $cell}] || [dict size $cell] == 0} {
         error "cell description $where is not a dict of [join $cell_keys {, }]"
@@ -94,8 +94,8 @@ proc newt::synth::validate_cell {cell where} {
         }
         exact_keys $network $network_keys $context
         set style [dict get $network style]
-        if {$style ni $styles} {
-            error "$context has style \"$style\"; cell networks are built in [join $styles {, }] only"
+        if {$style ni $cell_styles} {
+            error "$context has style \"$style\"; cell networks are built in [join $cell_styles {, }] only"
         }
         if {[catch {parse_table [dict get $network table]} parsed]} {
             error "$context: $parsed"
@@ -155,22 +155,12 @@ proc newt::synth::cell_devices {cell} {
     set networks {}
     dict for {output network} [dict get $cell networks] {
         set net [dvl [dict get $network table]]
-        check $net
         set literal {VDD VDD VSS VSS}
         foreach variable [dict get $net inputs] pin [dict get $network inputs] {
             dict set literal $variable [list $pin 0]
             dict set literal ${variable}_N [list $pin 1]
         }
-        set branches {}
-        foreach branch [dict get $net branches] {
-            set gates {}
-            foreach gate [dict get $branch gates] {
-                lappend gates [dict get $literal $gate]
-            }
-            lappend branches [dict create type [dict get $branch type] gates $gates \
-                source [dict get $literal [dict get $branch source]]]
-        }
-        dict set networks $output $branches
+        dict set networks $output [rename_branches [dict get $net branches] $literal]
     }
 
     # Which inputs need which inverters
@@ -182,7 +172,7 @@ proc newt::synth::cell_devices {cell} {
             if {$source ni {VDD VSS}} {
                 dict set pass [lindex $source 0] 1
             }
-            foreach gate [dict get $branch gates] {
+            foreach gate [concat {*}[dict get $branch gates]] {
                 lassign $gate pin inverted
                 if {$inverted} {
                     dict set complement $pin 1
@@ -214,26 +204,23 @@ proc newt::synth::cell_devices {cell} {
                 lassign $source pin inverted
                 set source [expr {$inverted ? "${pin}_N" : "${pin}_BUF"}]
             }
-            set gates {}
-            foreach gate [dict get $branch gates] {
-                lassign $gate pin inverted
-                lappend gates [expr {$inverted ? "${pin}_N" : $pin}]
+            set gates [lmap stage [dict get $branch gates] {
+                lmap gate $stage {
+                    lassign $gate pin inverted
+                    expr {$inverted ? "${pin}_N" : $pin}
+                }
+            }]
+            set stack_devices [branch_devices [dict create type [dict get $branch type] \
+                gates $gates source $source] $output stack]
+            foreach device $stack_devices {
+                foreach terminal {drain source} {
+                    set node [dict get $device $terminal]
+                    if {$node ni [list $output $source] && $node ni $inner} {
+                        lappend inner $node
+                    }
+                }
             }
-
-            # stack nodes from the output to the source
-            set nodes [list $output]
-            for {set step 1} {$step < [llength $gates]} {incr step} {
-                set node ${output}_n[incr stack]
-                lappend nodes $node
-                lappend inner $node
-            }
-            lappend nodes $source
-
-            set position 0
-            foreach gate $gates {
-                lappend devices [dict create type [dict get $branch type] \
-                    drain [lindex $nodes $position] gate $gate source [lindex $nodes [incr position]]]
-            }
+            lappend devices {*}$stack_devices
         }
     }
 

@@ -1,8 +1,14 @@
 namespace eval newt::synth {
+    variable covers {largest split}
     variable search {}
+    variable built
+    array set built {}
 }
 
 proc newt::synth::dvl {table args} {
+    variable covers
+    variable built
+
     if {[llength $args] % 2} {
         error "usage: newt::synth::dvl table ?-cover largest|split?"
     }
@@ -13,38 +19,41 @@ proc newt::synth::dvl {table args} {
         }
         set cover $value
     }
-    switch -- $cover {
-        largest {}
-        split {
-            error "DVL cover \"split\" is not built yet; use -cover largest"
-        }
-        default {
-            error "unknown DVL cover \"$cover\"; expected largest or split"
-        }
+    if {$cover ni $covers} {
+        error "unknown DVL cover \"$cover\"; expected largest or split"
     }
-
     set parsed [parse_table $table]
-    set candidates [prime_candidates [candidates $parsed]]
-    set chosen [cheapest_cover $candidates [llength [dict get $parsed values]]]
-    if {$chosen eq ""} {
-        error "no DVL cover found for table $table"
+    if {[info exists built($cover,$table)]} {
+        return $built($cover,$table)
     }
 
-    set branches {}
-    foreach index $chosen {
-        set candidate [lindex $candidates $index]
-        lappend branches [dict create \
-            type [dict get $candidate type] \
-            gates [dict get $candidate gates] \
-            source [dict get $candidate source]]
+    if {$cover eq "largest"} {
+        set branches [largest_cover $parsed]
+    } else {
+        set branches [split_cover $parsed]
     }
-    set net [dict create table $table inputs [dict get $parsed inputs] \
+    set net [network dvl $table $branches]
+    set built($cover,$table) $net
+    return $net
+}
+
+# The builder
+#
+# Every form and every operation on a network ends here, so no network leaves
+# the package without its levels checked on every vector.
+proc newt::synth::network {style table branches} {
+    variable styles
+    if {$style ni $styles} {
+        error "unknown style \"$style\"; expected one of $styles"
+    }
+    set parsed [parse_table $table]
+    set net [dict create style $style table $table inputs [dict get $parsed inputs] \
         branches [lsort -command [namespace current]::compare_branches $branches]]
     check $net
     return $net
 }
 
-# Cubes and their branches
+# Cubes and their minterms
 proc newt::synth::cubes {inputs} {
     set count [llength $inputs]
     set cubes {}
@@ -80,38 +89,45 @@ proc newt::synth::cube_minterms {cube inputs} {
     return $minterms
 }
 
+proc newt::synth::mask {minterms} {
+    set mask 0
+    foreach vector $minterms {
+        set mask [expr {$mask | (1 << $vector)}]
+    }
+    return $mask
+}
+
 proc newt::synth::pmos_gates {cube} {
-    set gates {}
-    foreach literal $cube {
-        if {[regsub {_N$} $literal "" name]} {
-            lappend gates $name
-        } else {
-            lappend gates ${literal}_N
+    return [lmap literal $cube {invert $literal}]
+}
+
+# Minterms of the literal's value over the whole map
+proc newt::synth::literal_mask {literal inputs} {
+    set minterms {}
+    for {set vector 0} {$vector < 1 << [llength $inputs]} {incr vector} {
+        if {[literal_value $literal $inputs $vector]} {
+            lappend minterms $vector
         }
     }
-    return $gates
+    return [mask $minterms]
 }
 
 proc newt::synth::candidates {parsed} {
     set inputs [dict get $parsed inputs]
-    set values [dict get $parsed values]
+    set ones [mask [lsearch -all -exact [dict get $parsed values] 1]]
+    set full [expr {(1 << (1 << [llength $inputs])) - 1}]
+    set zeros [expr {$full & ~$ones}]
     set candidates {}
     foreach cube [cubes $inputs] {
-        set minterms [cube_minterms $cube $inputs]
-        set levels {}
-        foreach vector $minterms {
-            lappend levels [lindex $values $vector]
-        }
-        set levels [lsort -unique $levels]
-
-        if {$levels eq "0"} {
+        set minterms [mask [cube_minterms $cube $inputs]]
+        if {($minterms & $ones) == 0} {
             lappend candidates [dict create type nmos cube $cube gates $cube source VSS \
-                strong $minterms weak {} pass 0]
+                strong $minterms weak 0 pass 0]
             continue
         }
-        if {$levels eq "1"} {
+        if {($minterms & $zeros) == 0} {
             lappend candidates [dict create type pmos cube $cube gates [pmos_gates $cube] \
-                source VDD strong $minterms weak {} pass 0]
+                source VDD strong $minterms weak 0 pass 0]
             continue
         }
 
@@ -121,28 +137,16 @@ proc newt::synth::candidates {parsed} {
                 continue
             }
             foreach literal [list $input ${input}_N] {
-                set follows 1
-                set ones {}
-                set zeros {}
-                foreach vector $minterms {
-                    set level [literal_value $literal $inputs $vector]
-                    if {$level != [lindex $values $vector]} {
-                        set follows 0
-                        break
-                    }
-                    if {$level} {
-                        lappend ones $vector
-                    } else {
-                        lappend zeros $vector
-                    }
-                }
-                if {!$follows} {
+                set high [literal_mask $literal $inputs]
+                if {($high & $minterms) != ($ones & $minterms)} {
                     continue
                 }
+                set passes_one [expr {$minterms & $ones}]
+                set passes_zero [expr {$minterms & $zeros}]
                 lappend candidates [dict create type nmos cube $cube gates $cube \
-                    source $literal strong $zeros weak $ones pass 1]
+                    source $literal strong $passes_zero weak $passes_one pass 1]
                 lappend candidates [dict create type pmos cube $cube gates [pmos_gates $cube] \
-                    source $literal strong $ones weak $zeros pass 1]
+                    source $literal strong $passes_one weak $passes_zero pass 1]
             }
         }
     }
@@ -199,118 +203,274 @@ proc newt::synth::prime_candidates {candidates} {
     return $result
 }
 
-# Cover search
+# Cover of the largest cubes
 #
 # The search adds one branch for the first unmet need (a minterm without a
 # strong driver, or a weak minterm of a lone pass half without a constant
 # branch) and prunes on cost, so it is exact over the prime candidates.
-proc newt::synth::cheapest_cover {candidates minterm_count} {
+proc newt::synth::largest_cover {parsed} {
     variable search
-    set search [dict create candidates $candidates minterms $minterm_count \
+
+    set candidates [prime_candidates [candidates $parsed]]
+    set minterm_count [llength [dict get $parsed values]]
+    set strong_options {}
+    set constant_options {}
+    for {set vector 0} {$vector < $minterm_count} {incr vector} {
+        set strong {}
+        set constant {}
+        set index 0
+        foreach candidate $candidates {
+            if {([dict get $candidate strong] >> $vector) & 1} {
+                lappend strong $index
+                if {![dict get $candidate pass]} {
+                    lappend constant $index
+                }
+            }
+            incr index
+        }
+        lappend strong_options $strong
+        lappend constant_options $constant
+    }
+    set facts {}
+    set sizes {}
+    foreach candidate $candidates {
+        set size [llength [dict get $candidate gates]]
+        lappend facts [list [dict get $candidate strong] [dict get $candidate weak] \
+            [dict get $candidate pass] [dict get $candidate partner] \
+            $size [branch_key $candidate]]
+        lappend sizes $size
+    }
+
+    # small branches first, so that a cheap cover bounds the search early
+    set by_size {{sizes left right} {
+        expr {[lindex $sizes $left] - [lindex $sizes $right]}
+    }}
+    set strong_options [lmap options $strong_options {
+        lsort -command [list apply $by_size $sizes] $options
+    }]
+    set constant_options [lmap options $constant_options {
+        lsort -command [list apply $by_size $sizes] $options
+    }]
+
+    set search [dict create facts $facts full [expr {(1 << $minterm_count) - 1}] \
+        strong_options $strong_options constant_options $constant_options \
         best {} best_cost {} seen {}]
-    extend {}
-    set chosen [dict get $search best]
-    set search {}
-    return $chosen
+    try {
+        extend {} 0 0 0 0
+        set chosen [dict get $search best]
+    } finally {
+        set search {}
+    }
+    if {$chosen eq ""} {
+        error "no DVL cover found for table [dict get $parsed table]"
+    }
+
+    set branches {}
+    foreach index $chosen {
+        set candidate [lindex $candidates $index]
+        lappend branches [dict create type [dict get $candidate type] \
+            gates [dict get $candidate gates] source [dict get $candidate source]]
+    }
+    return $branches
 }
 
-proc newt::synth::extend {chosen} {
+proc newt::synth::extend {chosen set_bits strong constant transistors} {
     variable search
-    set key [lsort -integer $chosen]
-    if {[dict exists $search seen $key]} {
+
+    if {[dict exists $search seen $set_bits]} {
         return
     }
-    dict set search seen $key 1
+    dict set search seen $set_bits 1
 
-    set candidates [dict get $search candidates]
-    set cost [cover_cost $candidates $chosen]
+    set facts [dict get $search facts]
+    set terminations 0
+    foreach index $chosen {
+        incr terminations [lindex $facts $index 2]
+    }
     set best_cost [dict get $search best_cost]
-    set need [first_need $candidates $chosen [dict get $search minterms]]
 
-    if {$need eq ""} {
+    # first unmet need
+    set need 0
+    set options {}
+    set uncovered [expr {[dict get $search full] & ~$strong}]
+    if {$uncovered} {
+        set need 1
+        set vector [lowest_bit $uncovered]
+        set options [lindex [dict get $search strong_options] $vector]
+    } else {
+        foreach index $chosen {
+            lassign [lindex $facts $index] - weak pass partner
+            if {!$pass || ($partner >= 0 && ((($set_bits >> $partner) & 1)))} {
+                continue
+            }
+            set lacking [expr {$weak & ~$constant}]
+            if {$lacking} {
+                set need 1
+                set vector [lowest_bit $lacking]
+                if {$partner >= 0} {
+                    lappend options $partner
+                }
+                lappend options {*}[lindex [dict get $search constant_options] $vector]
+                break
+            }
+        }
+    }
+
+    if {!$need} {
+        set keys [lsort [lmap index $chosen {lindex $facts $index 5}]]
+        set cost [list $transistors $terminations [join $keys ";"]]
         if {$best_cost eq "" || [compare_costs $cost $best_cost] < 0} {
-            dict set search best $key
+            dict set search best [lsort -integer $chosen]
             dict set search best_cost $cost
         }
         return
     }
 
     # every branch adds a transistor, so an open cover at the best count is beaten
-    if {$best_cost ne "" && [compare_counts $cost $best_cost] >= 0} {
+    if {$best_cost ne "" && [compare_counts [list $transistors $terminations] $best_cost] >= 0} {
         return
     }
-    foreach index [dict get $need options] {
-        if {$index ni $chosen} {
-            extend [concat $chosen $index]
-        }
-    }
-}
-
-proc newt::synth::first_need {candidates chosen minterm_count} {
-    set strong {}
-    set constant {}
-    foreach index $chosen {
-        set candidate [lindex $candidates $index]
-        foreach vector [dict get $candidate strong] {
-            dict set strong $vector 1
-            if {![dict get $candidate pass]} {
-                dict set constant $vector 1
-            }
-        }
-    }
-
-    for {set vector 0} {$vector < $minterm_count} {incr vector} {
-        if {![dict exists $strong $vector]} {
-            set options {}
-            set index 0
-            foreach candidate $candidates {
-                if {$vector in [dict get $candidate strong]} {
-                    lappend options $index
-                }
-                incr index
-            }
-            return [dict create minterm $vector options $options]
-        }
-    }
-
-    foreach index $chosen {
-        set candidate [lindex $candidates $index]
-        set partner [dict get $candidate partner]
-        if {![dict get $candidate pass] || $partner in $chosen} {
+    foreach index $options {
+        if {($set_bits >> $index) & 1} {
             continue
         }
-        foreach vector [dict get $candidate weak] {
-            if {[dict exists $constant $vector]} {
-                continue
-            }
-            set options {}
-            if {$partner >= 0} {
-                lappend options $partner
-            }
-            set other 0
-            foreach item $candidates {
-                if {![dict get $item pass] && $vector in [dict get $item strong]} {
-                    lappend options $other
-                }
-                incr other
-            }
-            return [dict create minterm $vector options $options]
+        lassign [lindex $facts $index] more_strong - pass - size
+        if {$best_cost ne "" && $transistors + $size > [lindex $best_cost 0]} {
+            continue
         }
+        set more_constant [expr {$pass ? 0 : $more_strong}]
+        extend [concat $chosen $index] [expr {$set_bits | (1 << $index)}] \
+            [expr {$strong | $more_strong}] [expr {$constant | $more_constant}] \
+            [expr {$transistors + $size}]
     }
-    return ""
 }
 
-proc newt::synth::cover_cost {candidates chosen} {
+proc newt::synth::lowest_bit {mask} {
+    set bit 0
+    while {!(($mask >> $bit) & 1)} {
+        incr bit
+    }
+    return $bit
+}
+
+# Split cover
+#
+# The map is decomposed on one variable into two functions of the others. A
+# half that is constant becomes one device to its rail, a half that equals a
+# literal becomes a pass pair, and any other half is its largest cover with
+# the variable's literal added at the output end of every branch. Branches of
+# one device type and source in a half share that device, and a branch that
+# both halves hold needs no qualifier. The cheapest variable wins.
+proc newt::synth::split_cover {parsed} {
+    set inputs [dict get $parsed inputs]
+    set values [dict get $parsed values]
+    set best {}
+    set best_cost {}
+    foreach variable $inputs {
+        set index [lsearch -exact $inputs $variable]
+        set rest [lreplace $inputs $index $index]
+        set halves {}
+        foreach half {0 1} {
+            set bits {}
+            for {set vector 0} {$vector < [llength $values]} {incr vector} {
+                if {(($vector >> ([llength $inputs] - 1 - $index)) & 1) == $half} {
+                    append bits [lindex $values $vector]
+                }
+            }
+            lappend halves [half_branches $bits $rest]
+        }
+        set branches [join_halves $variable {*}$halves]
+        set cost [branches_cost $branches]
+        if {$best_cost eq "" || [compare_costs $cost $best_cost] < 0} {
+            set best $branches
+            set best_cost $cost
+        }
+    }
+    return $best
+}
+
+# Branches of one half, over the inputs left after the split; a branch with no
+# gates is completed by the qualifier
+proc newt::synth::half_branches {bits inputs} {
+    if {[regexp {^0+$} $bits]} {
+        return [list [dict create type nmos gates {} source VSS]]
+    }
+    if {[regexp {^1+$} $bits]} {
+        return [list [dict create type pmos gates {} source VDD]]
+    }
+    foreach literal [literals $inputs] {
+        set follows ""
+        for {set vector 0} {$vector < [string length $bits]} {incr vector} {
+            append follows [literal_value $literal $inputs $vector]
+        }
+        if {$follows eq $bits} {
+            return [list [dict create type nmos gates {} source $literal] \
+                [dict create type pmos gates {} source $literal]]
+        }
+    }
+
+    # the half's own cover, written over the inputs left after the split
+    set net [dvl $bits -cover largest]
+    set names {VSS VSS VDD VDD}
+    foreach from [dict get $net inputs] to $inputs {
+        lappend names $from $to ${from}_N ${to}_N
+    }
+    return [rename_branches [dict get $net branches] $names]
+}
+
+proc newt::synth::join_halves {variable low high} {
+    set shared {}
+    foreach branch $low {
+        if {[llength [dict get $branch gates]] && $branch in $high} {
+            lappend shared $branch
+        }
+    }
+    set branches $shared
+    foreach half {0 1} own [list $low $high] {
+        set qualifier(nmos) [expr {$half ? $variable : "${variable}_N"}]
+        set qualifier(pmos) [invert $qualifier(nmos)]
+
+        # one-stage branches of a type and source share the qualifier
+        set groups {}
+        set order {}
+        foreach branch $own {
+            if {$branch in $shared} {
+                continue
+            }
+            set gates [dict get $branch gates]
+            set key [list [dict get $branch type] [dict get $branch source]]
+            if {[llength $gates] == 1} {
+                if {![dict exists $groups $key]} {
+                    lappend order $key
+                }
+                dict lappend groups $key [lindex $gates 0]
+            } else {
+                lappend branches [dict create type [dict get $branch type] \
+                    gates [concat [list $qualifier([dict get $branch type])] $gates] \
+                    source [dict get $branch source]]
+            }
+        }
+        foreach key $order {
+            lassign $key type source
+            set stage [lsort -unique [concat {*}[dict get $groups $key]]]
+            lappend branches [dict create type $type \
+                gates [list $qualifier($type) $stage] source $source]
+        }
+    }
+    return $branches
+}
+
+proc newt::synth::branches_cost {branches} {
     set transistors 0
     set terminations 0
     set keys {}
-    foreach index $chosen {
-        set candidate [lindex $candidates $index]
-        incr transistors [llength [dict get $candidate gates]]
-        if {[dict get $candidate source] ni {VSS VDD}} {
-            incr terminations
+    foreach branch $branches {
+        set gates [dict get $branch gates]
+        incr transistors [llength [concat {*}$gates]]
+        if {[dict get $branch source] ni {VSS VDD}} {
+            incr terminations [llength [lindex $gates end]]
         }
-        lappend keys [branch_key $candidate]
+        lappend keys [branch_key $branch]
     }
     return [list $transistors $terminations [join [lsort $keys] ";"]]
 }

@@ -7,7 +7,7 @@ proc newt::synth::ports {net {output X}} {
     set parsed [validate $net]
     set used {}
     foreach branch [dict get $net branches] {
-        foreach literal [concat [dict get $branch gates] [list [dict get $branch source]]] {
+        foreach literal [concat {*}[dict get $branch gates] [list [dict get $branch source]]] {
             dict set used $literal 1
         }
     }
@@ -68,30 +68,53 @@ proc newt::synth::subckt {net name args} {
     set prefix(pmos) XP
     set number(nmos) 0
     set number(pmos) 0
+
+    # a CPL network drives a pass node, and an inverter drives the output
+    set node $output
+    set devices {}
+    if {[style $net] eq "cpl"} {
+        set node ${output}_pass
+        set devices [inverter $node $output]
+    }
     set inner 0
+    set stacks {}
+    foreach branch [dict get $net branches] {
+        lappend stacks {*}[branch_devices $branch $node inner]
+    }
 
     set lines [list ".subckt $name [join $ports]"]
-    foreach branch [dict get $net branches] {
-        set type [dict get $branch type]
-        set gates [dict get $branch gates]
-
-        # stack nodes from the output to the source
-        set nodes [list $output]
-        for {set step 1} {$step < [llength $gates]} {incr step} {
-            lappend nodes ${output}_n[incr inner]
-        }
-        lappend nodes [dict get $branch source]
-
-        set position 0
-        foreach gate $gates {
-            set drain [lindex $nodes $position]
-            set source [lindex $nodes [incr position]]
-            lappend lines [format "%s%d %s %s %s %s %s %s %s ng=1 m=1" \
-                $prefix($type) $number($type) $drain $gate $source $bulk($type) \
-                $model($type) $size($type) $length]
-            incr number($type)
-        }
+    foreach device [concat $stacks $devices] {
+        set type [dict get $device type]
+        lappend lines [format "%s%d %s %s %s %s %s %s %s ng=1 m=1" \
+            $prefix($type) $number($type) [dict get $device drain] [dict get $device gate] \
+            [dict get $device source] $bulk($type) $model($type) $size($type) $length]
+        incr number($type)
     }
     lappend lines ".ends"
     return "[join $lines \n]\n"
+}
+
+# Devices of one branch from its output node to its source, stage by stage.
+# Inner nodes are named after the output and numbered by the counter that
+# the caller names, so stacks of one output never share a node.
+proc newt::synth::branch_devices {branch output counter} {
+    upvar 1 $counter inner
+    set stages [dict get $branch gates]
+    set nodes [list $output]
+    for {set step 1} {$step < [llength $stages]} {incr step} {
+        lappend nodes ${output}_n[incr inner]
+    }
+    lappend nodes [dict get $branch source]
+
+    set devices {}
+    set position 0
+    foreach stage $stages {
+        set drain [lindex $nodes $position]
+        set source [lindex $nodes [incr position]]
+        foreach gate $stage {
+            lappend devices [dict create type [dict get $branch type] \
+                drain $drain gate $gate source $source]
+        }
+    }
+    return $devices
 }

@@ -19,6 +19,9 @@ foreach file $files {
     set started [clock milliseconds]
     set output [newt::runner::run_file $file]
     lappend results {*}[newt::runner::parse $name $output]
+    foreach line [newt::runner::reports $output] {
+        puts "   $line"
+    }
     puts [format "   %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 

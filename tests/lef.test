@@ -8,24 +8,6 @@ set work [file join $::root build tests lef]
 file delete -force $work
 file mkdir $work
 
-proc with_env {name value script} {
-    set saved [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
-    if {$value eq ""} {
-        unset -nocomplain ::env($name)
-    } else {
-        set ::env($name) $value
-    }
-    try {
-        uplevel 1 $script
-    } finally {
-        if {[llength $saved]} {
-            set ::env($name) [lindex $saved 0]
-        } else {
-            unset -nocomplain ::env($name)
-        }
-    }
-}
-
 proc run_check {args} {
     set errors [file join $::work stderr.txt]
     set status 0

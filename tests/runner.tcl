@@ -57,6 +57,17 @@ proc newt::runner::parse {name output} {
     return $results
 }
 
+# Lines a test file prints for the log, marked "report: "
+proc newt::runner::reports {output} {
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {^report: (.*)$} $line -> text]} {
+            lappend lines $text
+        }
+    }
+    return $lines
+}
+
 proc newt::runner::judge {results listed} {
     set passed 0
     set failed 0

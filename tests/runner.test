@@ -34,6 +34,10 @@ test runner-2.3 "a clean file gives one result per test" -body {
     newt::runner::parse demo $output
 } -result {{test:demo:demo-1 pass {}} {test:demo:demo-2 fail {}}}
 
+test runner-2.4 "marked lines are passed on for the log, and only those" -body {
+    newt::runner::reports "++++ demo-1 PASSED\nreport: sweep: 4 runs\nnoise\n report: indented\nreport: misses: 0"
+} -result {{sweep: 4 runs} {misses: 0}}
+
 test runner-3.1 "the pending list keeps only our test rows" -setup {
     set file [makeFile "# comment\nnewt:drc   reason\ntest:a:x   known miss\n\nplan:cell:y  not built\n" pending.txt]
 } -body {

@@ -11,25 +11,7 @@ if {![info exists env(NEWT_RUN_LOG)]} {
     set env(NEWT_RUN_LOG) [file join $work runs.txt]
 }
 set env(NEWT_STAGE) synth-test
-newt::ngspice::budget 20
-
-proc with_env {name value script} {
-    set saved [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
-    if {$value eq ""} {
-        unset -nocomplain ::env($name)
-    } else {
-        set ::env($name) $value
-    }
-    try {
-        uplevel 1 $script
-    } finally {
-        if {[llength $saved]} {
-            set ::env($name) [lindex $saved 0]
-        } else {
-            unset -nocomplain ::env($name)
-        }
-    }
-}
+newt::ngspice::budget 4
 
 # Networks under test
 set and_net [newt::synth::dvl 0001]
@@ -44,76 +26,6 @@ set static_nand [dict create table 1110 inputs {A B} branches {
     {type pmos gates A source VDD}
     {type pmos gates B source VDD}
 }]
-
-# Stepped bench: the vectors follow in index order, one period each, and
-# every output is read 100 ps before the next step.
-set bench_period 1000
-set bench_load 5f
-
-proc level_bench {corner networks} {
-    set period $::bench_period
-    set vdd [dict get [newt::ngspice::corner $corner] vdd]
-    set deck "* synth level bench\n[join [newt::ngspice::model_lines $corner] \n]\n"
-    foreach {name net} $networks {
-        append deck [newt::synth::subckt $net $name]
-    }
-    append deck "VDD VDD 0 $vdd\nVSS VSS 0 0\n"
-
-    set inputs [dict get [lindex $networks 1] inputs]
-    set vectors [expr {1 << [llength $inputs]}]
-    foreach literal [newt::synth::literals $inputs] {
-        set points {}
-        for {set vector 0} {$vector < $vectors} {incr vector} {
-            set level [expr {[newt::synth::literal_value $literal $inputs $vector] ? $vdd : 0}]
-            set start [expr {$vector * $period}]
-            if {$vector == 0} {
-                lappend points 0 $level
-            } else {
-                lappend points ${start}p $previous [expr {$start + 20}]p $level
-            }
-            set previous $level
-        }
-        lappend points [expr {$vectors * $period}]p $level
-        append deck "V$literal $literal 0 PWL([join $points])\n"
-    }
-
-    foreach {name net} $networks {
-        set ports [newt::synth::ports $net]
-        append deck "X$name out_$name [lrange $ports 1 end] $name\n"
-        append deck "C$name out_$name 0 $::bench_load\n"
-    }
-
-    append deck ".control\ntran 10p [expr {$vectors * $period}]p\n"
-    set reads {}
-    set expected {}
-    foreach {name net} $networks {
-        set vector 0
-        foreach value [dict get [newt::synth::parse_table [dict get $net table]] values] {
-            set read ${name}_$vector
-            append deck "meas tran $read find v(out_$name) at=[expr {($vector + 1) * $period - 100}]p\n"
-            lappend reads $read
-            dict set expected $read $value
-            incr vector
-        }
-    }
-    append deck "print [join $reads]\n.endc\n.end\n"
-    return [dict create deck $deck expected $expected vdd $vdd]
-}
-
-proc bench_levels {folder bench} {
-    set output [newt::ngspice::run $folder [dict get $bench deck]]
-    return [newt::ngspice::print_values $output [dict keys [dict get $bench expected]]]
-}
-
-proc swing_misses {bench levels} {
-    set misses {}
-    dict for {read value} [dict get $bench expected] {
-        if {![newt::ngspice::full_swing [dict get $levels $read] $value [dict get $bench vdd]]} {
-            lappend misses $read [dict get $levels $read]
-        }
-    }
-    return $misses
-}
 
 # Truth tables
 test synth-1.1 "the AND2 table reads A as the most significant bit" -body {
@@ -189,9 +101,9 @@ test synth-2.6 "an unknown cover fails" -body {
     newt::synth::dvl 0001 -cover smallest
 } -returnCodes error -result {unknown DVL cover "smallest"; expected largest or split}
 
-test synth-2.7 "the split cover is not built yet" -body {
-    newt::synth::dvl 0001 -cover split
-} -returnCodes error -result {DVL cover "split" is not built yet; use -cover largest}
+test synth-2.7 "the split cover of AND2 is a pull-down for B low and a pass pair for B high" -body {
+    dict get [newt::synth::dvl 0001 -cover split] branches
+} -result {{type nmos gates B source A} {type nmos gates B_N source VSS} {type pmos gates B_N source A}}
 
 test synth-2.8 "a garbled table fails in the builder" -body {
     newt::synth::dvl 00a1
@@ -448,24 +360,194 @@ expected level "2" is not 0 or 1
 supply "0" is not a positive voltage
 supply "-" is not a positive voltage}
 
-# Levels in ngspice
-test synth-8.1 "AND2 and NAND2 swing full on every vector at tt, in one run" -body {
-    set bench [level_bench tt [list and2 $and_net nand2 $nand_net]]
-    set before [newt::ngspice::count]
-    set levels [bench_levels [file join $work and-nand] $bench]
-    list [expr {[newt::ngspice::count] - $before}] [dict size $levels] [swing_misses $bench $levels]
-} -result {1 8 {}}
+# Split cover
+test synth-8.1 "the paper's example splits on C with one NMOS qualifier shared by two pull-downs" -body {
+    set net [newt::synth::dvl 01000110 -cover split]
+    list [dict get $net branches] [newt::synth::count $net]
+} -result {{{type nmos gates C source B_N} {type nmos gates {C_N {A_N B_N}} source VSS} {type pmos gates {C B_N} source A} {type pmos gates C_N source B_N}} {nmos 4 pmos 3 terminations 3}}
 
-# Hand figure for AB = 11 with only the NMOS half of the AND's pass pair: an
-# NMOS passing a 1 stops near VDD minus its threshold. The 10 % limit at
-# VDD = 1.2 V is 1.08 V, so any threshold above 0.12 V (and the body effect of
-# a source near VDD raises it further) leaves the level below the limit,
-# while it stays a logic 1 above VDD/2.
-test synth-8.2 "the level check flags the threshold drop of a lone NMOS half" -body {
-    set bench [level_bench tt [list nmos_half $nmos_half_and]]
-    set levels [bench_levels [file join $work nmos-half] $bench]
-    set high [dict get $levels nmos_half_3]
-    list [dict keys [swing_misses $bench $levels]] [expr {$high > 0.6 && $high < 1.08}]
-} -result {nmos_half_3 1}
+test synth-8.2 "a function that ignores C splits into the two-input network without C" -body {
+    list [dict get [newt::synth::dvl 00000011 -cover split] branches] \
+        [dict get [newt::synth::dvl 00000011 -cover largest] branches]
+} -result {{{type nmos gates A_N source VSS} {type nmos gates B_N source VSS} {type pmos gates B_N source A}} {{type nmos gates A_N source VSS} {type nmos gates B_N source VSS} {type pmos gates B_N source A}}}
+
+test synth-8.3 "constants and single literals in both covers" -body {
+    set rows {}
+    foreach table {0000 1111 0011 1010 01} {
+        foreach cover {largest split} {
+            lappend rows "$table $cover: [dict get [newt::synth::dvl $table -cover $cover] branches]"
+        }
+    }
+    join $rows \n
+} -result {0000 largest: {type nmos gates A source VSS} {type nmos gates A_N source VSS}
+0000 split: {type nmos gates A source VSS} {type nmos gates A_N source VSS}
+1111 largest: {type pmos gates A source VDD} {type pmos gates A_N source VDD}
+1111 split: {type pmos gates A source VDD} {type pmos gates A_N source VDD}
+0011 largest: {type nmos gates A_N source VSS} {type pmos gates A_N source VDD}
+0011 split: {type nmos gates A_N source VSS} {type pmos gates A_N source VDD}
+1010 largest: {type nmos gates B source VSS} {type pmos gates B source VDD}
+1010 split: {type nmos gates B source VSS} {type pmos gates B source VDD}
+01 largest: {type nmos gates A_N source VSS} {type pmos gates A_N source VDD}
+01 split: {type nmos gates A_N source VSS} {type pmos gates A_N source VDD}}
+
+# DPL, CPL and static CMOS
+test synth-9.1 "DPL XOR2 covers each vector twice with even loads on A, A_N, B and B_N" -body {
+    set net [newt::synth::build 0110 -style dpl]
+    lassign [newt::synth::literal_loads [dict get $net branches] {A B}] gates sources
+    list [dict get $net branches] $gates $sources
+} -result {{{type nmos gates B_N source A} {type nmos gates B source A_N} {type pmos gates A source B} {type pmos gates A_N source B_N}} {1 1 1 1} {1 1 1 1}}
+
+test synth-9.2 "a DPL network with a vector that no PMOS branch conducts is refused" -body {
+    newt::synth::network dpl 0110 {
+        {type nmos gates A source B_N} {type nmos gates A_N source B} {type pmos gates B_N source A_N}
+    }
+} -returnCodes error -result {DPL network for table 0110 conducts through no PMOS branch at AB=00}
+
+test synth-9.3 "CPL AND2 drives NAND onto its pass node, NMOS only, and counts its inverter" -body {
+    set net [newt::synth::build 0001 -style cpl]
+    list [dict get $net branches] [newt::synth::count $net] \
+        [lrange [split [newt::synth::subckt $net cpl_and2] \n] 0 4]
+} -result {{{type nmos gates A_N source A_N} {type nmos gates A source B_N}} {nmos 3 pmos 1 terminations 2} {{.subckt cpl_and2 X A A_N B_N VDD VSS} {XN0 X_pass A_N A_N VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XN1 X_pass A B_N VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XN2 X X_pass VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XP0 X X_pass VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1}}}
+
+test synth-9.4 "CPL refuses a PMOS branch and a pass node at the output's own level" -body {
+    set messages {}
+    foreach branches {
+        {{type pmos gates A source B_N} {type nmos gates A_N source A_N}}
+        {{type nmos gates A source B} {type nmos gates A_N source A}}
+    } {
+        catch {newt::synth::network cpl 0001 $branches} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {network for table 0001, branch 1 is pmos; a CPL pass network is NMOS only
+network for table 0001 drives 0 onto its pass node at AB=00, where the output inverter needs 1}
+
+test synth-9.5 "static CMOS NAND2 is a series pull-down and a parallel pull-up" -body {
+    dict get [newt::synth::build 1110 -style cmos] branches
+} -result {{type nmos gates {A B} source VSS} {type pmos gates {{A B}} source VDD}}
+
+# Hand count of the paper's example F = B'C + ABC' in static CMOS: the
+# pull-up has a PMOS stack for each cube, 2 + 3 devices, and the pull-down is
+# the series of the two parallel groups (B, C') and (A', B', C), 5 devices.
+# All 10 gates take input signals and no source does, and the output meets
+# the 2 pull-up stacks and the 2 devices of the group at the output.
+test synth-9.6 "the static CMOS example by hand: 10 transistors, 10 gates, 0 sources, 4 on the output" -body {
+    set net [newt::synth::build 01000110 -style cmos]
+    list [dict get $net branches] [newt::synth::figures $net]
+} -result {{{type nmos gates {{B C_N} {A_N B_N C}} source VSS} {type pmos gates {A_N B_N C} source VDD} {type pmos gates {B C_N} source VDD}} {transistors 10 gates 10 sources 0 output 4 signals {A_N B B_N C C_N}}}
+
+test synth-9.7 "constants in static CMOS are ties to the rail" -body {
+    list [dict get [newt::synth::build 0000 -style cmos] branches] \
+        [dict get [newt::synth::build 11111111 -style cmos] branches]
+} -result {{{type nmos gates A source VSS} {type nmos gates A_N source VSS}} {{type pmos gates A source VDD} {type pmos gates A_N source VDD}}}
+
+# Complementarity and duality
+test synth-10.1 "the complement of DVL AND2 is DVL NAND2 and its dual is DVL OR2" -body {
+    set and [newt::synth::dvl 0001]
+    list [expr {[newt::synth::complement $and] eq [newt::synth::dvl 1110]}] \
+        [expr {[newt::synth::dual $and] eq [newt::synth::dvl 0111]}]
+} -result {1 1}
+
+test synth-10.2 "complement and dual twice give back every 2-input network of every style" -body {
+    set wrong {}
+    for {set code 0} {$code < 16} {incr code} {
+        set table [format %04b $code]
+        foreach options {{-style dvl} {-style dvl -cover split} {-style dpl} {-style cmos} {-style cpl}} {
+            set net [newt::synth::build $table {*}$options]
+            foreach operation {complement dual} {
+                set twice [newt::synth::$operation [newt::synth::$operation $net]]
+                if {$twice ne $net} {
+                    lappend wrong "$table $options $operation"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test synth-10.3 "the dual of a 3-input table inverts it read backwards" -body {
+    list [dict get [newt::synth::dual [newt::synth::dvl 01000110]] table] \
+        [dict get [newt::synth::dual [newt::synth::build 00000001 -style dpl]] table] \
+        [dict get [newt::synth::complement [newt::synth::build 00000001 -style cpl]] table]
+} -result {10011101 01111111 11111110}
+
+test synth-10.4 "DPL keeps its device types under both operations, DVL exchanges them" -body {
+    set dpl [newt::synth::build 0001 -style dpl]
+    set dvl [newt::synth::dvl 0001]
+    list [lmap branch [dict get [newt::synth::complement $dpl] branches] {dict get $branch type}] \
+        [lmap branch [dict get [newt::synth::dual $dpl] branches] {dict get $branch type}] \
+        [lmap branch [dict get [newt::synth::complement $dvl] branches] {dict get $branch type}]
+} -result {{nmos nmos pmos pmos} {nmos nmos pmos pmos} {nmos pmos pmos}}
+
+# Builder
+test synth-11.1 "the builder refuses a network that drives opposite values" -body {
+    newt::synth::network dvl 0001 {
+        {type nmos gates A_N source VSS} {type nmos gates B_N source VSS}
+        {type pmos gates B_N source A} {type pmos gates A_N source VDD}
+    }
+} -returnCodes error -result {network for table 0001 drives opposite values onto the output at AB=10}
+
+test synth-11.2 "garbled tables, wrong lengths, unknown styles, covers and options fail clearly" -body {
+    set messages {}
+    foreach arguments {
+        {01x0}
+        {00000}
+        {000000000}
+        {0001 -style ptl}
+        {0001 -cover widest}
+        {0001 -style dpl -cover split}
+        {0001 -balance on}
+        {0001 -style}
+    } {
+        catch {newt::synth::build {*}$arguments} message
+        lappend messages $message
+    }
+    catch {newt::synth::network ptl 0001 {}} message
+    lappend messages $message
+    join $messages \n
+} -result {truth table "01x0" holds a character other than 0 and 1
+truth table "00000" has 5 entries; expected 2, 4 or 8
+truth table "000000000" has 9 entries; expected 2, 4 or 8
+unknown style "ptl"; expected one of dvl dpl cmos cpl
+unknown DVL cover "widest"; expected largest or split
+a cover is chosen for DVL only; style dpl takes no -cover
+newt::synth::build: unknown option "-balance"; expected -style or -cover
+usage: newt::synth::build table ?-style dvl|dpl|cmos|cpl? ?-cover largest|split?
+unknown style "ptl"; expected one of dvl dpl cmos cpl}
+
+test synth-11.3 "stages that are empty or repeat a gate fail" -body {
+    set messages {}
+    foreach gates {{A {}} {{A A}}} {
+        catch {newt::synth::check [dict create table 0001 inputs {A B} \
+            branches [list [dict create type nmos gates $gates source VSS]]]} message
+        lappend messages $message
+    }
+    join $messages \n
+} -result {network for table 0001, branch 0 has an empty stage
+network for table 0001, branch 0 repeats a gate within the stage {A A}}
+
+# Covers and balance
+test synth-12.1 "the cheapest cover wins whichever order the candidates come in" -body {
+    set candidates {{3 1} {12 1} {15 3} {1 1} {2 1}}
+    list [newt::synth::cheapest_covers $candidates 15] \
+        [newt::synth::cheapest_covers [lreverse $candidates] 15]
+} -result {{{0 1}} {{3 4}}}
+
+test synth-12.2 "ties on size go to fewer candidates, and every tie is kept" -body {
+    list [newt::synth::cheapest_covers {{3 1} {12 1} {15 2}} 15] \
+        [newt::synth::cheapest_covers {{3 1} {12 1} {5 1} {10 1}} 15]
+} -result {2 {{0 1} {2 3}}}
+
+test synth-12.3 "load spread reads the widest gap in both orders" -body {
+    list [newt::synth::load_spread {{2 0 1 1} {0 0 0 0}} {{0 0 0 0} {1 1 1 1}}] \
+        [newt::synth::load_spread {{0 0 0 0} {1 1 1 1}} {{2 0 1 1} {0 0 0 0}}] \
+        [newt::synth::load_spread {{1 3 2 2} {0 1 0 0}} {{0 0 0 0} {0 0 0 0}}]
+} -result {2 2 3}
+
+# Series-parallel netlists
+test synth-13.1 "a shared qualifier writes one device above a parallel stage" -body {
+    set net [newt::synth::dvl 01000110 -cover split]
+    lrange [split [newt::synth::subckt $net split] \n] 0 8
+} -result {{.subckt split X A A_N B_N C C_N VDD VSS} {XN0 X C B_N VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XN1 X C_N X_n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XN2 X_n1 A_N VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XN3 X_n1 B_N VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1} {XP0 X C X_n2 VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1} {XP1 X_n2 B_N A VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1} {XP2 X C_N B_N VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1} .ends}
 
 cleanupTests
