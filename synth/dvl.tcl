@@ -364,8 +364,7 @@ proc newt::synth::lowest_bit {mask} {
 proc newt::synth::split_cover {parsed} {
     set inputs [dict get $parsed inputs]
     set values [dict get $parsed values]
-    set best {}
-    set best_cost {}
+    set options {}
     foreach variable $inputs {
         set index [lsearch -exact $inputs $variable]
         set rest [lreplace $inputs $index $index]
@@ -380,13 +379,9 @@ proc newt::synth::split_cover {parsed} {
             lappend halves [half_branches $bits $rest]
         }
         set branches [join_halves $variable {*}$halves]
-        set cost [branches_cost $branches]
-        if {$best_cost eq "" || [compare_costs $cost $best_cost] < 0} {
-            set best $branches
-            set best_cost $cost
-        }
+        lappend options [list [branches_cost $branches] $branches]
     }
-    return $best
+    return [cheapest $options]
 }
 
 # Branches of one half, over the inputs left after the split; a branch with no
@@ -490,6 +485,20 @@ proc newt::synth::compare_counts {left right} {
         }
     }
     return 0
+}
+
+# Branches of the lowest cost among {cost branches} options
+proc newt::synth::cheapest {options} {
+    if {[llength $options] == 0} {
+        error "no network to choose from"
+    }
+    set best [lindex $options 0]
+    foreach option [lrange $options 1 end] {
+        if {[compare_costs [lindex $option 0] [lindex $best 0]] < 0} {
+            set best $option
+        }
+    }
+    return [lindex $best 1]
 }
 
 # Ties on transistors and terminations go to the cover whose sorted branch

@@ -167,23 +167,24 @@ proc newt::synth::dpl {table} {
         }
     }
 
-    set best {}
-    set best_cost {}
+    # the even load first, then the usual tie on branch keys
+    set options {}
+    set least {}
     foreach low $branches(nmos) low_loads $loads(nmos) {
         foreach high $branches(pmos) high_loads $loads(pmos) {
             set spread [load_spread $low_loads $high_loads]
-            if {$best_cost ne "" && $spread > [lindex $best_cost 0]} {
+            if {$least ne "" && $spread > $least} {
                 continue
             }
-            set both [concat $low $high]
-            set cost [list $spread 0 [lindex [branches_cost $both] 2]]
-            if {$best_cost eq "" || [compare_costs $cost $best_cost] < 0} {
-                set best $both
-                set best_cost $cost
+            if {$least eq "" || $spread < $least} {
+                set least $spread
+                set options {}
             }
+            set both [concat $low $high]
+            lappend options [list [list $spread 0 [lindex [branches_cost $both] 2]] $both]
         }
     }
-    return [network dpl $table $best]
+    return [network dpl $table [cheapest $options]]
 }
 
 # CPL
@@ -196,17 +197,11 @@ proc newt::synth::cpl {table} {
     set complement [lmap value [dict get $parsed values] {expr {1 - $value}}]
     set cubes [pass_cubes $complement $inputs]
     set covers [pass_covers $cubes [expr {(1 << [llength $complement]) - 1}]]
-    set best {}
-    set best_cost {}
-    foreach cover $covers {
+    set options [lmap cover $covers {
         set branches [pass_branches $cubes $cover nmos]
-        set cost [branches_cost $branches]
-        if {$best_cost eq "" || [compare_costs $cost $best_cost] < 0} {
-            set best $branches
-            set best_cost $cost
-        }
-    }
-    return [network cpl $table $best]
+        list [branches_cost $branches] $branches
+    }]
+    return [network cpl $table [cheapest $options]]
 }
 
 # Static CMOS

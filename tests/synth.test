@@ -544,6 +544,12 @@ test synth-12.3 "load spread reads the widest gap in both orders" -body {
         [newt::synth::load_spread {{1 3 2 2} {0 1 0 0}} {{0 0 0 0} {0 0 0 0}}]
 } -result {2 2 3}
 
+test synth-12.4 "the cheapest option wins in both orders, and no option is an error" -body {
+    set options {{{4 1 b} four} {{3 2 z} three} {{3 2 a} first}}
+    list [newt::synth::cheapest $options] [newt::synth::cheapest [lreverse $options]] \
+        [catch {newt::synth::cheapest {}} message] $message
+} -result {first first 1 {no network to choose from}}
+
 # Series-parallel netlists
 test synth-13.1 "a shared qualifier writes one device above a parallel stage" -body {
     set net [newt::synth::dvl 01000110 -cover split]
