@@ -60,7 +60,7 @@ $(EXTRACTED): build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice $(C
 # Reports
 reports: $(REPORTS)
 
-build/reports/paper_example.md: study/paper_example.tcl $(SYNTH_SOURCES) | kit
+build/reports/paper_example.md: study/paper_example.tcl $(SYNTH_SOURCES)
 	tclsh study/paper_example.tcl
 
 # make test writes this report as well, so after make test it is current

@@ -152,6 +152,11 @@ proc newt::sweep::levels {entries output} {
     return $levels
 }
 
+# Networks that are the same circuit share this key
+proc newt::sweep::circuit {net} {
+    return [list [dict get $net inputs] [dict get $net style] [dict get $net branches]]
+}
+
 # Batches of one input count, run side by side
 #
 # Identical circuits, such as a DVL network that both covers give, are
@@ -163,8 +168,7 @@ proc newt::sweep::run {entries folder} {
     set twins {}
     set groups {}
     foreach entry $entries {
-        set net [lindex $entry 3]
-        set key [list [dict get $net inputs] [dict get $net style] [dict get $net branches]]
+        set key [circuit [lindex $entry 3]]
         if {![dict exists $twins $key]} {
             dict set twins $key 1
             dict lappend groups [lindex $entry 0] $entry
@@ -187,16 +191,13 @@ proc newt::sweep::run {entries folder} {
     set simulated {}
     foreach batch $batches output $outputs {
         foreach entry $batch network [levels $batch $output] {
-            set net [lindex $entry 3]
-            dict set simulated [list [dict get $net inputs] [dict get $net style] \
-                [dict get $net branches]] $network
+            dict set simulated [circuit [lindex $entry 3]] $network
         }
     }
     set records {}
     foreach entry $entries {
         lassign $entry count table form net
-        set network [dict get $simulated [list [dict get $net inputs] [dict get $net style] \
-            [dict get $net branches]]]
+        set network [dict get $simulated [circuit $net]]
         set vector 0
         foreach level $network {
             lappend records [list $count $table $form $vector [string index $table $vector] $level]
