@@ -44,10 +44,10 @@ Identical circuits, such as a table for which both DVL covers give the same netw
 | ngspice runs | 25 |
 | 2-input networks passing | 240 of 240 |
 | 3-input networks passing | 1,024 of 1,024 (100 %) |
-| ngspice processor time | 66 to 76 core-seconds |
-| Building the networks in Tcl | 6 to 7 s |
+| ngspice processor time | 63 to 76 core-seconds |
+| Building the networks in Tcl | 4 to 7 s |
 
-The counts and pass rates come from `reports/generator_sweep.txt`, which the sweep writes. The times come from the `make test` runs of this change on an 8-core machine, the last clean-clone CI run among them, which took 69.8 core-seconds in ngspice and 15.7 s in all. The sweep prints its own figures and every miss in the test log.
+The counts and pass rates come from `reports/generator_sweep.txt`, which the sweep writes. The times come from the `make test` runs of this change on an 8-core machine. Its five clean-clone CI runs took 63.0 to 73.5 core-seconds in ngspice and 13.9 to 17.5 s in all. The sweep prints its own figures and every miss in the test log.
 
 One network is read a second way. `tests/cases/paper_example_split.sp` holds the split DVL network of the paper's example, written by hand, with each input vector in its own copy tied to the rails and its output started at the wrong rail. Its eight levels agree with the sweep's within 60 mV, a margin that a threshold drop or a swapped rail would exceed. A lone NMOS half and a network with swapped rails are also run through the sweep's own deck and judge, and both show as misses.
 
