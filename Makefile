@@ -3,6 +3,11 @@ CELLS = newt_and2_1
 CONFIG = signoff/newt.toml
 RUNS = build/runs
 
+# Characterisation stops past this many ngspice runs: for each cell and
+# corner one deck per input slew for every input and side state that moves an
+# output, one for pin capacitance and one for leakage. newt_and2_1 takes 12.
+CHARACTERISE_RUNS = 24
+
 SHELL = /bin/bash
 .SHELLFLAGS = -euo pipefail -c
 .DELETE_ON_ERROR:
@@ -13,18 +18,21 @@ SCHEMATICS = $(CELLS:%=build/schematic/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
-REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt
+REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt build/reports/kit_compare.md
+LIBERTY = build/lib/newt_tt_1p20V_25C.lib build/lib/newt_ss_1p08V_125C.lib
+VERILOG = build/verilog/newt.v
 
 SYNTH_SOURCES = $(wildcard synth/*.tcl)
 MAGIC_SOURCES = $(wildcard magic/*)
 TEMPLATE = tech/template.tcl
+CHARACTERISER = char/characterise.tcl char/ngspice.tcl $(wildcard char/[a-z]*.tcl)
 
 # Every ngspice run appends a line to NEWT_RUN_LOG. Each stage has its own
 # log, emptied when the stage starts, so a count covers one make run.
 stage = NEWT_STAGE=$(1) NEWT_RUN_LOG=$(CURDIR)/$(RUNS)/$(1).txt
 start = mkdir -p $(RUNS) && rm -f $(RUNS)/$(1).txt && : > $(RUNS)/$(1).txt
 
-.PHONY: all test views-build views-start reports summary signoff views clean kit
+.PHONY: all test views-build views-start lib reports summary signoff views clean kit
 
 all: summary signoff
 
@@ -34,7 +42,9 @@ kit:
 	@if [[ ! -d "$$PDK_ROOT/ihp-sg13g2" ]]; then echo "make: PDK_ROOT ($$PDK_ROOT) holds no ihp-sg13g2 folder" >&2; exit 1; fi
 
 # Unit tests
-test: kit
+# tests/char_check.test compares the built Liberty with a hand-written deck,
+# so the tests need the characterised views.
+test: kit lib
 	$(call start,test)
 	$(call stage,test) tclsh tests/all.tcl $(TESTS)
 
@@ -57,11 +67,25 @@ $(LEFS): build/lef/%.lef: cells/$$*/$$*.mag $(MAGIC_SOURCES) $(TEMPLATE) | views
 $(EXTRACTED): build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice $(CONFIG) spec/newt.limits.toml | views-start
 	$(call stage,views) signoff extract $(CONFIG) $*
 
+# Liberty and Verilog
+lib: $(LIBERTY) $(VERILOG)
+
+$(LIBERTY) &: $(EXTRACTED) $(LEFS) $(CHARACTERISER) $(CELLS:%=cells/%/cell.tcl) $(SYNTH_SOURCES) spec/newt.limits.toml | kit
+	$(call start,char)
+	$(call stage,char) tclsh char/characterise.tcl -runs $(CHARACTERISE_RUNS) $(CELLS)
+
+$(VERILOG): build/lib/newt_tt_1p20V_25C.lib verilog/make_verilog.tcl char/liberty_reader.tcl
+	mkdir -p $(@D)
+	tclsh verilog/make_verilog.tcl $< $@
+
 # Reports
 reports: $(REPORTS)
 
 build/reports/paper_example.md: study/paper_example.tcl $(SYNTH_SOURCES)
 	tclsh study/paper_example.tcl
+
+build/reports/kit_compare.md: study/kit_compare.tcl char/liberty_reader.tcl $(LIBERTY)
+	tclsh study/kit_compare.tcl
 
 # make test writes this report as well, so after make test it is current
 build/reports/generator_sweep.txt: tests/sweep.test tests/cases/paper_example_split.sp $(SYNTH_SOURCES) char/ngspice.tcl | kit
@@ -73,16 +97,19 @@ summary: views-build
 	tclsh cells/summary.tcl $(CELLS)
 
 # Sign-off
-signoff: views-build reports
+signoff: views-build lib reports
 	$(call start,signoff)
 	$(call stage,signoff) signoff run $(CONFIG)
 
 # Committed views
-views: $(SCHEMATICS) $(LEFS) $(REPORTS)
+views: $(SCHEMATICS) $(LEFS) $(LIBERTY) $(VERILOG) $(REPORTS)
 	for cell in $(CELLS); do \
 		cp build/schematic/$$cell.spice cells/$$cell/$$cell.spice; \
 		cp build/lef/$$cell.lef lef/$$cell.lef; \
 	done
+	mkdir -p lib
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/newt.v
 	cp $(REPORTS) reports/
 
 clean:

@@ -384,6 +384,13 @@ proc newt::ngspice::child_seconds {{stat /proc/self/stat}} {
 }
 
 # Reading results
+#
+# Tcl takes nan and inf as doubles, and ngspice prints both after a failed
+# measurement, so a number here is a finite decimal one.
+proc newt::ngspice::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 proc newt::ngspice::print_values {output names} {
     set values {}
     foreach line [split $output \n] {
@@ -398,7 +405,7 @@ proc newt::ngspice::print_values {output names} {
             error "ngspice output has no printed value for $name"
         }
         set value [dict get $values $key]
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "ngspice printed \"$value\" for $name, not a number"
         }
         dict set result $name $value

@@ -1,0 +1,129 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root synth] [file join $root char]
+package require newt::synth
+package require newt::ngspice
+package require newt::char
+
+proc fail {message} {
+    puts stderr "characterise: $message"
+    exit 1
+}
+
+# Arguments
+set usage "usage: tclsh char/characterise.tcl -runs COUNT ?-corner NAME? CELL ..."
+set runs ""
+set only_corners {}
+set cells {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set argument [lindex $argv $index]
+    switch -- $argument {
+        -runs {
+            set runs [lindex $argv [incr index]]
+        }
+        -corner {
+            lappend only_corners [lindex $argv [incr index]]
+        }
+        default {
+            if {[string index $argument 0] eq "-"} {
+                fail "unknown option $argument; $usage"
+            }
+            lappend cells $argument
+        }
+    }
+}
+if {$runs eq "" || [llength $cells] == 0} {
+    fail $usage
+}
+
+set command "tclsh char/characterise.tcl"
+set build [file join $root build]
+
+if {[catch {
+    newt::ngspice::budget $runs
+
+    # Corners and the kit's conventions for each
+    set corners [newt::char::spec_corners [file join $root spec newt.limits.toml]]
+    if {[llength $only_corners]} {
+        set corners [lmap name $only_corners {newt::char::find_corner $corners $name}]
+    }
+    set settings {}
+    foreach corner $corners {
+        set kit_file [newt::char::kit_liberty_file $corner]
+        set header [newt::char::kit_header $kit_file $corner]
+        set index [newt::char::kit_index $kit_file]
+        newt::char::check_index $newt::char::slews [dict get $index index_1] "input slew"
+        newt::char::check_index $newt::char::loads [dict get $index index_2] "load"
+        dict set settings [dict get $corner name] [dict create header $header thresholds [newt::char::thresholds $header]]
+    }
+
+    # Cells
+    set models {}
+    foreach cell $cells {
+        set description [newt::synth::read_cell [file join $root cells $cell cell.tcl]]
+        if {[dict get $description name] ne $cell} {
+            error "cells/$cell/cell.tcl names the cell \"[dict get $description name]\""
+        }
+        foreach file [list [file join $build extracted $cell.spice] [file join $build lef $cell.lef]] {
+            if {![file readable $file]} {
+                error "$file is missing; make views-build writes it"
+            }
+        }
+        dict set models $cell [newt::char::cell_model $description]
+    }
+
+    # Runs, one batch for each cell and corner
+    set texts {}
+    set costs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set thresholds [dict get $settings $name thresholds]
+        set cell_texts {}
+        foreach cell $cells {
+            set model [dict get $models $cell]
+            set folder [file join $build char $name $cell]
+            file delete -force $folder
+            set plan [newt::char::plan $model $corner [file join $build extracted $cell.spice] $folder $thresholds]
+            set jobs [dict get $plan jobs]
+
+            set before [newt::ngspice::child_seconds]
+            set started [clock milliseconds]
+            set outputs [newt::ngspice::run_batch $jobs]
+            set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+            set seconds [expr {[newt::ngspice::child_seconds] - $before}]
+
+            # Measurements
+            set results {}
+            set leakage ""
+            foreach measure [dict get $plan measures] {
+                if {[dict get $measure kind] eq "leakage"} {
+                    set position [lsearch -exact [lmap {folder deck} $jobs {set folder}] [dict get $measure folder]]
+                    set leakage [newt::char::leakage_values [lindex $outputs $position] $model $corner]
+                    continue
+                }
+                dict set results [newt::char::result_key $measure] [newt::char::measure $measure $model $corner $thresholds]
+            }
+            set tables [newt::char::assemble $model $corner $results $leakage]
+            lappend cell_texts [newt::char::cell_lines $model $tables [newt::char::lef_area [file join $build lef $cell.lef]]]
+            puts [format "characterise: %s at %s, %d ngspice runs, %.1f core-seconds, %.1f s wall" \
+                $cell $name [expr {[llength $jobs] / 2}] $seconds $wall]
+            lappend costs [list $cell $name [expr {[llength $jobs] / 2}] $seconds $wall]
+        }
+
+        # Library
+        set library [file rootname [file tail [dict get $corner lib]]]
+        set text [newt::char::library_text $library [dict get $settings $name header] $cell_texts $command]
+        set target [file join $build lib $library.lib]
+        file mkdir [file dirname $target]
+        set fh [open $target w]
+        fconfigure $fh -translation lf
+        puts -nonewline $fh $text
+        close $fh
+        puts "characterise: wrote $target"
+    }
+    lassign [newt::ngspice::allowance] used allowed
+    puts "characterise: $used ngspice runs of a stated $allowed"
+} message]} {
+    fail $message
+}

@@ -1,0 +1,72 @@
+source [file join [file dirname [info script]] common.tcl]
+package require newt::ngspice
+package require newt::liberty
+
+set work [file join $::root build tests char_check]
+file delete -force $work
+file mkdir $work
+set env(NEWT_RUN_LOG) [file join $work runs.txt]
+set env(NEWT_STAGE) char-check
+newt::ngspice::budget 1
+
+set liberty [file join $::root build lib newt_tt_1p20V_25C.lib]
+set netlist [file join $::root build extracted newt_and2_1.spice]
+
+proc read_file {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Table entry at one index point of a timing group's table
+proc entry {table slew load} {
+    set row [lsearch -exact -real [dict get $table index_1] $slew]
+    set column [lsearch -exact -real [dict get $table index_2] $load]
+    if {$row < 0 || $column < 0} {
+        error "the table has no point at slew $slew and load $load"
+    }
+    return [lindex [dict get $table values] $row $column]
+}
+
+proc arc_table {cell output input type} {
+    set timings [newt::liberty::timings [newt::liberty::pin $cell $output] $input]
+    if {[llength $timings] != 1} {
+        error "$output has [llength $timings] timing groups from $input, expected one"
+    }
+    return [newt::liberty::table [lindex $timings 0] $type]
+}
+
+# tests/cases/and2_second_deck.sp is written by hand and measured by
+# ngspice's own meas, apart from char/. A rising and a falling output of one
+# input edge differ by about a third at this point, so a swapped edge or a
+# factor of 2 lies far outside 2 %.
+test char-check-1.1 "A to X rising and A to X_N falling at the middle point agree with a hand-written deck" -body {
+    set deck [string map [list {$PDK_ROOT} $env(PDK_ROOT) {$NETLIST} $netlist] \
+        [read_file [file join $::root tests cases and2_second_deck.sp]]]
+    set output [newt::ngspice::run [file join $work hand] $deck]
+    set ::hand [newt::ngspice::print_values $output {rise_delay fall_delay capacitance_low capacitance_high}]
+
+    set cell [newt::liberty::cell [newt::liberty::read $liberty] newt_and2_1]
+    set rise [entry [arc_table $cell X A cell_rise] 0.3294 0.0648]
+    set fall [entry [arc_table $cell X_N A cell_fall] 0.3294 0.0648]
+    set apart {}
+    foreach {name table seconds} [list rise $rise [dict get $::hand rise_delay] fall $fall [dict get $::hand fall_delay]] {
+        set measured [expr {$seconds * 1e9}]
+        if {abs($table - $measured) > 0.02 * $measured} {
+            lappend apart $name $table $measured
+        }
+    }
+    set apart
+} -result {}
+
+# The Liberty's rise capacitance of A is the mean over B low and B high at
+# the first table point, which the same deck measures as charge over swing.
+test char-check-1.2 "the rising capacitance of A agrees with the charge in the hand-written deck" -body {
+    set cell [newt::liberty::cell [newt::liberty::read $liberty] newt_and2_1]
+    set table [newt::liberty::attribute [newt::liberty::pin $cell A] rise_capacitance]
+    set measured [expr {([dict get $::hand capacitance_low] + [dict get $::hand capacitance_high]) / 2 * 1e12}]
+    expr {abs($table - $measured) <= 0.02 * $measured ? "agree" : "table $table pF, hand $measured pF"}
+} -result agree
+
+cleanupTests
