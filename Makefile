@@ -3,10 +3,11 @@ CELLS = newt_and2_1
 CONFIG = signoff/newt.toml
 RUNS = build/runs
 
-# Characterisation stops past this many ngspice runs: for each cell and
-# corner one deck per input slew for every input and side state that moves an
-# output, one for pin capacitance and one for leakage. newt_and2_1 takes 12.
-CHARACTERISE_RUNS = 24
+# Characterisation stops past this many ngspice runs. Each cell and corner
+# takes one deck per input slew for every input and side state that moves an
+# output, one deck for every input and side state that moves none, one for
+# pin capacitance and one for leakage. newt_and2_1 takes 14.
+CHARACTERISE_RUNS = 28
 
 SHELL = /bin/bash
 .SHELLFLAGS = -euo pipefail -c

@@ -58,6 +58,35 @@ proc newt::char::plan {model corner netlist folder thresholds} {
         }
     }
 
+    # Energy of input edges that move no output
+    #
+    # The load plays no part, so one deck holds every slew at the first load.
+    foreach unit [units $model] {
+        if {[llength [dict get $unit outputs]]} {
+            continue
+        }
+        set input [dict get $unit input]
+        set side [dict get $unit side]
+        set run_folder [file join $folder ${input}_[side_code $side]_passive]
+        set farads [expr {[lindex $loads 0] * 1e-12}]
+        set runs {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set duration [ramp_time [lindex $slews $i] $thresholds]
+            set stop [window $corner [lindex $loads 0] $duration]
+            foreach edge {rise fall} {
+                set from [expr {$edge eq "rise" ? 0.0 : $vdd}]
+                set sources [dict merge [side_sources $side $vdd] [list $input [ramp $from [expr {$vdd - $from}] $ramp_start $duration]]]
+                set file slew${i}_$edge.txt
+                lappend runs [dict create sources $sources loads [same_loads $model $farads] stop $stop file $file]
+                lappend measures [dict create kind passive cell $cell corner [dict get $corner name] \
+                    input $input side $side outputs {} slew $i load 0 farads $farads edge $edge \
+                    duration $duration stop $stop file [file join $run_folder $file]]
+            }
+        }
+        set title "$cell $input with [state_label $side], which moves no output, at [dict get $corner name]"
+        lappend jobs $run_folder [deck $title $corner $model $netlist $runs]
+    }
+
     # Pin capacitance
     lassign $capacitance_point i j
     set duration [ramp_time [lindex $slews $i] $thresholds]
@@ -141,6 +170,16 @@ proc newt::char::measure {measure model corner thresholds} {
         }
         dict set result delay $output [expr {($output_time - $input_time) * 1e9}]
         dict set result transition $output [expr {$slew * 1e9}]
+    }
+
+    # Outputs that the edge must not move end where they started
+    if {[llength [dict get $measure outputs]] == 0} {
+        foreach output [dict get $model outputs] {
+            set values [dict get $waveform v([string tolower $output])]
+            if {abs([lindex $values end] - [lindex $values 0]) > $settle_margin * $vdd} {
+                error "$where: $output moves from [format %.4f [lindex $values 0]] V to [format %.4f [lindex $values end]] V on an edge that should move no output"
+            }
+        }
     }
 
     # Energy and charge
@@ -326,12 +365,35 @@ proc newt::char::assemble {model corner results leakage} {
         dict lappend power [list $output $input] $group
     }
 
-    return [dict create pins $pins timing $timing power $power leakage $leakage]
+    # Energy of edges that move no output, by input and state
+    set passive {}
+    foreach unit [units $model] {
+        if {[llength [dict get $unit outputs]]} {
+            continue
+        }
+        set input [dict get $unit input]
+        set side [dict get $unit side]
+        set group [dict create side $side]
+        foreach edge {rise fall} {
+            set row {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set key [list passive $input $side [list $i 0] $edge]
+                if {![dict exists $results $key]} {
+                    error "$cell at [dict get $corner name]: no run for $input [edge_word $edge] with [state_label $side] at slew $i"
+                }
+                lappend row [dict get $results $key energy]
+            }
+            dict set group ${edge}_power $row
+        }
+        dict lappend passive $input $group
+    }
+
+    return [dict create pins $pins timing $timing power $power passive $passive leakage $leakage]
 }
 
 proc newt::char::result_key {measure} {
-    if {[dict get $measure kind] eq "point"} {
-        return [list point [dict get $measure input] [dict get $measure side] \
+    if {[dict get $measure kind] in {point passive}} {
+        return [list [dict get $measure kind] [dict get $measure input] [dict get $measure side] \
             [list [dict get $measure slew] [dict get $measure load]] [dict get $measure edge]]
     }
     return [list capacitance [dict get $measure input] [dict get $measure side] {} [dict get $measure edge]]

@@ -211,8 +211,20 @@ proc newt::char::cell_lines {model cell area} {
             "      rise_capacitance_range ([value [tcl::mathfunc::min {*}$rise]], [value [tcl::mathfunc::max {*}$rise]]);" \
             "      fall_capacitance : [value [mean $fall]];" \
             "      fall_capacitance_range ([value [tcl::mathfunc::min {*}$fall]], [value [tcl::mathfunc::max {*}$fall]]);" \
-            "      max_transition : [value [lindex $newt::char::slews end]];" \
-            "    \}"
+            "      max_transition : [value [lindex $newt::char::slews end]];"
+        if {[dict exists $cell passive $input]} {
+            foreach group [dict get $cell passive $input] {
+                lappend lines "      internal_power () \{" "        when : \"[when [dict get $group side]]\";"
+                foreach name {rise_power fall_power} {
+                    lappend lines "        $name (passive_energy_template_5) \{" \
+                        "          index_1 (\"[join $newt::char::slews {, }]\");" \
+                        "          values (\"[join [lmap number [dict get $group $name] {value $number}] {, }]\");" \
+                        "        \}"
+                }
+                lappend lines "      \}"
+            }
+        }
+        lappend lines "    \}"
     }
 
     # Outputs
@@ -310,6 +322,10 @@ proc newt::char::library_text {name header cells command} {
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $slews {, }]\");" \
         "    index_2 (\"[join $loads {, }]\");" \
+        "  \}"
+    lappend lines "  power_lut_template (passive_energy_template_5) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    index_1 (\"[join $slews {, }]\");" \
         "  \}"
     foreach cell $cells {
         lappend lines {*}$cell

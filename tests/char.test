@@ -287,4 +287,92 @@ test char-9.2 "a missing state, a word for a value and a negative leakage fail" 
     set messages
 } -result {{ngspice output has no printed value for leakage_3} {ngspice printed "nan" for leakage_3, not a number} {newt_and2_1 at tt: leakage in A=0 B=1 reads -2e-10 W, below zero}}
 
+# Liberty of an XOR from made-up runs
+#
+# Every delay is 1 ns plus 0.1 ns per slew step and 0.01 ns per load step,
+# and the state with B high (or A high) is 0.5 ns slower except at the first
+# point, where it is 0.5 ns faster. The unconditional arc must follow the
+# slower state point by point, and each state keeps its own when arc.
+package require newt::liberty
+proc fake_results {model} {
+    set results {}
+    foreach unit [newt::char::units $model] {
+        set side [dict get $unit side]
+        set shift [expr {[lindex [dict values $side] 0] ? 0.5 : 0.0}]
+        for {set i 0} {$i < 5} {incr i} {
+            for {set j 0} {$j < 5} {incr j} {
+                set offset [expr {$i == 0 && $j == 0 ? -$shift : $shift}]
+                foreach edge {rise fall} {
+                    set delays {}
+                    set slews {}
+                    foreach {output sense} [dict get $unit outputs] {
+                        dict set delays $output [expr {1.0 + 0.1 * $i + 0.01 * $j + $offset}]
+                        dict set slews $output [expr {2.0 + $offset}]
+                    }
+                    dict set results [list point [dict get $unit input] $side [list $i $j] $edge] \
+                        [dict create delay $delays transition $slews energy 0.001 capacitance 0.002]
+                }
+            }
+        }
+        foreach edge {rise fall} {
+            dict set results [list capacitance [dict get $unit input] $side {} $edge] [dict create capacitance 0.002]
+        }
+    }
+    return $results
+}
+
+test char-10.1 "an XOR's unconditional arc holds the slower state at each point, beside a when arc for each" -body {
+    set leakage [lmap state [newt::char::states {A B}] {list $state 100.0}]
+    set tables [newt::char::assemble $xor2 $tt [fake_results $xor2] $leakage]
+    set header [newt::char::kit_header [newt::char::kit_liberty_file $tt] $tt]
+    set text [newt::char::library_text case_tt $header [list [newt::char::cell_lines $xor2 $tables 10.0]] "tclsh tests/char.test"]
+    set cell [newt::liberty::cell [newt::liberty::parse $text] case_xor2]
+    set found {}
+    foreach timing [newt::liberty::timings [newt::liberty::pin $cell X] A] {
+        set values [dict get [newt::liberty::table $timing cell_rise] values]
+        lappend found [newt::liberty::attribute $timing when -] [newt::liberty::attribute $timing timing_sense] \
+            [format %.2f [lindex $values 0 0]] [format %.2f [lindex $values 1 1]] \
+            [format %.2f [lindex [dict get [newt::liberty::table $timing rise_transition] values] 0 0]]
+    }
+    set found
+} -result {- non_unate 1.00 1.61 2.00 !B positive_unate 1.00 1.11 2.00 B negative_unate 0.50 1.61 1.50}
+
+test char-10.2 "an XOR's energy sits on X alone, with a when for each state" -body {
+    set leakage [lmap state [newt::char::states {A B}] {list $state 100.0}]
+    set tables [newt::char::assemble $xor2 $tt [fake_results $xor2] $leakage]
+    set header [newt::char::kit_header [newt::char::kit_liberty_file $tt] $tt]
+    set text [newt::char::library_text case_tt $header [list [newt::char::cell_lines $xor2 $tables 10.0]] "tclsh tests/char.test"]
+    set cell [newt::liberty::cell [newt::liberty::parse $text] case_xor2]
+    lmap output {X X_N} {
+        lmap power [newt::liberty::groups [newt::liberty::pin $cell $output] internal_power] {
+            list [newt::liberty::attribute $power related_pin] [newt::liberty::attribute $power when]
+        }
+    }
+} -result {{{A !B} {A B} {B !A} {B A}} {}}
+
+test char-10.3 "a value that is not a finite number never reaches the Liberty" -body {
+    set messages {}
+    foreach number {nan inf {}} {
+        catch {newt::char::value $number} message
+        lappend messages $message
+    }
+    set messages
+} -result {{"nan" is not a number for the Liberty} {"inf" is not a number for the Liberty} {"" is not a number for the Liberty}}
+
+# Stated run count
+test char-11.1 "newt_and2_1 takes 14 runs a corner, and a stated count below that stops the stage before any run" -body {
+    set plan [newt::char::plan $and2 $tt [file join $work none.spice] [file join $work plan] $thresholds]
+    set count [expr {[llength [dict get $plan jobs]] / 2}]
+    set log [file join $work runs.txt]
+    file delete $log
+    with_env NEWT_RUN_LOG $log {
+        with_env NEWT_STAGE char-test {
+            catch {
+                exec [info nameofexecutable] [file join $::root char characterise.tcl] -runs [expr {$count - 1}] -corner tt newt_and2_1 2>@1
+            } message
+        }
+    }
+    list $count [string match "*would pass its stated count of [expr {$count - 1}]*" $message] [file exists $log]
+} -result {14 1 0}
+
 cleanupTests
