@@ -2,7 +2,7 @@
 
 newt-tally is a small standard-cell library for IHP SG13G2 that carries the counter and hit logic of a hybrid pixel detector readout. Its combinational cells are pass-transistor gates in the DVL and DPL styles, synthesised from truth tables by our Tcl scripts. Its storage cells keep every bit in a DICE latch of four interlocked nodes, so that a particle strike on one node cannot flip the bit. Each cell is drawn by hand in Magic on the kit's row grid, so that it abuts the kit's own cells.
 
-The first cell is newt_and2_1, a DVL AND with its NAND. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see `doc/network_synthesis.md`). Every other part of the plan is listed in `signoff/pending` until it is built.
+The first cell is newt_and2_1, a DVL AND with its NAND. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see `doc/network_synthesis.md`). Our characteriser writes the Liberty at the tt and ss corners from the extracted netlists, and the Verilog models with specify delays come from the tt Liberty (see `doc/characterisation.md`). Every other part of the plan is listed in `signoff/pending` until it is built.
 
 ## Building and testing
 
@@ -15,20 +15,21 @@ make test
 
 `make` builds every view of every listed cell under `build/` and ends with `signoff run signoff/newt.toml`. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which also holds a row for each part of the plan that is not built yet.
 
-`make test` runs the tcltest suite (`tclsh tests/all.tcl`) and ends with a line "N passed, M failed". It includes the generator sweep, which simulates every 2-input and 3-input network in ngspice, writes `build/reports/generator_sweep.txt` and prints its run count, its processor time and every miss. A failing test whose row stands in `signoff/pending` is a listed miss and does not fail the run, and a listed test that passes does. `make test TESTS=tests/synth.test` runs one file.
+`make test` builds the views and the Liberty first, because one test compares the Liberty with a hand-written deck. It then runs the tcltest suite (`tclsh tests/all.tcl`) and ends with a line "N passed, M failed". It includes the generator sweep, which simulates every 2-input and 3-input network in ngspice, writes `build/reports/generator_sweep.txt` and prints its run count, its processor time and every miss. A failing test whose row stands in `signoff/pending` is a listed miss and does not fail the run, and a listed test that passes does. `make test TESTS=tests/synth.test` runs one file.
 
 | Target | What it does |
 |---|---|
 | `all` (default) | `views-build`, `reports`, the cell summary (`cells/summary.tcl`: size, transistors and wiring capacitance from the extracted netlist), then `signoff run signoff/newt.toml` |
 | `test` | the tcltest suite |
 | `views-build` | schematics, GDS, LEF and extracted netlists under `build/` |
-| `reports` | the paper's example (`study/paper_example.tcl`) and the generator sweep report, under `build/reports/`; after `make test` the sweep report is already current |
-| `views` | copies the built schematics, LEF and reports over the committed ones |
+| `lib` | the Liberty at both corners (`char/characterise.tcl`) and the Verilog models (`verilog/make_verilog.tcl`), under `build/` |
+| `reports` | the paper's example (`study/paper_example.tcl`), the generator sweep report and the comparison with the kit's cells (`study/kit_compare.tcl`), under `build/reports/`; after `make test` the sweep report is already current |
+| `views` | copies the built schematics, LEF, Liberty, Verilog and reports over the committed ones |
 | `clean` | removes `build/` |
 
 The list of cells is the `CELLS` line at the top of the `Makefile`. Only `make views` writes over committed files. Every other target writes under `build/`.
 
-Batches of decks, such as the sweep's, run one ngspice per core, or as many at once as `NEWT_JOBS` gives. Every ngspice run appends a line to the file named by `NEWT_RUN_LOG`. The `Makefile` gives each stage its own log in `build/runs/` and empties it when the stage starts. CI (`.ci/run`) installs what it needs, runs `make test` and then `make`, prints the pending list, and prints the wall time and ngspice run count of each stage with the number of cores.
+Batches of decks, such as the sweep's, run one ngspice per core, or as many at once as `NEWT_JOBS` gives. Every ngspice run appends a line to the file named by `NEWT_RUN_LOG`. The `Makefile` gives each stage its own log in `build/runs/` and empties it when the stage starts. CI (`.ci/run`) installs what it needs, builds the views (`make views-build`), characterises (`make lib`), runs `make test` and then `make`, prints the pending list, and prints the wall time and ngspice run count of each stage with the number of cores.
 
 ## Tools
 
@@ -50,7 +51,7 @@ Every tool that the plan names is available on the build machine, so no substitu
 
 ## Updating the committed views
 
-Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two reports in `reports/`. `signoff` checks that each equals the one just built. After a change to a cell description, the synthesis scripts or a layout, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
+Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two Liberty files in `lib/`, the Verilog models `verilog/newt.v` and the three reports in `reports/`. `signoff` checks that each equals the one just built, with Liberty figures allowed to differ by 1 % or 0.5 ps. After a change to a cell description, the synthesis scripts, a layout or the characteriser, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
 
 ## Repository layout
 
@@ -58,15 +59,16 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 |---|---|
 | `.ci/` | the CI script |
 | `cells/` | the schematic writer and one folder per cell with its description, layout and schematic |
-| `char/` | the ngspice runner, which counts runs, gives each run one thread and runs batches one per core |
+| `char/` | the ngspice runner, which counts runs, gives each run one thread and runs batches one per core, the characteriser and the Liberty reader |
 | `doc/` | the design review table, the cell notes and the note on network synthesis |
 | `lef/` | committed LEF views |
+| `lib/` | committed Liberty at tt and ss |
 | `magic/` | Magic batch scripts for GDS and LEF |
 | `reports/` | committed reports, each generated, with its generator named on its first line |
 | `signoff/` | the signoff configuration and the pending list |
 | `spec/` | the specification's locked limits, `newt.limits.toml` |
-| `study/` | the paper's example, mapped in three forms |
+| `study/` | the paper's example, mapped in three forms, and the comparison of our cells with the kit's |
 | `synth/` | the network synthesis package and the generator sweep |
 | `tech/` | the row template, the kit reader and the pin check |
 | `tests/` | tcltest files and the runner, with our own inputs in `cases/` and files taken from elsewhere in `fixtures/` |
-| `verilog/` | the Verilog model, `newt.v` |
+| `verilog/` | the Verilog models, `newt.v`, and their generator |

@@ -1,0 +1,67 @@
+# Characterisation
+
+`char/characterise.tcl` writes the Liberty of every listed cell at the two corners of the specification. It reads each cell's description (`cells/CELL/cell.tcl`) for its ports and truth tables, simulates the netlist that `signoff extract` writes (`build/extracted/CELL.spice`) in ngspice, and writes `build/lib/newt_tt_1p20V_25C.lib` and `build/lib/newt_ss_1p08V_125C.lib`. `verilog/make_verilog.tcl` then writes `build/verilog/newt.v` from the tt Liberty. `make lib` runs both, and `make views` copies the results over `lib/` and `verilog/newt.v`.
+
+## Corners
+
+The corners are read from the locked specification, `spec/newt.limits.toml`, and each is simulated with the kit's MOS models of its process, named by path under `$PDK_ROOT/ihp-sg13g2`.
+
+| Corner | Models | VDD | Temperature | Liberty | Kit Liberty read for the header |
+|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C | `newt_tt_1p20V_25C.lib` | `sg13g2_stdcell_typ_1p20V_25C.lib` |
+| ss | mos_ss | 1.08 V | 125 C | `newt_ss_1p08V_125C.lib` | `sg13g2_stdcell_slow_1p08V_125C.lib` |
+
+The header copies the units, the delay and slew thresholds, `default_max_transition`, the nominal values and the operating conditions from the kit's Liberty of the same corner. The characteriser stops if that file's nominal voltage or temperature differs from the corner. Delays run from the input's 50 % crossing to the output's, and slews between the 20 % and 80 % crossings, both as the kit's file gives them.
+
+## Tables
+
+Every delay, slew and energy table is 5 by 5. The input slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each point must be one of the kit's own index points, so that every one of our entries has a kit value beside it, and a point outside the kit's range is refused.
+
+The input is a straight ramp whose time between the slew thresholds is the table's slew, so it runs from rail to rail in the slew divided by 0.6. Every output of the cell carries the point's load at the same time.
+
+## Arcs and side states
+
+An arc is an output, an input and a state of the other inputs in which an edge of the input moves the output. Each such state is simulated with a rising and a falling input, and the rising and falling output tables come from the edges that make them.
+
+| States that move the output | Timing groups written |
+|---|---|
+| one | one unconditional group |
+| several | a group with `when` and `sdf_cond` for each state, and an unconditional group that holds, at every point, the delay of the slowest state there and that state's slew |
+
+The timing sense comes from the truth table. An arc whose states all follow the input is positive unate, one whose states all invert it is negative unate, and any other is non-unate.
+
+## Energy, capacitance and leakage
+
+| Figure | How it is measured |
+|---|---|
+| Internal energy of an edge that moves outputs | the energy VDD gives from the start of the run to its end, less the leakage of the state before the input's 50 % crossing and of the state after it, less C V2 for each output that the edge raises |
+| Internal energy of an edge that moves no output | the same, on the input pin with a `when` for the state, by input slew alone |
+| Pin capacitance | the charge that the input's source gives over one edge, divided by VDD, at the first table point, in every state of the other inputs |
+| Leakage | an operating point in every input state, counting the power of VDD and of every input source |
+
+A cell with two outputs that one edge moves, such as newt_and2_1, carries the edge's whole energy on its first output only, so that a power tool counts each edge once. The pin's `capacitance` is the mean of all its states and edges, and its rise and fall ranges give the least and greatest state. `cell_leakage_power` is the mean of the input states.
+
+## Runs
+
+Each cell and corner takes one deck per input slew for every input and side state that moves an output, with the five loads and both edges as ten transients. It also takes one deck for each input and state that moves no output, one for pin capacitance and one for leakage. newt_and2_1 takes 14 decks at each corner. The Makefile states the stage's count, `CHARACTERISE_RUNS`, and the batch is refused before it starts if it would pass it.
+
+Every deck runs in its own folder, `build/char/CORNER/CELL/DECK`, with its own `.spiceinit` that sets one thread. Decks run one per core, or as many at once as `NEWT_JOBS` gives, and every deck of a cell and corner goes into one batch. ngspice writes each transient's waveform with `wrdata`, and the characteriser takes crossings, slews and integrals from the simulator's own time points by linear interpolation.
+
+A transient lasts 0.1 ns before the ramp, the ramp itself, and then 0.5 ns plus 40 ns per pF of load at tt or 80 ns per pF at ss. A run whose output is not within 2 % of VDD of its final rail by then is refused as too short, and so is one whose output did not start at the other rail. The solver uses Gear integration with `reltol=1e-4` and `trtol=1`, and a step of at most a hundredth of the transient.
+
+## Verilog
+
+`verilog/make_verilog.tcl` writes one module per Liberty cell. The function of each output becomes a continuous assignment, and each timing group becomes a specify path with the Liberty's `cell_rise` and `cell_fall` at the middle table point, input slew 0.3294 ns and load 0.0648 pF. A group with `when` becomes a path under `if`, and the unconditional group beside it a path under `ifnone`.
+
+## Checks
+
+| Check | What it shows |
+|---|---|
+| `tests/char.test` | crossings and 20 to 80 % slews on hand-made waveforms, the slowest side state in both orders, table points just past the kit's first and last, missing, truncated and garbled waveforms and ngspice output, a run with no crossing or too short a window, a made-up run's delay, slew, energy and charge worked by hand, and the stated run count stopping the stage |
+| `tests/char_check.test` | A to X rising and A to X_N falling at the middle point, and A's rising capacitance, each within 2 % of the hand-written deck `tests/cases/and2_second_deck.sp`, which ngspice measures itself |
+| `tests/liberty.test`, `tests/verilog.test` | the Liberty reader on the kit's own file and on broken cases, and the Verilog written from a case Liberty |
+| signoff `logic`, `liberty`, `arcs` | the cell in ngspice against the Liberty and the Verilog, OpenSTA and Yosys reading the files, and every table checked by signoff's own runs |
+
+## Limits
+
+The characteriser writes combinational cells only. CLK to Q, setup, hold, recovery, removal and pulse width, with their two pass criteria, come with the first sequential cell and stand in `signoff/pending` as `plan:char:sequential`. Pin capacitance is taken at the first table point only.
