@@ -199,6 +199,17 @@ proc newt::char::number {value} {
     return [format %.6g $value]
 }
 
+# Models, the cell, its supplies and one source for each input
+proc newt::char::circuit_lines {title corner model netlist source} {
+    set lines [list "* $title" {*}[model_lines $corner] ".include \"[file normalize $netlist]\""]
+    set nodes [lmap port [dict get $model ports] {string tolower $port}]
+    lappend lines "xcell $nodes [dict get $model name]" "vvdd vdd 0 [dict get $corner vdd]" "vvss vss 0 0"
+    foreach input [dict get $model inputs] {
+        lappend lines "v[string tolower $input] [string tolower $input] 0 $source"
+    }
+    return $lines
+}
+
 # Deck
 #
 # A run is one transient: the input sources as PWL lists, the output loads
@@ -207,17 +218,10 @@ proc newt::char::number {value} {
 proc newt::char::deck {title corner model netlist runs} {
     variable options
     variable points_per_window
-    set vdd [dict get $corner vdd]
-    set name [dict get $model name]
     set inputs [dict get $model inputs]
     set outputs [dict get $model outputs]
 
-    set lines [list "* $title" {*}[model_lines $corner] ".include \"[file normalize $netlist]\""]
-    set nodes [lmap port [dict get $model ports] {string tolower $port}]
-    lappend lines "xcell $nodes $name" "vvdd vdd 0 $vdd" "vvss vss 0 0"
-    foreach input $inputs {
-        lappend lines "v[string tolower $input] [string tolower $input] 0 pwl(0 0 1 0)"
-    }
+    set lines [circuit_lines $title $corner $model $netlist "pwl(0 0 1 0)"]
     foreach output $outputs {
         lappend lines "cload_[string tolower $output] [string tolower $output] 0 1f"
     }
@@ -277,14 +281,8 @@ proc newt::char::same_loads {model farads} {
 proc newt::char::leakage_deck {title corner model netlist} {
     variable options
     set vdd [dict get $corner vdd]
-    set name [dict get $model name]
     set inputs [dict get $model inputs]
-    set lines [list "* $title" {*}[model_lines $corner] ".include \"[file normalize $netlist]\""]
-    set nodes [lmap port [dict get $model ports] {string tolower $port}]
-    lappend lines "xcell $nodes $name" "vvdd vdd 0 $vdd" "vvss vss 0 0"
-    foreach input $inputs {
-        lappend lines "v[string tolower $input] [string tolower $input] 0 0"
-    }
+    set lines [circuit_lines $title $corner $model $netlist 0]
     lappend lines ".option klu $options" .control
     set index 0
     foreach state [states $inputs] {
