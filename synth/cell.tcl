@@ -2,7 +2,16 @@ namespace eval newt::synth {
     variable cell_keys {name ports networks sizes}
     variable network_keys {style table inputs}
     variable size_keys {nmos_w pmos_w l}
+    variable stage_size_keys {nmos_w pmos_w}
     variable cell_styles {dvl}
+
+    # Device widths the kit accepts, in um
+    variable width_grid 0.005
+    variable width_min 0.15
+
+    # Widest finger that our row holds, in um. A wider device is drawn as
+    # several equal fingers, so each finger must also sit on the grid.
+    variable finger_max {nmos 0.74 pmos 1.12}
 }
 
 # Cell descriptions
@@ -28,10 +37,10 @@ proc newt::synth::read_cell {file} {
 }
 
 # Every key known, every known key present
-proc newt::synth::exact_keys {value keys context {what key}} {
+proc newt::synth::exact_keys {value keys context {what key} {optional {}}} {
     foreach key [dict keys $value] {
-        if {$key ni $keys} {
-            error "$context has unknown $what \"$key\"; expected one of $keys"
+        if {$key ni $keys && $key ni $optional} {
+            error "$context has unknown $what \"$key\"; expected one of [concat $keys $optional]"
         }
     }
     foreach key $keys {
@@ -48,6 +57,7 @@ proc newt::synth::validate_cell {cell where} {
     variable cell_keys
     variable network_keys
     variable size_keys
+    variable stage_size_keys
     variable cell_styles
 
     if {[catch {dict size $cell}] || [dict size $cell] == 0} {
@@ -128,14 +138,71 @@ proc newt::synth::validate_cell {cell where} {
     if {[catch {dict size $sizes}]} {
         error "cell description $where has sizes that are not a dict of [join $size_keys {, }]"
     }
-    exact_keys $sizes $size_keys "cell description $where" size
+    exact_keys $sizes $size_keys "cell description $where" size stages
     foreach key $size_keys {
         set value [dict get $sizes $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "cell description $where has size $key \"$value\", not a positive length in microns"
         }
     }
+    foreach key {nmos_w pmos_w} {
+        check_width [dict get $sizes $key] $key "cell description $where has size $key"
+    }
+
+    # Stage overrides
+    if {[dict exists $sizes stages]} {
+        set stages [dict get $sizes stages]
+        if {[catch {dict size $stages}]} {
+            error "cell description $where has size stages that are not a dict of stage net to widths"
+        }
+        set known [stage_nets [build_devices $cell]]
+        dict for {stage widths} $stages {
+            set context "cell description $where, stage $stage"
+            if {$stage ni $known} {
+                error "cell description $where has a size for stage \"$stage\", which no stage drives; the stages are [join $known {, }]"
+            }
+            if {[catch {dict size $widths}] || [dict size $widths] == 0} {
+                error "$context gives no width; expected [join $stage_size_keys { or }]"
+            }
+            exact_keys $widths {} $context size $stage_size_keys
+            dict for {key value} $widths {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "$context has size $key \"$value\", not a positive length in microns"
+                }
+                check_width $value $key "$context has size $key"
+            }
+        }
+    }
     return $cell
+}
+
+# A width on the kit's grid and at least its least width, in fingers that are on the grid too
+proc newt::synth::check_width {width key context} {
+    variable width_grid
+    variable width_min
+    if {$width < $width_min - 1e-9} {
+        error "$context \"$width\", below the kit's least width of $width_min um"
+    }
+    if {![on_grid $width]} {
+        error "$context \"$width\", off the kit's $width_grid um grid"
+    }
+    set type [string range $key 0 3]
+    set fingers [fingers $type $width]
+    if {![on_grid [expr {$width / $fingers}]]} {
+        error "$context \"$width\", which splits into $fingers fingers of [format %.4f [expr {$width / $fingers}]] um, off the kit's $width_grid um grid"
+    }
+}
+
+proc newt::synth::on_grid {width} {
+    variable width_grid
+    set steps [expr {$width / $width_grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Fewest equal fingers of one device type that fit in the row
+proc newt::synth::fingers {type width} {
+    variable finger_max
+    return [expr {max(1, int(ceil($width / [dict get $finger_max $type] - 1e-9)))}]
 }
 
 proc newt::synth::plain_name {name} {
@@ -148,7 +215,12 @@ proc newt::synth::plain_name {name} {
 # buffered by two inverters, PIN to PIN_N to PIN_BUF, so that the pin drives
 # gates only. An input whose complement is only a gate gets the first inverter.
 proc newt::synth::cell_devices {cell} {
-    set cell [validate_cell $cell "passed to newt::synth::cell_devices"]
+    return [build_devices [validate_cell $cell "passed to newt::synth::cell_devices"]]
+}
+
+# Devices of a validated cell. A device's stage is the net that its inverter
+# or network drives.
+proc newt::synth::build_devices {cell} {
     set ports [dict get $cell ports]
 
     # Networks over the cell's pins, each literal as {pin inverted}
@@ -210,8 +282,10 @@ proc newt::synth::cell_devices {cell} {
                     expr {$inverted ? "${pin}_N" : $pin}
                 }
             }]
-            set stack_devices [branch_devices [dict create type [dict get $branch type] \
-                gates $gates source $source] $output stack]
+            set stack_devices [lmap device [branch_devices [dict create type [dict get $branch type] \
+                gates $gates source $source] $output stack] {
+                dict set device stage $output
+            }]
             foreach device $stack_devices {
                 foreach terminal {drain source} {
                     set node [dict get $device $terminal]
@@ -253,15 +327,35 @@ proc newt::synth::cell_devices {cell} {
 
 proc newt::synth::inverter {in out} {
     return [list \
-        [dict create type nmos drain $out gate $in source VSS] \
-        [dict create type pmos drain $out gate $in source VDD]]
+        [dict create type nmos drain $out gate $in source VSS stage $out] \
+        [dict create type pmos drain $out gate $in source VDD stage $out]]
+}
+
+# Stage nets in order of first device
+proc newt::synth::stage_nets {devices} {
+    set nets {}
+    foreach device $devices {
+        set net [dict get $device stage]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+# Width of one device: its stage's override for its type, else the cell's width for the type
+proc newt::synth::device_width {sizes device} {
+    set key [dict get $device type]_w
+    set stage [dict get $device stage]
+    if {[dict exists $sizes stages $stage $key]} {
+        return [dict get $sizes stages $stage $key]
+    }
+    return [dict get $sizes $key]
 }
 
 proc newt::synth::cell_netlist {cell command} {
     set devices [cell_devices $cell]
     set sizes [dict get $cell sizes]
-    set width(nmos) "w=[spice_length [dict get $sizes nmos_w]]"
-    set width(pmos) "w=[spice_length [dict get $sizes pmos_w]]"
     set length "l=[spice_length [dict get $sizes l]]"
     set model(nmos) sg13_lv_nmos
     set model(pmos) sg13_lv_pmos
@@ -272,9 +366,11 @@ proc newt::synth::cell_netlist {cell command} {
     lappend lines ".subckt [dict get $cell name] [join [dict get $cell ports]]"
     foreach device $devices {
         set type [dict get $device type]
-        lappend lines [format "%s %s %s %s %s %s %s %s ng=1 m=1" \
+        set width [device_width $sizes $device]
+        lappend lines [format "%s %s %s %s %s %s w=%s %s ng=%d m=1" \
             [dict get $device name] [dict get $device drain] [dict get $device gate] \
-            [dict get $device source] $bulk($type) $model($type) $width($type) $length]
+            [dict get $device source] $bulk($type) $model($type) [spice_length $width] $length \
+            [fingers $type $width]]
     }
     lappend lines ".ends"
     return "[join $lines \n]\n"

@@ -20,12 +20,17 @@ proc newt::synth::ports {net {output X}} {
     return [concat $ports VDD VSS]
 }
 
-# Kit spelling: 740.00n below a micron, 1.12u from a micron up
+# Kit spelling: 740.00n below a micron, 1.12u from a micron up, and 1.045u
+# where a third decimal is needed
 proc newt::synth::spice_length {microns} {
     if {$microns < 1.0} {
         return [format %.2fn [expr {$microns * 1000.0}]]
     }
-    return [format %.2fu $microns]
+    set text [format %.2fu $microns]
+    if {abs([string range $text 0 end-1] - $microns) > 1e-9} {
+        set text [format %.3fu $microns]
+    }
+    return $text
 }
 
 proc newt::synth::subckt {net name args} {
