@@ -1,0 +1,334 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root synth] [file join $root char]
+package require newt::synth
+package require newt::ngspice
+source [file join $root study bench.tcl]
+source [file join $root tech pins.tcl]
+
+set command "tclsh study/and2_sizing.tcl"
+
+proc fail {message} {
+    puts stderr "and2_sizing: $message"
+    exit 1
+}
+
+if {[llength $argv] > 1} {
+    fail "usage: $command ?OUTDIR?"
+}
+set outdir [lindex $argv 0]
+if {$outdir eq ""} {
+    set outdir [file join $root build reports]
+}
+set work [file join $root build and2_sizing]
+
+# Sizings
+#
+# Each is a name, the stage overrides and the reason it was tried. Devices
+# not named keep the cell's widths.
+set sizings {
+    {single fingers} {} {Every NMOS 0.74 um and every PMOS 1.12 um, the sizing of the first layout.}
+    {pull-up pair} {A_BUF {pmos_w 2.24} X {pmos_w 2.24}}
+        {X rises through XP1 and the pass PMOS XP3 in series, so both are doubled to give the pair the drive of the kit's single 1.12 um output PMOS.}
+    {both pairs} {A_N {nmos_w 1.48} A_BUF {pmos_w 2.24} X {pmos_w 2.24} X_N {nmos_w 1.48}}
+        {X_N falls through XN0 and the pass NMOS XN5 in series, so that pair is doubled as well.}
+    {A_N pull-down} {A_N {nmos_w 1.48} A_BUF {pmos_w 2.24} X {pmos_w 2.24}}
+        {With B high, XN5 hangs the X_N load on A_N, and XN0 must pull both down before XP1 turns fully on. XN0 is doubled and XN5 is left single so that it couples less.}
+    {A inverter} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {pmos_w 2.24} X {pmos_w 2.24}}
+        {XN0 is tripled for the same reason, and XP0 is doubled because X falls only once XP0 has lifted A_N and its larger gate load.}
+    {A_BUF pull-down} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {nmos_w 1.48 pmos_w 2.24} X {pmos_w 2.24}}
+        {X also falls through XP3 into A_BUF until A_N turns XN3 on, so XN1 is doubled to speed that path.}
+    {narrow pass NMOS} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {pmos_w 2.24} X {pmos_w 2.24} X_N {nmos_w 0.6}}
+        {Instead of XN1, the pass NMOS XN5 of the A inverter sizing is narrowed to 0.60 um. Both arcs to X_N falling are well ahead of the kit there, and a narrower XN5 hangs less of the X_N load on A_N.}
+    {X pull-downs} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {nmos_w 1.48 pmos_w 2.24} X {nmos_w 1.48 pmos_w 2.24}}
+        {For more margin on A to X falling, the X stage's NMOS of the A_BUF pull-down sizing are doubled, XN4 with XN3, as an override covers its whole stage.}
+}
+
+# Conditions
+# The middle point of the kit's 7x7 tables is the goal. The review point
+# repeats the review deck's 60 ps ramp and 10 fF so that its figures can be
+# set beside ours.
+set slew 0.3294
+set load 0.0648
+set conditions [list \
+    middle [dict create corner tt ramp [newt::bench::ramp_from_slew $slew] load $load] \
+    review [dict create corner tt ramp 0.060 load 0.010] \
+]
+
+# The review deck's figures on the extracted netlist, quoted as given and not run here
+set review_figures {
+    {review deck, extracted newt_and2_1} {{A X rise} 157 {B X rise} 136 {A X_N fall} 103}
+    {review deck, kit cells} {{A X rise} 95 {B X rise} 100 {A X_N fall} 73}
+}
+
+# Area estimate
+# The first layout held the twelve single-finger devices in nine sites.
+set single_sites 9
+set site_width 0.48
+set row_height 3.78
+
+proc fingers_beyond_one {netlist} {
+    set extra {nmos 0 pmos 0}
+    foreach line [split $netlist \n] {
+        if {[regexp {^X\S+ .* sg13_lv_(nmos|pmos) .* ng=(\d+) m=1$} $line -> type fingers]} {
+            dict incr extra $type [expr {$fingers - 1}]
+        }
+    }
+    return $extra
+}
+
+# Circuits
+set description [file join $root cells newt_and2_1 cell.tcl]
+if {[catch {newt::synth::read_cell $description} cell]} {
+    fail $cell
+}
+set drawn_netlist [newt::synth::cell_netlist $cell $command]
+
+set circuits {}
+set rows {}
+foreach {name stages reason} $sizings {
+    set sized $cell
+    dict set sized sizes stages $stages
+    if {[catch {newt::synth::cell_netlist $sized $command} netlist]} {
+        fail "sizing \"$name\": $netlist"
+    }
+    lappend circuits [dict create title "newt_and2_1, $name" netlist $netlist subckt newt_and2_1 \
+        ports [dict get $cell ports] inputs {A B} side {A 1 B 1} \
+        outputs {X {pin X sense positive} X_N {pin X_N sense negative}}]
+    lappend rows [dict create name $name stages $stages reason $reason netlist $netlist]
+}
+
+set kit_cells {
+    sg13g2_and2_1 {X {pin X sense positive}}
+    sg13g2_nand2_1 {X_N {pin Y sense negative}}
+}
+set kit_of_output {X sg13g2_and2_1 X_N sg13g2_nand2_1}
+foreach {name outputs} $kit_cells {
+    if {[catch {newt::bench::kit_subckt $name} kit]} {
+        fail $kit
+    }
+    lappend circuits [dict create title $name netlist [dict get $kit netlist] subckt $name \
+        ports [dict get $kit ports] inputs {A B} side {A 1 B 1} outputs $outputs]
+}
+
+# Runs
+# Decks go in circuit order, then condition order, and come back in that order.
+if {![info exists env(NEWT_STAGE)] || $env(NEWT_STAGE) eq ""} {
+    set env(NEWT_STAGE) and2-sizing
+}
+if {![info exists env(NEWT_RUN_LOG)] || $env(NEWT_RUN_LOG) eq ""} {
+    set env(NEWT_RUN_LOG) [file join $root build runs and2_sizing.txt]
+    file mkdir [file dirname $env(NEWT_RUN_LOG)]
+    close [open $env(NEWT_RUN_LOG) w]
+}
+set jobs {}
+set keys {}
+set number 0
+foreach circuit $circuits {
+    foreach {condition settings} $conditions {
+        if {[catch {newt::bench::deck $circuit $settings} deck]} {
+            fail $deck
+        }
+        lappend jobs [file join $work [format %02d-%s [incr number] $condition]] $deck
+        lappend keys [list $circuit $condition $settings]
+    }
+}
+if {[catch {
+    newt::ngspice::budget [expr {[newt::ngspice::count] + [llength $keys]}]
+    set outputs [newt::ngspice::run_batch $jobs]
+} message]} {
+    fail $message
+}
+
+set results {}
+foreach key $keys output $outputs {
+    lassign $key circuit condition settings
+    if {[catch {newt::bench::arcs $circuit $settings $output} arcs]} {
+        fail $arcs
+    }
+    dict set results [dict get $circuit title] $condition $arcs
+}
+
+# Kit figures
+set library [newt::bench::kit_file lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set arc_keys {{A X rise} {A X fall} {A X_N rise} {A X_N fall} {B X rise} {B X fall} {B X_N rise} {B X_N fall}}
+set kit_schematic {}
+set kit_liberty {}
+foreach condition {middle review} {
+    foreach arc $arc_keys {
+        lassign $arc input output edge
+        dict set kit_schematic $condition $arc \
+            [dict get $results [dict get $kit_of_output $output] $condition $arc]
+    }
+}
+foreach arc $arc_keys {
+    lassign $arc input output edge
+    set kit [dict get $kit_of_output $output]
+    set pin [dict get $kit_cells $kit $output pin]
+    if {[catch {newt::bench::liberty_delay $library $kit $pin $input $edge $slew $load} value]} {
+        fail $value
+    }
+    dict set kit_liberty $arc [expr {round($value * 10000) / 10.0}]
+}
+
+# Drawn area from the committed LEF
+set lef [file join $root lef newt_and2_1.lef]
+if {[catch {lmap value [dict get [newt::pins::read_lef $lef] newt_and2_1 size] {newt::pins::microns $value}} size]} {
+    fail "cannot read the size of newt_and2_1 from $lef: $size"
+}
+lassign $size drawn_width drawn_height
+
+# Report
+proc arc_label {arc} {
+    lassign $arc input output edge
+    return "$input to $output $edge"
+}
+
+proc widths {netlist} {
+    set changed {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^(X\S+) .* sg13_lv_(nmos|pmos) w=(\S+)u? l=\S+ ng=(\d+) m=1$} $line -> device type width fingers]} {
+            set microns [expr {[string match *n $width] ? [string range $width 0 end-1] / 1000.0 : [string range $width 0 end-1]}]
+            set drawn [expr {$type eq "nmos" ? 0.74 : 1.12}]
+            if {abs($microns - $drawn) > 1e-9} {
+                set text "$device [format %g $microns]"
+                if {$fingers > 1} {
+                    append text " ($fingers fingers)"
+                }
+                lappend changed $text
+            }
+        }
+    }
+    if {![llength $changed]} {
+        return "none"
+    }
+    return [join $changed {, }]
+}
+
+set lines [list "<!-- generated by $command; do not edit -->" ""]
+lappend lines "# Sizing newt_and2_1" ""
+lappend lines "Each sizing of newt_and2_1 below is its schematic, written by\
+    \`newt::synth::cell_netlist\` from \`cells/newt_and2_1/cell.tcl\` with the sizing's\
+    stage overrides, and is simulated beside the kit's schematics of sg13g2_and2_1\
+    and sg13g2_nand2_1, so that pre-layout is set beside pre-layout. The goal is that\
+    no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1\
+    at the middle point of the kit's tables at tt." ""
+lappend lines "Every deck reads \`[newt::ngspice::kit_file models cornerMOSlv.lib]\`\
+    at mos_tt, 1.2 V and 25 C, with \`$newt::bench::options\` and a transient step of\
+    at most 1 ps. One copy of the circuit per input is driven by a straight ramp, with the other\
+    input held high, and every output carries the load. Delays run from the input's crossing\
+    of 50 % to the output's. The middle point is an input slew of $slew ns from 20 % to 80 %,\
+    a ramp of [format %.3f [newt::bench::ramp_from_slew $slew]] ns from 0 to 100 %, and [expr {$load * 1000}] fF.\
+    [llength $keys] ngspice runs made the figures." ""
+
+lappend lines "## Kit at the middle point" ""
+lappend lines "| Arc | Kit cell | Liberty (ps) | Kit schematic (ps) |" "|---|---|---|---|"
+foreach arc $arc_keys {
+    lassign $arc input output edge
+    lappend lines "| [arc_label $arc] | [dict get $kit_of_output $output] |\
+        [format %.1f [dict get $kit_liberty $arc]] | [format %.1f [dict get $kit_schematic middle $arc]] |"
+}
+lappend lines ""
+
+lappend lines "## Sizings" ""
+lappend lines "Widths are in um and list only the devices that differ from the cell's 0.74 um NMOS\
+    and 1.12 um PMOS. A device wider than the row's finger (0.74 um NMOS, 1.12 um PMOS) is split\
+    into equal fingers." ""
+set number 0
+foreach row $rows {
+    lappend lines "[incr number]. [dict get $row name]: [dict get $row reason]"
+}
+lappend lines ""
+lappend lines "The area estimate counts sites. The first layout held the six NMOS and six PMOS\
+    of the single-finger sizing in $single_sites sites, and each finger beyond one per device needs one more poly column of about\
+    a site, which an NMOS and a PMOS finger can share, so a sizing is estimated at $single_sites sites\
+    plus the extra fingers of its busier row. The drawn sizing also gives its real area from\
+    \`lef/newt_and2_1.lef\`." ""
+lappend lines "Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps." ""
+
+set header "| Sizing | Widths | Sites | Area (um2) | Worst arc | Ratio |"
+set rule "|---|---|---|---|---|---|"
+foreach arc $arc_keys {
+    append header " [arc_label $arc] |"
+    append rule "---|"
+}
+lappend lines $header $rule
+set kit_row "| kit schematic | | | | | |"
+set liberty_row "| kit Liberty | | | | | |"
+foreach arc $arc_keys {
+    append kit_row " [format %.1f [dict get $kit_schematic middle $arc]] |"
+    append liberty_row " [format %.1f [dict get $kit_liberty $arc]] |"
+}
+lappend lines $kit_row $liberty_row
+set number 0
+foreach row $rows circuit [lrange $circuits 0 [llength $rows]-1] {
+    set arcs [dict get $results [dict get $circuit title] middle]
+    set extra [fingers_beyond_one [dict get $row netlist]]
+    set sites [expr {$single_sites + max([dict get $extra nmos], [dict get $extra pmos])}]
+    set area [format %.2f [expr {$sites * $site_width * $row_height}]]
+    if {[dict get $row netlist] eq $drawn_netlist} {
+        append area ", drawn [format %.2f [expr {$drawn_width * $drawn_height}]]"
+    }
+    set worst ""
+    set worst_ratio 0
+    foreach arc $arc_keys {
+        set ratio [expr {[dict get $arcs $arc] / [dict get $kit_schematic middle $arc]}]
+        if {$ratio > $worst_ratio} {
+            set worst $arc
+            set worst_ratio $ratio
+        }
+    }
+    set line "| [incr number]. [dict get $row name] | [widths [dict get $row netlist]] | $sites | $area |\
+        [arc_label $worst] | [format %.2f $worst_ratio] |"
+    foreach arc $arc_keys {
+        append line " [format %.1f [dict get $arcs $arc]] |"
+    }
+    lappend lines $line
+}
+lappend lines ""
+
+lappend lines "## Review point" ""
+lappend lines "The same decks with a 60 ps ramp from 0 to 100 % and 10 fF on every output. The review\
+    deck's rows are its figures on the extracted netlist as they were given to us, not run\
+    here, and it gave only the three arcs that were behind the kit." ""
+set header "| Circuit |"
+set rule "|---|"
+foreach arc $arc_keys {
+    append header " [arc_label $arc] |"
+    append rule "---|"
+}
+lappend lines $header $rule
+set line "| kit schematic |"
+foreach arc $arc_keys {
+    append line " [format %.1f [dict get $kit_schematic review $arc]] |"
+}
+lappend lines $line
+foreach {name figures} $review_figures {
+    set line "| $name |"
+    foreach arc $arc_keys {
+        append line [expr {[dict exists $figures $arc] ? " [dict get $figures $arc] |" : " |"}]
+    }
+    lappend lines $line
+}
+set number 0
+foreach row $rows circuit [lrange $circuits 0 [llength $rows]-1] {
+    set arcs [dict get $results [dict get $circuit title] review]
+    set line "| [incr number]. [dict get $row name] |"
+    foreach arc $arc_keys {
+        append line " [format %.1f [dict get $arcs $arc]] |"
+    }
+    lappend lines $line
+}
+
+set target [file join $outdir and2_sizing.md]
+if {[catch {
+    file mkdir $outdir
+    set fh [open $target w]
+    fconfigure $fh -translation lf
+    puts -nonewline $fh "[join $lines \n]\n"
+    close $fh
+} message]} {
+    fail "cannot write $target: $message"
+}
+puts $target

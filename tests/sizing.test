@@ -1,0 +1,94 @@
+source [file join [file dirname [info script]] common.tcl]
+package require newt::ngspice
+source [file join $::root study bench.tcl]
+
+set work [file join $::root build tests sizing]
+file delete -force $work
+file mkdir $work
+if {![info exists env(NEWT_RUN_LOG)]} {
+    set env(NEWT_RUN_LOG) [file join $work runs.txt]
+}
+set env(NEWT_STAGE) sizing-test
+
+# The bench's deck and the hand-written one for the same arcs, then the missing crossing
+newt::ngspice::budget 3
+
+set library [newt::bench::kit_file lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set middle [dict create corner tt ramp [newt::bench::ramp_from_slew 0.3294] load 0.0648]
+set kit [newt::bench::kit_subckt sg13g2_nand2_1]
+set nand [dict create title sg13g2_nand2_1 netlist [dict get $kit netlist] subckt sg13g2_nand2_1 \
+    ports [dict get $kit ports] inputs {A B} side {A 1 B 1} outputs {X_N {pin Y sense negative}}]
+
+proc read_file {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Printed values of the nand2 deck, one of them changed or left out
+proc printed {values} {
+    set lines {}
+    dict for {name value} $values {
+        lappend lines "$name = $value"
+    }
+    return [join $lines \n]
+}
+
+set good_values {
+    a_in0 1.2745e-09 a_in1 4.2745e-09
+    x_n_a_out0 1.6886e-09 x_n_a_out1 4.6090e-09
+    x_n_a_level0 1.2 x_n_a_level1 0.0 x_n_a_level2 1.2
+    b_in0 1.2745e-09 b_in1 4.2745e-09
+    x_n_b_out0 1.6853e-09 x_n_b_out1 4.6135e-09
+    x_n_b_level0 1.2 x_n_b_level1 0.0 x_n_b_level2 1.2
+}
+
+# Arcs against the hand-written deck
+#
+# The kit's nand2 rises about 80 ps sooner than it falls from A at this
+# point, so a 1 ps match on both edges catches a swapped edge as well as a
+# wrong scale or threshold.
+test sizing-1.1 "A to Y of sg13g2_nand2_1 agrees with a hand-written deck within 1 ps on both edges" -body {
+    set arcs [newt::bench::measure $nand $middle [file join $work bench]]
+    set deck [string map [list {$PDK_ROOT} $env(PDK_ROOT)] \
+        [read_file [file join $::root tests cases nand2_a_arcs.sp]]]
+    set hand [newt::ngspice::print_values [newt::ngspice::run [file join $work hand] $deck] {hand_fall hand_rise}]
+    set fall [dict get $arcs {A X_N fall}]
+    set rise [dict get $arcs {A X_N rise}]
+    set hand_fall [expr {[dict get $hand hand_fall] * 1e12}]
+    set hand_rise [expr {[dict get $hand hand_rise] * 1e12}]
+    list [expr {abs($fall - $hand_fall) <= 1.0}] [expr {abs($rise - $hand_rise) <= 1.0}] \
+        [expr {abs($fall - $rise) > 20.0}] [lsort [dict keys $arcs]]
+} -result {1 1 1 {{A X_N fall} {A X_N rise} {B X_N fall} {B X_N rise}}}
+
+test sizing-1.2 "an output that never crosses fails the run and reads as no delay" -body {
+    set stuck [dict replace $nand title {nand2 with B low} side {A 1 B 0}]
+    newt::bench::measure $stuck $middle [file join $work stuck]
+} -returnCodes error -match glob -result "ngspice failed on *stuck/deck.sp (exit *):*measure*x_n_a_out0*"
+
+test sizing-1.3 "a missing value or an output off its rail fails the parse" -body {
+    set messages {}
+    catch {newt::bench::arcs $nand $middle [printed [dict remove $good_values x_n_b_out1]]} message
+    lappend messages $message
+    catch {newt::bench::arcs $nand $middle [printed [dict replace $good_values x_n_a_level1 0.5]]} message
+    lappend messages $message
+    lappend messages [newt::bench::arcs $nand $middle [printed $good_values]]
+    join $messages \n
+} -result {ngspice output has no printed value for x_n_b_out1
+sg13g2_nand2_1: X_N reads 0.5 V before edge 1 of A, not at VSS
+{A X_N fall} 414.1 {A X_N rise} 334.5 {B X_N fall} 410.8 {B X_N rise} 339.0}
+
+test sizing-1.4 "the ramp runs from 0 to 100 % over the slew over 0.6, with the side input high" -body {
+    set deck [newt::bench::deck $nand $middle]
+    list [regexp -line -inline {^Va .*$} $deck] [regexp -line -inline {^Xa .*$} $deck] \
+        [regexp -line -inline {^tran .*$} $deck]
+} -result {{{Va in_a 0 PWL(0 0 1n 0 1.549n 1.2 4n 1.2 4.549n 0)}} {{Xa x_n_a in_a vdd vdd vss sg13g2_nand2_1}} {{tran 1p 7n 0 1p}}}
+
+test sizing-1.5 "the Liberty reader takes one table entry and refuses a point off the index" -body {
+    list [newt::bench::liberty_delay $library sg13g2_nand2_1 Y A fall 0.3294 0.0648] \
+        [newt::bench::liberty_delay $library sg13g2_and2_1 X B rise 0.3294 0.0648] \
+        [catch {newt::bench::liberty_delay $library sg13g2_and2_1 X B rise 0.33 0.0648} message] $message
+} -result {0.455491 0.341977 1 {Liberty /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_and2_1, cell_rise of X from B has no entry at slew 0.33 and load 0.0648}}
+
+cleanupTests
