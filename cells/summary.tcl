@@ -40,7 +40,7 @@ proc newt::summary::size {path cell} {
     return [lmap value [dict get $macros $cell size] {newt::pins::microns $value}]
 }
 
-# Transistors by kind and capacitance to ground or between nets, in fF
+# Transistors (fingers) by kind and capacitance to ground or between nets, in fF
 proc newt::summary::netlist {path cell} {
     variable models
     set text [read_text $path netlist]
@@ -74,7 +74,14 @@ proc newt::summary::netlist {path cell} {
                 if {![dict exists $models $model]} {
                     error "$path line $number: device [lindex $words 0] has model \"$model\", not a thin-oxide MOS"
                 }
-                dict incr counts [dict get $models $model]
+                # Magic extracts each finger as its own device, so a device of ng fingers counts ng times.
+                set fingers 1
+                foreach word [lrange $words 6 end] {
+                    if {[regexp {^ng=(\d+)$} $word -> fingers]} {
+                        break
+                    }
+                }
+                dict incr counts [dict get $models $model] $fingers
             }
             c* {
                 set value [lindex $words 3]

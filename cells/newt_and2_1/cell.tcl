@@ -6,5 +6,13 @@ set cell {
         X {style dvl table 0001 inputs {A B}}
         X_N {style dvl table 1110 inputs {A B}}
     }
-    sizes {nmos_w 0.74 pmos_w 1.12 l 0.13}
+    sizes {
+        nmos_w 0.74 pmos_w 1.12 l 0.13
+        stages {
+            A_N {nmos_w 2.22 pmos_w 2.24}
+            A_BUF {pmos_w 2.24}
+            X {pmos_w 2.24}
+            X_N {nmos_w 0.6}
+        }
+    }
 }
