@@ -4,39 +4,56 @@ newt_and2_1 gives X = A & B and X_N = !(A & B) from one cell of drive strength 1
 
 ## Circuit
 
-A is a pass variable, so the cell buffers it twice and the networks pass the buffered copies. B only reaches gates, so it needs one inverter for its complement. All twelve devices are `sg13_lv_nmos` at 0.74 um or `sg13_lv_pmos` at 1.12 um, with L = 0.13 um.
+A is a pass variable, so the cell buffers it twice and the networks pass the buffered copies. B only reaches gates, so it needs one inverter for its complement. All twelve devices are `sg13_lv_nmos` or `sg13_lv_pmos` with L = 0.13 um. A device wider than the row holds, 0.74 um for NMOS and 1.12 um for PMOS, is drawn as equal fingers.
 
-| Stage | NMOS (drain, gate, source) | PMOS (drain, gate, source) |
-|---|---|---|
-| A inverter | A_N, A, VSS | A_N, A, VDD |
-| A_N inverter | A_BUF, A_N, VSS | A_BUF, A_N, VDD |
-| B inverter | B_N, B, VSS | B_N, B, VDD |
-| AND network | X, A_N, VSS and X, B_N, VSS | X, B_N, A_BUF |
-| NAND network | X_N, B, A_N | X_N, A, VDD and X_N, B, VDD |
+| Stage | NMOS (drain, gate, source) | NMOS width (um) | PMOS (drain, gate, source) | PMOS width (um) |
+|---|---|---|---|---|
+| A inverter | A_N, A, VSS | 2.22 in 3 fingers | A_N, A, VDD | 2.24 in 2 fingers |
+| A_N inverter | A_BUF, A_N, VSS | 0.74 | A_BUF, A_N, VDD | 2.24 in 2 fingers |
+| B inverter | B_N, B, VSS | 0.74 | B_N, B, VDD | 1.12 |
+| AND network | X, A_N, VSS and X, B_N, VSS | 0.74 each | X, B_N, A_BUF | 2.24 in 2 fingers |
+| NAND network | X_N, B, A_N | 0.60 | X_N, A, VDD and X_N, B, VDD | 1.12 each |
 
-The committed schematic `newt_and2_1.spice` is written by `cells/make_schematic.tcl` from `cell.tcl`, and LVS compares the layout with it.
+The committed schematic `newt_and2_1.spice` is written by `cells/make_schematic.tcl` from `cell.tcl`, and LVS compares the layout with it. `cell.tcl` gives 0.74 um and 1.12 um for the cell and overrides them per stage, where a stage is named by the net it drives.
+
+The widths come from the sizing study, `tclsh study/and2_sizing.tcl`, which writes `build/reports/and2_sizing.md`. Its aim is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the kit's tables at tt, an input slew of 0.3294 ns and a load of 0.0648 pF on each output, with our schematic set beside the kit's. X rises through the A_BUF inverter's PMOS and the pass PMOS in series, so both take two fingers. With B high the pass NMOS hangs the X_N load on A_N, so the A inverter's NMOS takes three fingers and the pass NMOS is narrowed to 0.60 um, which both arcs to X_N falling can spare. X falls only once the A inverter's PMOS has lifted A_N, so that PMOS takes two fingers.
+
+| Arc | newt_and2_1 (ps) | sg13g2 schematic (ps) | sg13g2 Liberty (ps) |
+|---|---|---|---|
+| A to X rise | 323.8 | 338.2 | 338.0 |
+| A to X fall | 290.5 | 294.8 | 295.7 |
+| A to X_N rise | 273.6 | 334.5 | 365.4 |
+| A to X_N fall | 344.7 | 414.1 | 455.5 |
+| B to X rise | 326.0 | 343.0 | 342.0 |
+| B to X fall | 294.1 | 309.7 | 309.9 |
+| B to X_N rise | 333.3 | 339.0 | 369.8 |
+| B to X_N fall | 374.9 | 410.8 | 438.2 |
+
+The closest arcs are A to X falling and B to X_N rising, both at 0.99 of the kit. The single-finger sizing of the first layout was 1.89 times the kit on A to X rising. With a 60 ps ramp and 10 fF, which is not the goal's point, A to X_N falling takes 78.3 ps against the kit's 73.7 ps, the cost of the narrower pass NMOS.
 
 ## Layout
 
-The cell is nine sites wide, 4.32 um by 3.78 um. Seven poly columns carry, from the left, A, a split column with B on the NMOS side and A on the PMOS side, B on the PMOS side only, B, A_N on the NMOS side only, B_N and A_N. The rails, the continuous tap strips, NWell and pSD follow `tech/template.tcl`. pSD is drawn as a mask-hint property of the layout.
+The cell is eleven sites wide, 5.28 um by 3.78 um. Nine poly columns carry, from the left, B, A, A, A, A_N, B_N, B_N on the PMOS side only, A_N and B. They sit 0.51 um apart, except 0.56 um between the fourth and the fifth, which leaves room for the poly contact of A. The PMOS diffusion is one strip under all nine columns. The NMOS diffusion is one strip under the first six and a second under the last two, and it is 0.60 um high at its left end, where the pass NMOS sits. The three fingers of the A inverter's NMOS are on the second to fourth columns. The rails, the continuous tap strips, NWell and pSD follow `tech/template.tcl`. pSD is drawn as a mask-hint property of the layout.
 
-The gate band between the diffusions holds only three Metal1 tracks. Where the NMOS and PMOS drains of a node would block a track that another net needs, they are joined by a short vertical Metal2 link instead: X, X_N, B_N and A_BUF, the last two with one short horizontal jog. A_N runs in Metal1 along the left edge and the lowest band track. The LEF lists the links as Metal2 obstructions. Whether they cost the router pin access is shown only once the central block is routed.
+The gate band between the diffusions holds three Metal1 tracks. The lowest joins the two A_N drains of the NMOS strip. Further right it carries the A pin, with its poly contact on the bar that joins the three A columns, and then B_N, from the bar that joins the two B_N columns to the B_N drains at the right edge. The middle track takes A_N to the poly contacts of the fifth and eighth columns. The top track is the B pin, from the first column to the ninth. The X_N and X pins lie over the lower part of the PMOS strip, and the VDD and A_BUF contacts above them use only their upper row so that the pins clear them. The two A_BUF drains of the PMOS strip are joined by Metal1 over that upper row, and the X drain between them uses only the lower row.
+
+Three short vertical Metal2 links cross the band where Metal1 cannot. X runs from its NMOS drain up to its pin, A_N from its PMOS drain down to the middle track, and A_BUF from its NMOS drain up to the A_BUF drain above it. The LEF lists the A_N and A_BUF links as Metal2 obstructions, and the X link as part of the X pin. Whether they cost the router pin access is shown only once the central block is routed.
 
 Magic prints "Mask-hint property number of values is not divisible by four" twice when it reads this layout, and again on a copy that Magic itself saved. The GDS it writes has both pSD rectangles at the template's edges, which `tests/template.test` reads back.
 
 ## Pins
 
-Every signal pin is one Metal1 rectangle, 0.22 um high, which holds a Via1 with its enclosure.
+Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with its enclosure.
 
 | Pin | Direction | x (um) | y (um) | Length along x (um) |
 |---|---|---|---|---|
-| A | input | 0.430 to 1.140 | 2.300 to 2.520 | 0.710 |
-| B | input | 0.900 to 1.785 | 1.860 to 2.080 | 0.885 |
-| X | output | 2.400 to 3.450 | 2.300 to 2.520 | 1.050 |
-| X_N | output | 1.320 to 2.100 | 2.300 to 2.520 | 0.780 |
+| A | input | 2.110 to 2.975 | 1.310 to 1.520 | 0.865 |
+| B | input | 0.580 to 4.670 | 2.090 to 2.300 | 4.090 |
+| X | output | 2.610 to 3.560 | 2.680 to 2.890 | 0.950 |
+| X_N | output | 0.190 to 0.960 | 2.680 to 2.890 | 0.770 |
 | VDD | power | rail | 3.560 to 4.000 | |
 | VSS | ground | rail | -0.220 to 0.220 | |
 
 ## Figures
 
-`make` on a clean clone gives an area of 16.33 um2, the same as sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and 5.78 fF of wiring capacitance in the extracted netlist. Both figures come from `signoff run signoff/newt.toml` and agree with `cells/summary.tcl`. In the same run lock, drc, abutment, lvs, pex, lef, original and rebuilt pass. Logic, liberty and arcs wait for the Liberty files, and routed waits for the central block, as `signoff/pending` lists.
+After `make views-build` and `make views`, `signoff run signoff/newt.toml --only drc,abutment,lvs,pex,lef,original,rebuilt` passes all seven checks. It gives an area of 19.96 um2, which is 3.63 um2 more than sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and 6.83 fF of wiring capacitance in the extracted netlist. `cells/summary.tcl` gives the same figures. Lock was not part of that run. Logic, liberty and arcs wait for the Liberty files, and routed waits for the central block, as `signoff/pending` lists.
