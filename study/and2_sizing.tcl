@@ -40,7 +40,7 @@ set sizings {
     {A_BUF pull-down} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {nmos_w 1.48 pmos_w 2.24} X {pmos_w 2.24}}
         {X also falls through XP3 into A_BUF until A_N turns XN3 on, so XN1 is doubled to speed that path.}
     {narrow pass NMOS} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {pmos_w 2.24} X {pmos_w 2.24} X_N {nmos_w 0.6}}
-        {Instead of XN1, the pass NMOS XN5 of the A inverter sizing is narrowed to 0.60 um. Both arcs to X_N falling are well ahead of the kit there, and a narrower XN5 hangs less of the X_N load on A_N.}
+        {Instead of widening XN1, the A inverter sizing has its pass NMOS XN5 narrowed to 0.60 um. Both arcs to X_N falling are well ahead of the kit there, and a narrower XN5 hangs less of the X_N load on A_N.}
     {X pull-downs} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {nmos_w 1.48 pmos_w 2.24} X {nmos_w 1.48 pmos_w 2.24}}
         {For more margin on A to X falling, the X stage's NMOS of the A_BUF pull-down sizing are doubled, XN4 with XN3, as an override covers its whole stage.}
 }
@@ -58,22 +58,23 @@ set conditions [list \
 
 # The review deck's figures on the extracted netlist, quoted as given and not run here
 set review_figures {
-    {review deck, extracted newt_and2_1} {{A X rise} 157 {B X rise} 136 {A X_N fall} 103}
+    {review deck, extracted first layout} {{A X rise} 157 {B X rise} 136 {A X_N fall} 103}
     {review deck, kit cells} {{A X rise} 95 {B X rise} 100 {A X_N fall} 73}
 }
 
 # Area estimate
 # The first layout held the twelve single-finger devices in nine sites.
 set single_sites 9
-set site_width 0.48
-set row_height 3.78
+set template [source [file join $root tech template.tcl]]
+set site_width [dict get $template site_width]
+set row_height [dict get $template cell_height]
 
-proc fingers_beyond_one {netlist} {
+proc fingers_beyond_one {cell} {
     set extra {nmos 0 pmos 0}
-    foreach line [split $netlist \n] {
-        if {[regexp {^X\S+ .* sg13_lv_(nmos|pmos) .* ng=(\d+) m=1$} $line -> type fingers]} {
-            dict incr extra $type [expr {$fingers - 1}]
-        }
+    foreach device [newt::synth::cell_devices $cell] {
+        set type [dict get $device type]
+        set width [newt::synth::device_width [dict get $cell sizes] $device]
+        dict incr extra $type [expr {[newt::synth::fingers $type $width] - 1}]
     }
     return $extra
 }
@@ -96,7 +97,7 @@ foreach {name stages reason} $sizings {
     lappend circuits [dict create title "newt_and2_1, $name" netlist $netlist subckt newt_and2_1 \
         ports [dict get $cell ports] inputs {A B} side {A 1 B 1} \
         outputs {X {pin X sense positive} X_N {pin X_N sense negative}}]
-    lappend rows [dict create name $name stages $stages reason $reason netlist $netlist]
+    lappend rows [dict create name $name cell $sized reason $reason netlist $netlist]
 }
 
 set kit_cells {
@@ -185,19 +186,20 @@ proc arc_label {arc} {
     return "$input to $output $edge"
 }
 
-proc widths {netlist} {
+# Devices whose width differs from the cell's width for their type
+proc widths {cell} {
+    set sizes [dict get $cell sizes]
     set changed {}
-    foreach line [split $netlist \n] {
-        if {[regexp {^(X\S+) .* sg13_lv_(nmos|pmos) w=(\S+)u? l=\S+ ng=(\d+) m=1$} $line -> device type width fingers]} {
-            set microns [expr {[string match *n $width] ? [string range $width 0 end-1] / 1000.0 : [string range $width 0 end-1]}]
-            set drawn [expr {$type eq "nmos" ? 0.74 : 1.12}]
-            if {abs($microns - $drawn) > 1e-9} {
-                set text "$device [format %g $microns]"
-                if {$fingers > 1} {
-                    append text " ($fingers fingers)"
-                }
-                lappend changed $text
+    foreach device [newt::synth::cell_devices $cell] {
+        set type [dict get $device type]
+        set width [newt::synth::device_width $sizes $device]
+        if {abs($width - [dict get $sizes ${type}_w]) > 1e-9} {
+            set text "[dict get $device name] [format %g $width]"
+            set fingers [newt::synth::fingers $type $width]
+            if {$fingers > 1} {
+                append text " ($fingers fingers)"
             }
+            lappend changed $text
         }
     }
     if {![llength $changed]} {
@@ -232,16 +234,18 @@ foreach arc $arc_keys {
 lappend lines ""
 
 lappend lines "## Sizings" ""
-lappend lines "Widths are in um and list only the devices that differ from the cell's 0.74 um NMOS\
-    and 1.12 um PMOS. A device wider than the row's finger (0.74 um NMOS, 1.12 um PMOS) is split\
-    into equal fingers." ""
+lappend lines "Widths are in um and list only the devices that differ from the cell's\
+    [dict get $cell sizes nmos_w] um NMOS and [dict get $cell sizes pmos_w] um PMOS. A device wider\
+    than the row's finger ([dict get $newt::synth::finger_max nmos] um NMOS,\
+    [dict get $newt::synth::finger_max pmos] um PMOS) is split into equal fingers." ""
 set number 0
 foreach row $rows {
     lappend lines "[incr number]. [dict get $row name]: [dict get $row reason]"
 }
 lappend lines ""
 lappend lines "The area estimate counts sites. The first layout held the six NMOS and six PMOS\
-    of the single-finger sizing in $single_sites sites, and each finger beyond one per device needs one more poly column of about\
+    of the single-finger sizing in $single_sites sites\
+    ([format %.2f [expr {$single_sites * $site_width * $row_height}]] um2), and each finger beyond one per device needs one more poly column of about\
     a site, which an NMOS and a PMOS finger can share, so a sizing is estimated at $single_sites sites\
     plus the extra fingers of its busier row. The drawn sizing also gives its real area from\
     \`lef/newt_and2_1.lef\`." ""
@@ -264,7 +268,7 @@ lappend lines $kit_row $liberty_row
 set number 0
 foreach row $rows circuit [lrange $circuits 0 [llength $rows]-1] {
     set arcs [dict get $results [dict get $circuit title] middle]
-    set extra [fingers_beyond_one [dict get $row netlist]]
+    set extra [fingers_beyond_one [dict get $row cell]]
     set sites [expr {$single_sites + max([dict get $extra nmos], [dict get $extra pmos])}]
     set area [format %.2f [expr {$sites * $site_width * $row_height}]]
     if {[dict get $row netlist] eq $drawn_netlist} {
@@ -279,7 +283,7 @@ foreach row $rows circuit [lrange $circuits 0 [llength $rows]-1] {
             set worst_ratio $ratio
         }
     }
-    set line "| [incr number]. [dict get $row name] | [widths [dict get $row netlist]] | $sites | $area |\
+    set line "| [incr number]. [dict get $row name] | [widths [dict get $row cell]] | $sites | $area |\
         [arc_label $worst] | [format %.2f $worst_ratio] |"
     foreach arc $arc_keys {
         append line " [format %.1f [dict get $arcs $arc]] |"
