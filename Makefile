@@ -19,7 +19,7 @@ SCHEMATICS = $(CELLS:%=build/schematic/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
-REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt build/reports/kit_compare.md
+REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt build/reports/kit_compare.md build/reports/and2_sizing.md
 LIBERTY = build/lib/newt_tt_1p20V_25C.lib build/lib/newt_ss_1p08V_125C.lib
 VERILOG = build/verilog/newt.v
 
@@ -87,6 +87,10 @@ build/reports/paper_example.md: study/paper_example.tcl $(SYNTH_SOURCES)
 
 build/reports/kit_compare.md: study/kit_compare.tcl char/liberty_reader.tcl $(LIBERTY)
 	tclsh study/kit_compare.tcl
+
+build/reports/and2_sizing.md: study/and2_sizing.tcl study/bench.tcl cells/newt_and2_1/cell.tcl $(SYNTH_SOURCES) char/ngspice.tcl | kit
+	$(call start,sizing)
+	$(call stage,sizing) tclsh study/and2_sizing.tcl
 
 # make test writes this report as well, so after make test it is current
 build/reports/generator_sweep.txt: tests/sweep.test tests/cases/paper_example_split.sp $(SYNTH_SOURCES) char/ngspice.tcl | kit

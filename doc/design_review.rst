@@ -41,7 +41,7 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A constraint whose correct result is an output that does not switch has no edge to push out, so its bisection finds nothing or returns the end of its bracket.
      - high
      - Two pass criteria, one where the output must switch and one where it must not, each with its own tests (Characterisation). Case R2-3 adds the final state to the first.
-     - Characteriser tests of both criteria and the signoff arcs at each constraint, ``plan:char:tt`` and ``plan:char:ss``.
+     - Characteriser tests of both criteria and the signoff arcs at each constraint, with the sequential half of the characteriser, ``plan:char:sequential``.
    * - 7
      - The one planned block needs five cells that do not exist while only the central cells are drawn, so routing before drawing them deadlocks.
      - high
@@ -51,12 +51,12 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A build that writes over the committed views lets a stale committed LEF pass CI.
      - high
      - The build writes only under ``build/``, signoff reads the committed views, and ``make views`` updates them on purpose (From truth table to signed-off views).
-     - Signoff check ``rebuilt`` on the ``[[rebuilt]]`` pairs for schematics and LEF in ``signoff/newt.toml``. The Liberty and Verilog pairs come with ``plan:char:tt`` and ``plan:verilog:specify``.
+     - Signoff check ``rebuilt`` on the ``[[rebuilt]]`` pairs for schematics, LEF, Liberty, Verilog and the committed reports in ``signoff/newt.toml``.
    * - 9
      - The 2-core CI time came out over the 60-minute cap once characterisation and the critical-charge study were counted by the plan's own rules.
      - high
      - Budgets in core-minutes from measured costs, smaller tables, seeded bisections, and a run count per stage that stops the stage past its stated count (CI and budgets).
-     - ``.ci/run`` prints the wall time and ngspice run count of each stage and the number of cores. It prints signoff's own ngspice runs as not counted, with a lower bound. A 2-core total over the cap becomes a pending row.
+     - ``.ci/run`` prints the wall time and ngspice run count of each stage and the number of cores. It prints signoff's own ngspice runs as not counted, with a lower bound. A 2-core total over the cap becomes a pending row. The characterisation stage states its count as ``CHARACTERISE_RUNS`` in the ``Makefile``, and ``tests/char.test`` shows a count one short stopping it before any run. The clean-clone CI run given in the characterisation note, section Results, ran that stage with 28 runs of a stated 28 and gives its core-minutes.
    * - 10
      - Pins sized for a 0.48 um track miss the router's vertical Metal2 tracks, which repeat every 0.42 um, in most placements.
      - medium
@@ -66,7 +66,7 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - Under the kit's start-up file ngspice runs multithreaded, and parallel workers then run several times slower than one.
      - medium
      - Each ngspice run gets a start-up file of its own that sets one thread (Characterisation).
-     - ``newt::ngspice::run`` writes a ``.spiceinit`` with ``set num_threads=1`` into each run folder, and ``tests/synth.test`` checks the file and the thread count that ngspice reports.
+     - ``newt::ngspice::run`` and ``newt::ngspice::run_batch`` write a ``.spiceinit`` with ``set num_threads=1`` into each run folder, and ``tests/synth.test`` checks the file and the thread count that ngspice reports. The characteriser runs every deck through ``run_batch``, eight at once on this machine's eight cores, in the clean-clone CI run given in the characterisation note, section Results.
    * - 12
      - A single strike does not flip a DICE latch even at zero node spacing, so the strike gate cannot see a spacing fault.
      - medium
@@ -86,4 +86,4 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A constraint search that accepts an on-time output edge passes pulse widths and hold times at which the DICE latch later restores the old value.
      - high
      - Where the output must switch, also require Q and Q_N to reach the correct final state after the latch has closed and recovered (Characterisation).
-     - Characteriser tests of the must-switch criterion, ``plan:char:tt`` and ``plan:char:ss``, with the rule listed as ``review2:switch_final_state``.
+     - Characteriser tests of the must-switch criterion, with the sequential half of the characteriser, ``plan:char:sequential``, and the rule listed as ``review2:switch_final_state``.

@@ -115,6 +115,8 @@ foreach {name outputs} $kit_cells {
 
 # Runs
 # Decks go in circuit order, then condition order, and come back in that order.
+# Ten circuits at two points make the stated count of the study's stage.
+set stated_runs 20
 if {![info exists env(NEWT_STAGE)] || $env(NEWT_STAGE) eq ""} {
     set env(NEWT_STAGE) and2-sizing
 }
@@ -136,7 +138,7 @@ foreach circuit $circuits {
     }
 }
 if {[catch {
-    newt::ngspice::budget [expr {[newt::ngspice::count] + [llength $keys]}]
+    newt::ngspice::budget $stated_runs
     set outputs [newt::ngspice::run_batch $jobs]
 } message]} {
     fail $message
@@ -216,7 +218,7 @@ lappend lines "Each sizing of newt_and2_1 below is its schematic, written by\
     and sg13g2_nand2_1, so that pre-layout is set beside pre-layout. The goal is that\
     no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1\
     at the middle point of the kit's tables at tt." ""
-lappend lines "Every deck reads \`[newt::ngspice::kit_file models cornerMOSlv.lib]\`\
+lappend lines "Every deck reads \`\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib\`\
     at mos_tt, 1.2 V and 25 C, with \`$newt::bench::options\` and a transient step of\
     at most 1 ps. One copy of the circuit per input is driven by a straight ramp, with the other\
     input held high, and every output carries the load. Delays run from the input's crossing\

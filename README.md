@@ -19,11 +19,11 @@ make test
 
 | Target | What it does |
 |---|---|
-| `all` (default) | `views-build`, `reports`, the cell summary (`cells/summary.tcl`: size, transistors and wiring capacitance from the extracted netlist), then `signoff run signoff/newt.toml` |
+| `all` (default) | `views-build`, `lib`, `reports`, the cell summary (`cells/summary.tcl`: size, transistor fingers and wiring capacitance from the extracted netlist), then `signoff run signoff/newt.toml` |
 | `test` | the tcltest suite |
 | `views-build` | schematics, GDS, LEF and extracted netlists under `build/` |
 | `lib` | the Liberty at both corners (`char/characterise.tcl`) and the Verilog models (`verilog/make_verilog.tcl`), under `build/` |
-| `reports` | the paper's example (`study/paper_example.tcl`), the generator sweep report and the comparison with the kit's cells (`study/kit_compare.tcl`), under `build/reports/`; after `make test` the sweep report is already current |
+| `reports` | the paper's example (`study/paper_example.tcl`), the generator sweep report, the comparison with the kit's cells (`study/kit_compare.tcl`) and the sizing study of newt_and2_1 (`study/and2_sizing.tcl`), under `build/reports/`; after `make test` the sweep report is already current |
 | `views` | copies the built schematics, LEF, Liberty, Verilog and reports over the committed ones |
 | `clean` | removes `build/` |
 
@@ -51,7 +51,7 @@ Every tool that the plan names is available on the build machine, so no substitu
 
 ## Updating the committed views
 
-Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two Liberty files in `lib/`, the Verilog models `verilog/newt.v` and the three reports in `reports/`. `signoff` checks that each equals the one just built, with Liberty figures allowed to differ by 1 % or 0.5 ps. After a change to a cell description, the synthesis scripts, a layout or the characteriser, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
+Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two Liberty files in `lib/`, the Verilog models `verilog/newt.v` and the four reports in `reports/`. `signoff` checks that each equals the one just built, with Liberty figures allowed to differ by 1 % or 0.5 ps. After a change to a cell description, the synthesis scripts, a layout or the characteriser, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
 
 ## Repository layout
 
@@ -67,7 +67,7 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | `reports/` | committed reports, each generated, with its generator named on its first line |
 | `signoff/` | the signoff configuration and the pending list |
 | `spec/` | the specification's locked limits, `newt.limits.toml` |
-| `study/` | the paper's example, mapped in three forms, and the comparison of our cells with the kit's |
+| `study/` | the paper's example, mapped in three forms, the sizing study of newt_and2_1 and the comparison of our cells with the kit's |
 | `synth/` | the network synthesis package and the generator sweep |
 | `tech/` | the row template, the kit reader and the pin check |
 | `tests/` | tcltest files and the runner, with our own inputs in `cases/` and files taken from elsewhere in `fixtures/` |

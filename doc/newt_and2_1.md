@@ -16,20 +16,20 @@ A is a pass variable, so the cell buffers it twice and the networks pass the buf
 
 The committed schematic `newt_and2_1.spice` is written by `cells/make_schematic.tcl` from `cell.tcl`, and LVS compares the layout with it. `cell.tcl` gives 0.74 um and 1.12 um for the cell and overrides them per stage, where a stage is named by the net it drives.
 
-The widths come from the sizing study, `tclsh study/and2_sizing.tcl`, which writes `build/reports/and2_sizing.md`. Its aim is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the kit's tables at tt, an input slew of 0.3294 ns and a load of 0.0648 pF on each output, with our schematic set beside the kit's. X rises through the A_BUF inverter's PMOS and the pass PMOS in series, so both take two fingers. With B high the pass NMOS hangs the X_N load on A_N, so the A inverter's NMOS takes three fingers and the pass NMOS is narrowed to 0.60 um, which both arcs to X_N falling can spare. X falls only once the A inverter's PMOS has lifted A_N, so that PMOS takes two fingers.
+The widths come from a sizing study on schematics, `study/and2_sizing.tcl`, which writes `reports/and2_sizing.md`. Its aim is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the tables at tt, an input slew of 0.3294 ns and a load of 0.0648 pF on each output, with our schematic set beside the kit's. X rises through the A_BUF inverter's PMOS and the pass PMOS in series, so both take two fingers. With B high the pass NMOS hangs the X_N load on A_N, so the A inverter's NMOS takes three fingers and the pass NMOS is narrowed to 0.60 um, which both arcs to X_N falling can spare. X falls only once the A inverter's PMOS has lifted A_N, so that PMOS takes two fingers.
 
-| Arc | newt_and2_1 (ps) | sg13g2 schematic (ps) | sg13g2 Liberty (ps) |
-|---|---|---|---|
-| A to X rise | 323.8 | 338.2 | 338.0 |
-| A to X fall | 290.5 | 294.8 | 295.7 |
-| A to X_N rise | 273.6 | 334.5 | 365.4 |
-| A to X_N fall | 344.7 | 414.1 | 455.5 |
-| B to X rise | 326.0 | 343.0 | 342.0 |
-| B to X fall | 294.1 | 309.7 | 309.9 |
-| B to X_N rise | 333.3 | 339.0 | 369.8 |
-| B to X_N fall | 374.9 | 410.8 | 438.2 |
+| Sizing tried | Area (um2) | Worst arc against the kit's schematic |
+|---|---|---|
+| 1. every device single, the first layout | 16.33, drawn | A to X rise, 1.89 |
+| 2. A_BUF and pass PMOS doubled | 19.96, estimated | A to X rise, 1.23 |
+| 3. sizing 2 with the A inverter's NMOS and the pass NMOS doubled | 19.96, estimated | A to X fall, 1.25 |
+| 4. sizing 2 with the A inverter's NMOS doubled | 19.96, estimated | A to X fall, 1.19 |
+| 5. sizing 2 with the A inverter at three NMOS and two PMOS fingers | 21.77, estimated | A to X fall, 1.01 |
+| 6. sizing 5 with the A_BUF inverter's NMOS doubled | 21.77, estimated | A to X rise, 0.99 |
+| 7. sizing 5 with the pass NMOS at 0.60 um, drawn | 19.96, drawn | A to X fall, 0.99 |
+| 8. sizing 6 with both X pull-down NMOS doubled | 25.40, estimated | A to X rise, 1.01 |
 
-The closest arcs are A to X falling and B to X_N rising, both at 0.99 of the kit. The single-finger sizing of the first layout was 1.89 times the kit on A to X rising. With a 60 ps ramp and 10 fF, which is not the goal's point, A to X_N falling takes 78.3 ps against the kit's 73.7 ps, the cost of the narrower pass NMOS.
+The estimates count one site for each finger beyond one per device on the busier row. Sizing 7 was drawn in eleven sites, one fewer than its estimate.
 
 ## Layout
 
@@ -53,6 +53,35 @@ Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with 
 | X_N | output | 0.190 to 0.960 | 2.680 to 2.890 | 0.770 |
 | VDD | power | rail | 3.560 to 4.000 | |
 | VSS | ground | rail | -0.220 to 0.220 | |
+
+## Timing and power against the kit
+
+Our figures come from the Liberty that `char/characterise.tcl` writes from the extracted netlist, and the kit's from its own Liberty of the same corner, both at input slew 0.3294 ns and 0.0648 pF. `study/kit_compare.tcl` reads them into `reports/kit_compare.md`, which gives the slews as well. Delays are in ps.
+
+| Arc | Edge | tt | Kit at tt | ss | Kit at ss |
+|---|---|---|---|---|---|
+| A to X | rise | 322.7 | 338.0 | 486.1 | 505.8 |
+| A to X | fall | 290.1 | 295.7 | 411.5 | 450.8 |
+| B to X | rise | 325.2 | 342.0 | 489.6 | 515.0 |
+| B to X | fall | 289.6 | 309.9 | 439.9 | 468.0 |
+| A to X_N | rise | 272.9 | 365.4 | 368.3 | 491.6 |
+| A to X_N | fall | 344.2 | 455.5 | 525.6 | 650.1 |
+| B to X_N | rise | 333.0 | 369.8 | 447.8 | 497.5 |
+| B to X_N | fall | 374.1 | 438.2 | 531.4 | 643.7 |
+
+Every arc is ahead of the kit's cell at both corners. The closest is A to X falling at tt, at 0.98 of sg13g2_and2_1, and A to X rising at ss, at 0.96. The kit's X is set beside sg13g2_and2_1 and X_N beside sg13g2_nand2_1.
+
+The cell pays for this in area, input load and energy, where it does not meet our aim of beating the kit's two cells together.
+
+| Figure at tt | newt_and2_1 | sg13g2_and2_1 and sg13g2_nand2_1 |
+|---|---|---|
+| Area (um2) | 19.96 | 16.33 |
+| Capacitance of A (fF) | 9.24 | 5.43 |
+| Capacitance of B (fF) | 6.81 | 5.51 |
+| Energy of a rising and a falling A that move the outputs (fJ) | 35.21 | 16.97 |
+| Energy of a rising and a falling B that move the outputs (fJ) | 22.07 | 20.02 |
+
+A carries the three-finger NMOS and two-finger PMOS of its inverter, which is where both the load and the energy go. The energy of an input edge that moves no output, A with B low or B with A low, is in the Liberty as well, on the input pin, and the kit's Liberty has no such table to set beside it. `signoff/pending` keeps the row `goal:newt_and2_1:area_energy` for the area, capacitance and energy.
 
 ## Figures
 

@@ -10,25 +10,25 @@ Beside sg13g2_and2_1 and sg13g2_nand2_1 from sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 16.33 | 16.33 | 1.00 |
+| um2 | 19.96 | 16.33 | 1.22 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A to X | rise | 634.7 | 338.0 | 1.88 | 598.1 | 272.6 |
-| A to X | fall | 346.0 | 295.7 | 1.17 | 193.7 | 205.7 |
-| B to X | rise | 571.8 | 342.0 | 1.67 | 602.5 | 272.0 |
-| B to X | fall | 279.0 | 309.9 | 0.90 | 206.0 | 205.8 |
-| A to X_N | rise | 281.0 | 365.4 | 0.77 | 278.7 | 311.9 |
-| A to X_N | fall | 445.2 | 455.5 | 0.98 | 369.7 | 399.1 |
-| B to X_N | rise | 333.2 | 369.8 | 0.90 | 282.2 | 315.5 |
-| B to X_N | fall | 409.5 | 438.2 | 0.93 | 372.0 | 387.7 |
+| A to X | rise | 322.7 | 338.0 | 0.95 | 288.3 | 272.6 |
+| A to X | fall | 290.1 | 295.7 | 0.98 | 186.0 | 205.7 |
+| B to X | rise | 325.2 | 342.0 | 0.95 | 286.3 | 272.0 |
+| B to X | fall | 289.6 | 309.9 | 0.93 | 206.1 | 205.8 |
+| A to X_N | rise | 272.9 | 365.4 | 0.75 | 285.2 | 311.9 |
+| A to X_N | fall | 344.2 | 455.5 | 0.76 | 304.7 | 399.1 |
+| B to X_N | rise | 333.0 | 369.8 | 0.90 | 279.4 | 315.5 |
+| B to X_N | fall | 374.1 | 438.2 | 0.85 | 306.5 | 387.7 |
 
-The arc furthest behind the kit is A to X rise, 634.7 ps against 338.0 ps (1.88 times).
+The arc furthest behind the kit is A to X fall, 290.1 ps against 295.7 ps (0.98 times).
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A | 4.79 | 5.43 | 25.47 | 16.97 |
-| B | 5.76 | 5.51 | 21.26 | 20.02 |
+| A | 9.24 | 5.43 | 35.21 | 16.97 |
+| B | 6.81 | 5.51 | 22.07 | 20.02 |
 
 ## newt_and2_1 at ss
 
@@ -36,22 +36,22 @@ Beside sg13g2_and2_1 and sg13g2_nand2_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 16.33 | 16.33 | 1.00 |
+| um2 | 19.96 | 16.33 | 1.22 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A to X | rise | 963.4 | 505.8 | 1.90 | 938.2 | 420.1 |
-| A to X | fall | 482.2 | 450.8 | 1.07 | 320.7 | 337.5 |
-| B to X | rise | 897.6 | 515.0 | 1.74 | 938.5 | 419.7 |
-| B to X | fall | 427.4 | 468.0 | 0.91 | 339.8 | 337.8 |
-| A to X_N | rise | 376.9 | 491.6 | 0.77 | 401.6 | 438.0 |
-| A to X_N | fall | 660.6 | 650.1 | 1.02 | 609.7 | 616.4 |
-| B to X_N | rise | 448.2 | 497.5 | 0.90 | 419.9 | 443.3 |
-| B to X_N | fall | 596.1 | 643.7 | 0.93 | 609.8 | 611.0 |
+| A to X | rise | 486.1 | 505.8 | 0.96 | 446.6 | 420.1 |
+| A to X | fall | 411.5 | 450.8 | 0.91 | 307.1 | 337.5 |
+| B to X | rise | 489.6 | 515.0 | 0.95 | 447.2 | 419.7 |
+| B to X | fall | 439.9 | 468.0 | 0.94 | 340.0 | 337.8 |
+| A to X_N | rise | 368.3 | 491.6 | 0.75 | 405.4 | 438.0 |
+| A to X_N | fall | 525.6 | 650.1 | 0.81 | 501.6 | 616.4 |
+| B to X_N | rise | 447.8 | 497.5 | 0.90 | 416.1 | 443.3 |
+| B to X_N | fall | 531.4 | 643.7 | 0.83 | 501.3 | 611.0 |
 
-The arc furthest behind the kit is A to X rise, 963.4 ps against 505.8 ps (1.90 times).
+The arc furthest behind the kit is A to X rise, 486.1 ps against 505.8 ps (0.96 times).
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A | 4.61 | 5.11 | 20.18 | 13.49 |
-| B | 5.55 | 5.15 | 16.59 | 16.04 |
+| A | 8.89 | 5.11 | 26.99 | 13.49 |
+| B | 6.61 | 5.15 | 17.24 | 16.04 |
