@@ -2,7 +2,7 @@
 
 newt-tally is a small standard-cell library for IHP SG13G2 that carries the counter and hit logic of a hybrid pixel detector readout. Its combinational cells are pass-transistor gates in the DVL and DPL styles, synthesised from truth tables by our Tcl scripts. Its storage cells keep every bit in a DICE latch of four interlocked nodes, so that a particle strike on one node cannot flip the bit. Each cell is drawn by hand in Magic on the kit's row grid, so that it abuts the kit's own cells.
 
-The first cell is newt_and2_1, a DVL AND with its NAND. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see `doc/network_synthesis.md`). Our characteriser writes the Liberty at the tt and ss corners from the extracted netlists, and the Verilog models with specify delays come from the tt Liberty (see `doc/characterisation.md`). Every other part of the plan is listed in `signoff/pending` until it is built.
+The first cell is newt_and2_1, a DVL AND with its NAND. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see the note "Network synthesis" in `doc/`). Our characteriser writes the Liberty at the tt and ss corners from the extracted netlists, and the Verilog models with specify delays come from the tt Liberty (see the note "Characterisation" in `doc/`). Every other part of the plan is listed in `signoff/pending` until it is built.
 
 ## Building and testing
 
@@ -30,6 +30,26 @@ make test
 The list of cells is the `CELLS` line at the top of the `Makefile`. Only `make views` writes over committed files. Every other target writes under `build/`.
 
 Batches of decks, such as the sweep's, run one ngspice per core, or as many at once as `NEWT_JOBS` gives. Every ngspice run appends a line to the file named by `NEWT_RUN_LOG`. The `Makefile` gives each stage its own log in `build/runs/` and empties it when the stage starts. CI (`.ci/run`) installs what it needs, builds the views (`make views-build`), characterises (`make lib`), runs `make test` and then `make`, prints the pending list, and prints the wall time and ngspice run count of each stage with the number of cores.
+
+## CI
+
+`.ci/run` runs the stages below in this order and prints each one's wall time and ngspice run count. The figures are from a clean-clone run of commit 686610a on this machine's 8 cores, with an empty HOME. Signoff's own ngspice runs are not counted, and the signoff row gives only ours, the 20 runs of the sizing study that `make` writes a report from.
+
+| Stage | Command | ngspice runs | Wall on 8 cores |
+|---|---|---|---|
+| install | checks and apt-get | none | 0.4 s |
+| views | `make views-build` | 0 | 4.4 s |
+| char | `make lib` | 28, of a stated 28 | 11.2 s |
+| test | `make test` | 60 | 52.0 s |
+| signoff | `make` | 20 of ours | 33.1 s |
+| total | | | 101.2 s |
+
+Characterisation runs one batch for each cell and corner and prints the processor time that its ngspice runs took.
+
+| Cell | Corner | ngspice runs | Core-minutes |
+|---|---|---|---|
+| newt_and2_1 | tt | 14 | 0.41 |
+| newt_and2_1 | ss | 14 | 0.40 |
 
 ## Tools
 
@@ -60,7 +80,7 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | `.ci/` | the CI script |
 | `cells/` | the schematic writer and one folder per cell with its description, layout and schematic |
 | `char/` | the ngspice runner, which counts runs, gives each run one thread and runs batches one per core, the characteriser and the Liberty reader |
-| `doc/` | the design review table, the cell notes and the note on network synthesis |
+| `doc/` | the design review table, the cell notes and the notes on network synthesis and characterisation |
 | `lef/` | committed LEF views |
 | `lib/` | committed Liberty at tt and ss |
 | `magic/` | Magic batch scripts for GDS and LEF |

@@ -62,6 +62,10 @@ A transient lasts 0.1 ns before the ramp, the ramp itself, and then 0.5 ns plus 
 | `tests/liberty.test`, `tests/verilog.test` | the Liberty reader on the kit's own file and on broken cases, and the Verilog written from a case Liberty |
 | signoff `logic`, `liberty`, `arcs` | the cell in ngspice against the Liberty and the Verilog, OpenSTA and Yosys reading the files, and every table checked by signoff's own runs |
 
+## Results
+
+In a clean-clone CI run of commit 686610a on 8 cores, the characterisation stage ran 28 ngspice runs of a stated 28 in 11.2 s. newt_and2_1 took 24.6 core-seconds at tt and 23.8 at ss, about 4 s of wall time for each corner. In the same run signoff passed logic (9 items), liberty (19) and arcs (139) at both corners, and rebuilt found the committed Liberty and Verilog equal to the ones just built. The newt_and2_1 cell note, section Timing and power against the kit, sets the cell's arcs beside the kit's.
+
 ## Limits
 
 The characteriser writes combinational cells only. CLK to Q, setup, hold, recovery, removal and pulse width, with their two pass criteria, come with the first sequential cell and stand in `signoff/pending` as `plan:char:sequential`. Pin capacitance is taken at the first table point only.

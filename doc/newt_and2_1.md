@@ -16,7 +16,7 @@ A is a pass variable, so the cell buffers it twice and the networks pass the buf
 
 The committed schematic `newt_and2_1.spice` is written by `cells/make_schematic.tcl` from `cell.tcl`, and LVS compares the layout with it. `cell.tcl` gives 0.74 um and 1.12 um for the cell and overrides them per stage, where a stage is named by the net it drives.
 
-The widths come from a sizing study on schematics, `study/and2_sizing.tcl`, which writes `reports/and2_sizing.md`. Its aim is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the tables at tt, an input slew of 0.3294 ns and a load of 0.0648 pF on each output, with our schematic set beside the kit's. X rises through the A_BUF inverter's PMOS and the pass PMOS in series, so both take two fingers. With B high the pass NMOS hangs the X_N load on A_N, so the A inverter's NMOS takes three fingers and the pass NMOS is narrowed to 0.60 um, which both arcs to X_N falling can spare. X falls only once the A inverter's PMOS has lifted A_N, so that PMOS takes two fingers.
+The widths come from a sizing study on schematics, "Sizing newt_and2_1", which `study/and2_sizing.tcl` writes into `reports/`. Its aim is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the tables at tt, an input slew of 0.3294 ns and a load of 0.0648 pF on each output, with our schematic set beside the kit's. X rises through the A_BUF inverter's PMOS and the pass PMOS in series, so both take two fingers. With B high the pass NMOS hangs the X_N load on A_N, so the A inverter's NMOS takes three fingers and the pass NMOS is narrowed to 0.60 um, which both arcs to X_N falling can spare. X falls only once the A inverter's PMOS has lifted A_N, so that PMOS takes two fingers.
 
 | Sizing tried | Area (um2) | Worst arc against the kit's schematic |
 |---|---|---|
@@ -56,7 +56,7 @@ Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with 
 
 ## Timing and power against the kit
 
-Our figures come from the Liberty that `char/characterise.tcl` writes from the extracted netlist, and the kit's from its own Liberty of the same corner, both at input slew 0.3294 ns and 0.0648 pF. `study/kit_compare.tcl` reads them into `reports/kit_compare.md`, which gives the slews as well. Delays are in ps.
+Our figures come from the Liberty that `char/characterise.tcl` writes from the extracted netlist, and the kit's from its own Liberty of the same corner, both at input slew 0.3294 ns and 0.0648 pF. `study/kit_compare.tcl` reads them into the report "Our cells beside the kit's" in `reports/`, which gives the slews as well. Delays are in ps.
 
 | Arc | Edge | tt | Kit at tt | ss | Kit at ss |
 |---|---|---|---|---|---|
@@ -85,4 +85,4 @@ A carries the three-finger NMOS and two-finger PMOS of its inverter, which is wh
 
 ## Figures
 
-After `make views-build` and `make views`, `signoff run signoff/newt.toml --only drc,abutment,lvs,pex,lef,original,rebuilt` passes all seven checks. It gives an area of 19.96 um2, which is 3.63 um2 more than sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and 6.83 fF of wiring capacitance in the extracted netlist. `cells/summary.tcl` gives the same figures. Lock was not part of that run. Logic, liberty and arcs wait for the Liberty files, and routed waits for the central block, as `signoff/pending` lists.
+In a clean-clone CI run of commit 686610a, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_and2_1 at tt and ss. It gave an area of 19.96 um2, 3.63 um2 more than sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and `cells/summary.tcl` gave 6.83 fF of wiring capacitance in the extracted netlist. Lock reads N/A in a clone outside the project's folder and passes in it. Routed waits for the central block, as `signoff/pending` lists.
