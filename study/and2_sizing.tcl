@@ -5,6 +5,7 @@ lappend auto_path [file join $root synth] [file join $root char]
 package require newt::synth
 package require newt::ngspice
 source [file join $root study bench.tcl]
+source [file join $root study report.tcl]
 source [file join $root tech pins.tcl]
 
 set command "tclsh study/and2_sizing.tcl"
@@ -14,12 +15,8 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] > 1} {
-    fail "usage: $command ?OUTDIR?"
-}
-set outdir [lindex $argv 0]
-if {$outdir eq ""} {
-    set outdir [file join $root build reports]
+if {[catch {newt::report::folder $root $argv $command} outdir]} {
+    fail $outdir
 }
 set work [file join $root build and2_sizing]
 
@@ -326,15 +323,7 @@ foreach row $rows circuit [lrange $circuits 0 [llength $rows]-1] {
     }
     lappend lines $line
 }
-
-set target [file join $outdir and2_sizing.md]
-if {[catch {
-    file mkdir $outdir
-    set fh [open $target w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh "[join $lines \n]\n"
-    close $fh
-} message]} {
-    fail "cannot write $target: $message"
+if {[catch {newt::report::write $outdir and2_sizing.md $lines} target]} {
+    fail $target
 }
 puts $target

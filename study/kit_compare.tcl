@@ -5,6 +5,7 @@ lappend auto_path [file join $root char] [file join $root synth]
 package require newt::liberty
 package require newt::ngspice
 package require newt::char
+source [file join $root study report.tcl]
 
 proc fail {message} {
     puts stderr "kit_compare: $message"
@@ -93,12 +94,8 @@ proc ratio {ours kit} {
 
 # Sourced by the tests for its procedures, run for the report
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        fail "usage: tclsh study/kit_compare.tcl ?OUTDIR?"
-    }
-    set outdir [lindex $argv 0]
-    if {$outdir eq ""} {
-        set outdir [file join $root build reports]
+    if {[catch {newt::report::folder $root $argv "tclsh study/kit_compare.tcl"} outdir]} {
+        fail $outdir
     }
 
     if {[catch {
@@ -180,12 +177,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
         }
 
-        set target [file join $outdir kit_compare.md]
-        file mkdir $outdir
-        set fh [open $target w]
-        fconfigure $fh -translation lf
-        puts -nonewline $fh "[join $lines \n]\n"
-        close $fh
+        set target [newt::report::write $outdir kit_compare.md $lines]
     } message]} {
         fail $message
     }

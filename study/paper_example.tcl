@@ -3,18 +3,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root synth]
 package require newt::synth
+source [file join $root study report.tcl]
 
 proc fail {message} {
     puts stderr "paper_example: $message"
     exit 1
 }
 
-if {[llength $argv] > 1} {
-    fail "usage: tclsh study/paper_example.tcl ?OUTDIR?"
-}
-set outdir [lindex $argv 0]
-if {$outdir eq ""} {
-    set outdir [file join $root build reports]
+if {[catch {newt::report::folder $root $argv "tclsh study/paper_example.tcl"} outdir]} {
+    fail $outdir
 }
 
 # F = B'C + ABC' over ABC = 000 to 111
@@ -72,15 +69,7 @@ foreach {name net} $networks {
     }
     lappend lines ""
 }
-
-set target [file join $outdir paper_example.md]
-if {[catch {
-    file mkdir $outdir
-    set fh [open $target w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh "[join $lines \n]\n"
-    close $fh
-} message]} {
-    fail "cannot write $target: $message"
+if {[catch {newt::report::write $outdir paper_example.md $lines} target]} {
+    fail $target
 }
 puts $target
