@@ -82,13 +82,13 @@ $(VERILOG): build/lib/newt_tt_1p20V_25C.lib verilog/make_verilog.tcl char/libert
 # Reports
 reports: $(REPORTS)
 
-build/reports/paper_example.md: study/paper_example.tcl $(SYNTH_SOURCES)
+build/reports/paper_example.md: study/paper_example.tcl study/report.tcl $(SYNTH_SOURCES)
 	tclsh study/paper_example.tcl
 
-build/reports/kit_compare.md: study/kit_compare.tcl char/liberty_reader.tcl $(LIBERTY)
+build/reports/kit_compare.md: study/kit_compare.tcl study/report.tcl char/liberty_reader.tcl $(LIBERTY)
 	tclsh study/kit_compare.tcl
 
-build/reports/and2_sizing.md: study/and2_sizing.tcl study/bench.tcl cells/newt_and2_1/cell.tcl $(SYNTH_SOURCES) char/ngspice.tcl | kit
+build/reports/and2_sizing.md: study/and2_sizing.tcl study/bench.tcl study/report.tcl cells/newt_and2_1/cell.tcl $(SYNTH_SOURCES) char/ngspice.tcl char/liberty_reader.tcl | kit
 	$(call start,sizing)
 	$(call stage,sizing) tclsh study/and2_sizing.tcl
 

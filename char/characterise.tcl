@@ -73,19 +73,35 @@ if {[catch {
         dict set models $cell [newt::char::cell_model $description]
     }
 
+    # Plans for every cell and corner, checked against the stated count
+    # before any folder is emptied or any deck runs
+    set plans {}
+    set planned 0
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach cell $cells {
+            set folder [file join $build char $name $cell]
+            set plan [newt::char::plan [dict get $models $cell] $corner [file join $build extracted $cell.spice] \
+                $folder [dict get $settings $name thresholds]]
+            dict set plans [list $name $cell] $plan
+            incr planned [expr {[llength [dict get $plan jobs]] / 2}]
+        }
+    }
+    lassign [newt::ngspice::allowance] used allowed
+    if {$used + $planned > $allowed} {
+        error "the cells need $planned ngspice runs and the stage has run $used, which would pass its stated count of $allowed; nothing was run"
+    }
+
     # Runs, one batch for each cell and corner
-    set texts {}
-    set costs {}
     foreach corner $corners {
         set name [dict get $corner name]
         set thresholds [dict get $settings $name thresholds]
         set cell_texts {}
         foreach cell $cells {
             set model [dict get $models $cell]
-            set folder [file join $build char $name $cell]
-            file delete -force $folder
-            set plan [newt::char::plan $model $corner [file join $build extracted $cell.spice] $folder $thresholds]
+            set plan [dict get $plans [list $name $cell]]
             set jobs [dict get $plan jobs]
+            file delete -force [file join $build char $name $cell]
 
             set before [newt::ngspice::child_seconds]
             set started [clock milliseconds]
@@ -108,7 +124,6 @@ if {[catch {
             lappend cell_texts [newt::char::cell_lines $model $tables [newt::char::lef_area [file join $build lef $cell.lef]]]
             puts [format "characterise: %s at %s, %d ngspice runs, %.1f core-seconds, %.1f s wall" \
                 $cell $name [expr {[llength $jobs] / 2}] $seconds $wall]
-            lappend costs [list $cell $name [expr {[llength $jobs] / 2}] $seconds $wall]
         }
 
         # Library

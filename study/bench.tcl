@@ -1,3 +1,5 @@
+package require newt::liberty
+
 namespace eval newt::bench {
     # Delays are taken where input and output cross this fraction of VDD,
     # as in the kit's Liberty.
@@ -279,80 +281,25 @@ proc newt::bench::kit_subckt {name} {
 
 # Liberty
 #
-# The body of the first group "KIND (NAME) {" from an offset, as {body end}
-proc newt::bench::liberty_group {text kind name from} {
-    set pattern "\\m$kind\\s*\\(\\s*\"?[string map {( \\( ) \\)} $name]\"?\\s*\\)\\s*\\x7b"
-    if {![regexp -indices -start $from $pattern $text match]} {
-        return {}
-    }
-    set open [lindex $match 1]
-    set depth 1
-    set index $open
-    while {$depth > 0} {
-        set next [string first "\}" $text [expr {$index + 1}]]
-        set inner [string first "\{" $text [expr {$index + 1}]]
-        if {$next < 0} {
-            error "Liberty group $kind ($name) is not closed"
-        }
-        if {$inner >= 0 && $inner < $next} {
-            incr depth
-            set index $inner
-        } else {
-            incr depth -1
-            set index $next
-        }
-    }
-    return [list [string range $text [expr {$open + 1}] [expr {$index - 1}]] $index]
-}
-
-proc newt::bench::liberty_numbers {body key} {
-    if {![regexp "\\m$key\\s*\\((\[^)\]*)\\)" $body -> quoted]} {
-        error "Liberty table has no $key"
-    }
-    set numbers {}
-    foreach row [regexp -all -inline {"[^"]*"} $quoted] {
-        lappend numbers [lmap value [split [string trim $row \"] ,] {string trim $value}]
-    }
-    return $numbers
-}
-
-# Delay in ns of one arc at one table point. The slew and load must be
-# entries of the table's indexes, as the study reads points and never
-# interpolates.
+# Each file is read once, as the kit's typical Liberty takes about a second.
 proc newt::bench::liberty_delay {file cell pin related edge slew load} {
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
+    variable libraries
+    if {![info exists libraries]} {
+        set libraries [dict create]
+    }
+    if {![dict exists $libraries $file]} {
+        dict set libraries $file [newt::liberty::read $file]
+    }
     set where "Liberty $file, cell $cell"
-    lassign [liberty_group $text cell $cell 0] cell_body
-    if {$cell_body eq ""} {
-        error "$where is missing"
+    set timings [newt::liberty::timings [newt::liberty::pin [newt::liberty::cell [dict get $libraries $file] $cell] $pin] $related]
+    if {[llength $timings] == 0} {
+        error "$where, pin $pin has no timing from $related"
     }
-    lassign [liberty_group $cell_body pin $pin 0] pin_body
-    if {$pin_body eq ""} {
-        error "$where has no pin $pin"
-    }
-    set from 0
-    while 1 {
-        lassign [liberty_group $pin_body timing "" $from] timing_body from
-        if {$timing_body eq ""} {
-            error "$where, pin $pin has no timing from $related"
-        }
-        if {[regexp "related_pin\\s*:\\s*\"?$related\"?\\s*;" $timing_body]} {
-            break
-        }
-    }
-    set table [lindex [regexp -inline "cell_$edge\\s*\\(\[^)\]*\\)" $timing_body] 0]
-    if {$table eq ""} {
-        error "$where, pin $pin from $related has no cell_$edge table"
-    }
-    lassign [liberty_group $timing_body cell_$edge [regsub {^cell_\w+\s*\((.*)\)$} $table {\1}] 0] body
-    set slews [lindex [liberty_numbers $body index_1] 0]
-    set loads [lindex [liberty_numbers $body index_2] 0]
-    set row [lsearch -real $slews $slew]
-    set column [lsearch -real $loads $load]
+    set table [newt::liberty::table [lindex $timings 0] cell_$edge]
+    set row [lsearch -exact -real [dict get $table index_1] $slew]
+    set column [lsearch -exact -real [dict get $table index_2] $load]
     if {$row < 0 || $column < 0} {
         error "$where, cell_$edge of $pin from $related has no entry at slew $slew and load $load"
     }
-    return [lindex [liberty_numbers $body values] $row $column]
+    return [lindex [dict get $table values] $row $column]
 }

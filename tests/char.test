@@ -372,7 +372,7 @@ test char-11.1 "newt_and2_1 takes 14 runs a corner, and a stated count below tha
             } message
         }
     }
-    list $count [string match "*would pass its stated count of [expr {$count - 1}]*" $message] [file exists $log]
+    list $count [string match "*need 14 ngspice runs and the stage has run 0, which would pass its stated count of 13; nothing was run*" $message] [file exists $log]
 } -result {14 1 0}
 
 cleanupTests

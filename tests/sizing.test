@@ -89,7 +89,7 @@ test sizing-1.5 "the Liberty reader takes one table entry and refuses a point of
     list [newt::bench::liberty_delay $library sg13g2_nand2_1 Y A fall 0.3294 0.0648] \
         [newt::bench::liberty_delay $library sg13g2_and2_1 X B rise 0.3294 0.0648] \
         [catch {newt::bench::liberty_delay $library sg13g2_and2_1 X B rise 0.33 0.0648} message] $message
-} -result {0.455491 0.341977 1 {Liberty /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_and2_1, cell_rise of X from B has no entry at slew 0.33 and load 0.0648}}
+} -match glob -result {0.455491 0.341977 1 {Liberty */ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_and2_1, cell_rise of X from B has no entry at slew 0.33 and load 0.0648}}
 
 test sizing-2.1 "the study refuses extra arguments before it runs anything" -body {
     set status [catch {exec [info nameofexecutable] [file join $::root study and2_sizing.tcl] a b 2>@1} output]
