@@ -5,9 +5,9 @@ RUNS = build/runs
 
 # Characterisation stops past this many ngspice runs. Each cell and corner
 # takes one deck per input slew for every input and side state that moves an
-# output, one deck for every input and side state that moves none, one for
-# pin capacitance and one for leakage. newt_and2_1 takes 14.
-CHARACTERISE_RUNS = 28
+# output, one deck for every input and side state that moves none, and one
+# for leakage. newt_and2_1 takes 13.
+CHARACTERISE_RUNS = 26
 
 SHELL = /bin/bash
 .SHELLFLAGS = -euo pipefail -c

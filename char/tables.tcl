@@ -14,13 +14,13 @@ proc newt::char::side_code {side} {
 # Runs of one cell at one corner
 #
 # Each unit with a moved output gets one deck per input slew, holding every
-# load and both edges. Pin capacitance takes every side state, moved or not,
-# and leakage every input state.
+# load and both edges, and each unit without one a deck of every slew at the
+# first load. Pin capacitance comes from the first point of both kinds, so
+# it covers every side state, and leakage takes every input state.
 proc newt::char::plan {model corner netlist folder thresholds} {
     variable slews
     variable loads
     variable ramp_start
-    variable capacitance_point
     set vdd [dict get $corner vdd]
     set cell [dict get $model name]
     set jobs {}
@@ -86,28 +86,6 @@ proc newt::char::plan {model corner netlist folder thresholds} {
         set title "$cell $input with [state_label $side], which moves no output, at [dict get $corner name]"
         lappend jobs $run_folder [deck $title $corner $model $netlist $runs]
     }
-
-    # Pin capacitance
-    lassign $capacitance_point i j
-    set duration [ramp_time [lindex $slews $i] $thresholds]
-    set farads [expr {[lindex $loads $j] * 1e-12}]
-    set stop [window $corner [lindex $loads $j] $duration]
-    set run_folder [file join $folder capacitance]
-    set runs {}
-    foreach unit [units $model] {
-        set input [dict get $unit input]
-        set side [dict get $unit side]
-        foreach edge {rise fall} {
-            set from [expr {$edge eq "rise" ? 0.0 : $vdd}]
-            set sources [dict merge [side_sources $side $vdd] [list $input [ramp $from [expr {$vdd - $from}] $ramp_start $duration]]]
-            set file ${input}_[side_code $side]_$edge.txt
-            lappend runs [dict create sources $sources loads [same_loads $model $farads] stop $stop file $file]
-            lappend measures [dict create kind capacitance cell $cell corner [dict get $corner name] \
-                input $input side $side outputs [dict get $unit outputs] edge $edge \
-                duration $duration stop $stop farads $farads file [file join $run_folder $file]]
-        }
-    }
-    lappend jobs $run_folder [deck "$cell pin capacitance at [dict get $corner name]" $corner $model $netlist $runs]
 
     # Leakage
     set run_folder [file join $folder leakage]
@@ -282,22 +260,21 @@ proc newt::char::slowest {entries} {
 proc newt::char::assemble {model corner results leakage} {
     variable slews
     variable loads
+    variable capacitance_point
     set cell [dict get $model name]
 
-    # Pin capacitance
+    # Pin capacitance, from the runs of every side state at the first point
     set pins {}
-    foreach input [dict get $model inputs] {
+    foreach unit [units $model] {
+        set input [dict get $unit input]
+        set kind [expr {[llength [dict get $unit outputs]] ? "point" : "passive"}]
         foreach edge {rise fall} {
-            set values {}
-            dict for {key value} $results {
-                lassign $key kind name side point edge_key
-                if {$kind eq "capacitance" && $name eq $input && $edge_key eq $edge} {
-                    lappend values [dict get $value capacitance]
-                }
+            set key [list $kind $input [dict get $unit side] $capacitance_point $edge]
+            if {![dict exists $results $key]} {
+                error "$cell at [dict get $corner name]: no run for the capacitance of $input [edge_word $edge] with [state_label [dict get $unit side]]"
             }
-            if {[llength $values] == 0} {
-                error "$cell at [dict get $corner name]: no capacitance run for $input [edge_word $edge]"
-            }
+            set values [expr {[dict exists $pins $input $edge] ? [dict get $pins $input $edge] : {}}]
+            lappend values [dict get $results $key capacitance]
             dict set pins $input $edge $values
         }
     }
@@ -392,9 +369,9 @@ proc newt::char::assemble {model corner results leakage} {
 }
 
 proc newt::char::result_key {measure} {
-    if {[dict get $measure kind] in {point passive}} {
-        return [list [dict get $measure kind] [dict get $measure input] [dict get $measure side] \
-            [list [dict get $measure slew] [dict get $measure load]] [dict get $measure edge]]
+    if {[dict get $measure kind] ni {point passive}} {
+        error "a [dict get $measure kind] run has no result of one point"
     }
-    return [list capacitance [dict get $measure input] [dict get $measure side] {} [dict get $measure edge]]
+    return [list [dict get $measure kind] [dict get $measure input] [dict get $measure side] \
+        [list [dict get $measure slew] [dict get $measure load]] [dict get $measure edge]]
 }

@@ -314,9 +314,6 @@ proc fake_results {model} {
                 }
             }
         }
-        foreach edge {rise fall} {
-            dict set results [list capacitance [dict get $unit input] $side {} $edge] [dict create capacitance 0.002]
-        }
     }
     return $results
 }
@@ -360,7 +357,7 @@ test char-10.3 "a value that is not a finite number never reaches the Liberty" -
 } -result {{"nan" is not a number for the Liberty} {"inf" is not a number for the Liberty} {"" is not a number for the Liberty}}
 
 # Stated run count
-test char-11.1 "newt_and2_1 takes 14 runs a corner, and a stated count below that stops the stage before any run" -body {
+test char-11.1 "newt_and2_1 takes 13 runs a corner, and a stated count below that stops the stage before any run" -body {
     set plan [newt::char::plan $and2 $tt [file join $work none.spice] [file join $work plan] $thresholds]
     set count [expr {[llength [dict get $plan jobs]] / 2}]
     set log [file join $work runs.txt]
@@ -372,7 +369,7 @@ test char-11.1 "newt_and2_1 takes 14 runs a corner, and a stated count below tha
             } message
         }
     }
-    list $count [string match "*need 14 ngspice runs and the stage has run 0, which would pass its stated count of 13; nothing was run*" $message] [file exists $log]
-} -result {14 1 0}
+    list $count [string match "*need 13 ngspice runs and the stage has run 0, which would pass its stated count of 12; nothing was run*" $message] [file exists $log]
+} -result {13 1 0}
 
 cleanupTests
