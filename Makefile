@@ -26,7 +26,7 @@ VERILOG = build/verilog/newt.v
 SYNTH_SOURCES = $(wildcard synth/*.tcl)
 MAGIC_SOURCES = $(wildcard magic/*)
 TEMPLATE = tech/template.tcl
-CHARACTERISER = char/characterise.tcl char/ngspice.tcl $(wildcard char/[a-z]*.tcl)
+CHARACTERISER = char/characterise.tcl char/ngspice.tcl $(wildcard char/[a-z]*.tcl) tech/pins.tcl
 
 # Every ngspice run appends a line to NEWT_RUN_LOG. Each stage has its own
 # log, emptied when the stage starts, so a count covers one make run.

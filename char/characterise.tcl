@@ -5,6 +5,7 @@ lappend auto_path [file join $root synth] [file join $root char]
 package require newt::synth
 package require newt::ngspice
 package require newt::char
+source [file join $root tech pins.tcl]
 
 proc fail {message} {
     puts stderr "characterise: $message"
@@ -51,8 +52,9 @@ if {[catch {
     set settings {}
     foreach corner $corners {
         set kit_file [newt::char::kit_liberty_file $corner]
-        set header [newt::char::kit_header $kit_file $corner]
-        set index [newt::char::kit_index $kit_file]
+        set kit [newt::liberty::read $kit_file]
+        set header [newt::char::kit_header $kit $corner]
+        set index [newt::char::kit_index $kit]
         newt::char::check_index $newt::char::slews [dict get $index index_1] "input slew"
         newt::char::check_index $newt::char::loads [dict get $index index_2] "load"
         dict set settings [dict get $corner name] [dict create header $header thresholds [newt::char::thresholds $header]]
@@ -121,7 +123,7 @@ if {[catch {
                 dict set results [newt::char::result_key $measure] [newt::char::measure $measure $model $corner $thresholds]
             }
             set tables [newt::char::assemble $model $corner $results $leakage]
-            lappend cell_texts [newt::char::cell_lines $model $tables [newt::char::lef_area [file join $build lef $cell.lef]]]
+            lappend cell_texts [newt::char::cell_lines $model $tables [newt::char::lef_area [file join $build lef $cell.lef] $cell]]
             puts [format "characterise: %s at %s, %d ngspice runs, %.1f core-seconds, %.1f s wall" \
                 $cell $name [expr {[llength $jobs] / 2}] $seconds $wall]
         }

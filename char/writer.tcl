@@ -1,3 +1,5 @@
+package require newt::liberty
+
 namespace eval newt::char {
     variable kit_process_words {tt typ ss slow ff fast}
 
@@ -54,42 +56,33 @@ proc newt::char::kit_liberty_file {corner} {
 
 # Header of the kit's Liberty
 #
-# Only the library's own attributes before the first cell are read. Each one
-# that we copy must be there, and the kit's nominal conditions must be the
-# corner's.
-proc newt::char::kit_header {file corner} {
+# Each library attribute that we copy must be there, and the kit's nominal
+# conditions must be the corner's. Values are kept as Liberty text, quoted
+# where the kit's file needs quotes.
+proc newt::char::kit_header {library corner} {
     variable kit_attributes
-    if {![file readable $file]} {
-        error "kit Liberty $file is missing"
-    }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    set end [string first "\n  cell (" $text]
-    if {$end < 0} {
-        error "kit Liberty $file holds no cell, so its header cannot be told apart"
-    }
-    set head [string range $text 0 $end]
-
+    set file [dict get $library source]
     set header [dict create]
     foreach name $kit_attributes {
-        if {[regexp -line "^\\s*$name\\s*:\\s*(\[^;\]+);" $head -> value]} {
-            dict set header $name [string trim $value]
-        } elseif {[regexp -line "^\\s*$name\\s*(\\(\[^)\]*\\))\\s*;" $head -> value]} {
-            dict set header $name $value
-        } else {
+        set attribute [newt::liberty::attribute_entry $library $name]
+        if {[dict size $attribute] == 0} {
             error "kit Liberty $file has no library attribute $name"
         }
+        if {[dict get $attribute kind] eq "complex"} {
+            dict set header $name "([join [dict get $attribute value] ,])"
+        } else {
+            dict set header $name [liberty_word [dict get $attribute value]]
+        }
     }
-    if {![regexp {operating_conditions\s*\(([^)]*)\)\s*\{([^\}]*)\}} $head -> condition_name body]} {
+    if {[catch {newt::liberty::group $library operating_conditions} conditions_group]} {
         error "kit Liberty $file has no operating_conditions group"
     }
     set conditions {}
     foreach name {process temperature voltage} {
-        if {![regexp -line "^\\s*$name\\s*:\\s*(\[^;\]+);" $body -> value]} {
+        if {![newt::liberty::has_attribute $conditions_group $name]} {
             error "kit Liberty $file has operating conditions without $name"
         }
-        dict set conditions $name [string trim $value]
+        dict set conditions $name [newt::liberty::attribute $conditions_group $name]
     }
     dict set header operating_conditions $conditions
 
@@ -101,6 +94,13 @@ proc newt::char::kit_header {file corner} {
         }
     }
     return $header
+}
+
+proc newt::char::liberty_word {value} {
+    if {[newt::ngspice::is_number $value] || [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        return $value
+    }
+    return "\"$value\""
 }
 
 # Measurement thresholds in percent of VDD
@@ -130,35 +130,32 @@ proc newt::char::thresholds {header} {
 }
 
 # Kit index points of its delay tables
-proc newt::char::kit_index {file} {
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    if {![regexp {lu_table_template\s*\(TIMING_DELAY_7x7ds1\)\s*\{([^\}]*)\}} $text -> body]} {
+proc newt::char::kit_index {library} {
+    set file [dict get $library source]
+    if {[catch {newt::liberty::group $library lu_table_template TIMING_DELAY_7x7ds1} template]} {
         error "kit Liberty $file has no TIMING_DELAY_7x7ds1 template"
     }
     set index {}
     foreach name {index_1 index_2} {
-        if {![regexp "$name\\s*\\(\"(\[^\"\]*)\"\\)" $body -> values]} {
+        if {![newt::liberty::has_attribute $template $name]} {
             error "kit Liberty $file has a delay template without $name"
         }
-        dict set index $name [lmap value [split $values ,] {string trim $value}]
+        dict set index $name [newt::liberty::split_numbers [join [newt::liberty::attribute $template $name] ,]]
     }
     return $index
 }
 
 # Cell size from its LEF
-proc newt::char::lef_area {file} {
+proc newt::char::lef_area {file cell} {
     if {![file readable $file]} {
         error "LEF $file is missing"
     }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "LEF $file has no SIZE line"
+    set macros [newt::pins::read_lef $file]
+    if {![dict exists $macros $cell]} {
+        error "LEF $file has no MACRO $cell"
     }
-    return [expr {$width * $height}]
+    lassign [dict get $macros $cell size] width height
+    return [expr {[newt::pins::microns $width] * [newt::pins::microns $height]}]
 }
 
 # Liberty text

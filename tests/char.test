@@ -2,6 +2,8 @@ source [file join [file dirname [info script]] common.tcl]
 package require newt::synth
 package require newt::ngspice
 package require newt::char
+package require newt::liberty
+source [file join $::root tech pins.tcl]
 
 set work [file join $::root build tests char]
 file delete -force $work
@@ -198,15 +200,15 @@ test char-6.2 "a corner without its supply, a garbled value and a missing file f
 
 # Kit conventions
 set tt [newt::char::find_corner [newt::char::spec_corners [file join $::root spec newt.limits.toml]] tt]
+set kit_library [newt::liberty::read [newt::char::kit_liberty_file $tt]]
 test char-7.1 "thresholds and the index come from the kit's Liberty of the corner" -body {
-    set file [newt::char::kit_liberty_file $tt]
-    set header [newt::char::kit_header $file $tt]
-    list [file tail $file] [newt::char::thresholds $header] [dict get [newt::char::kit_index $file] index_1] \
+    set header [newt::char::kit_header $kit_library $tt]
+    list [file tail [dict get $kit_library source]] [newt::char::thresholds $header] [dict get [newt::char::kit_index $kit_library] index_1] \
         [dict get $header capacitive_load_unit] [dict get $header operating_conditions]
 } -result [list sg13g2_stdcell_typ_1p20V_25C.lib {input_rise 50 input_fall 50 output_rise 50 output_fall 50 slew_lower 20 slew_upper 80} $kit_index (1,pf) {process 1 temperature 25 voltage 1.2}]
 
 test char-7.2 "a corner whose supply differs from the kit file's fails" -body {
-    newt::char::kit_header [newt::char::kit_liberty_file $tt] [dict replace $tt vdd 1.3]
+    newt::char::kit_header $kit_library [dict replace $tt vdd 1.3]
 } -returnCodes error -match glob -result "kit Liberty */sg13g2_stdcell_typ_1p20V_25C.lib gives nom_voltage 1.2, but corner tt has vdd 1.3"
 
 test char-7.3 "a kit root without the kit fails" -body {
@@ -217,8 +219,18 @@ test char-7.3 "a kit root without the kit fails" -body {
 
 test char-7.4 "a kit header without a threshold fails" -body {
     write_file [file join $work header.lib] "library (x) {\n  nom_voltage : 1.2;\n  cell (y) {\n  }\n}\n"
-    newt::char::kit_header [file join $work header.lib] $tt
+    newt::char::kit_header [newt::liberty::read [file join $work header.lib]] $tt
 } -returnCodes error -match glob -result "kit Liberty */header.lib has no library attribute delay_model"
+
+test char-7.5 "the header keeps the kit's quotes on units and none on words and numbers" -body {
+    set header [newt::char::kit_header $kit_library $tt]
+    list [dict get $header current_unit] [dict get $header delay_model] [dict get $header default_max_transition]
+} -result {{"1uA"} table_lookup 2.5074}
+
+test char-7.6 "the cell's area comes from its LEF, and a LEF without the cell fails" -body {
+    set lef [file join $::root lef newt_and2_1.lef]
+    list [format %.4f [newt::char::lef_area $lef newt_and2_1]] [catch {newt::char::lef_area $lef newt_xor2_1} message] [file tail $message]
+} -result {19.9584 1 {newt_and2_1.lef has no MACRO newt_xor2_1}}
 
 # One measured point
 #
@@ -293,7 +305,6 @@ test char-9.2 "a missing state, a word for a value and a negative leakage fail" 
 # and the state with B high (or A high) is 0.5 ns slower except at the first
 # point, where it is 0.5 ns faster. The unconditional arc must follow the
 # slower state point by point, and each state keeps its own when arc.
-package require newt::liberty
 proc fake_results {model} {
     set results {}
     foreach unit [newt::char::units $model] {
@@ -321,7 +332,7 @@ proc fake_results {model} {
 test char-10.1 "an XOR's unconditional arc holds the slower state at each point, beside a when arc for each" -body {
     set leakage [lmap state [newt::char::states {A B}] {list $state 100.0}]
     set tables [newt::char::assemble $xor2 $tt [fake_results $xor2] $leakage]
-    set header [newt::char::kit_header [newt::char::kit_liberty_file $tt] $tt]
+    set header [newt::char::kit_header $kit_library $tt]
     set text [newt::char::library_text case_tt $header [list [newt::char::cell_lines $xor2 $tables 10.0]] "tclsh tests/char.test"]
     set cell [newt::liberty::cell [newt::liberty::parse $text] case_xor2]
     set found {}
@@ -337,7 +348,7 @@ test char-10.1 "an XOR's unconditional arc holds the slower state at each point,
 test char-10.2 "an XOR's energy sits on X alone, with a when for each state" -body {
     set leakage [lmap state [newt::char::states {A B}] {list $state 100.0}]
     set tables [newt::char::assemble $xor2 $tt [fake_results $xor2] $leakage]
-    set header [newt::char::kit_header [newt::char::kit_liberty_file $tt] $tt]
+    set header [newt::char::kit_header $kit_library $tt]
     set text [newt::char::library_text case_tt $header [list [newt::char::cell_lines $xor2 $tables 10.0]] "tclsh tests/char.test"]
     set cell [newt::liberty::cell [newt::liberty::parse $text] case_xor2]
     lmap output {X X_N} {
