@@ -36,14 +36,14 @@ The timing sense comes from the truth table. An arc whose states all follow the 
 |---|---|
 | Internal energy of an edge that moves outputs | the energy VDD gives from the start of the run to its end, less the leakage of the state before the input's 50 % crossing and of the state after it, less C V2 for each output that the edge raises |
 | Internal energy of an edge that moves no output | the same, on the input pin with a `when` for the state, by input slew alone |
-| Pin capacitance | the charge that the input's source gives over one edge, divided by VDD, at the first table point, in every state of the other inputs |
+| Pin capacitance | the charge that the input's source gives over one edge, divided by VDD, at the first table point, in every state of the other inputs, taken from the delay and no-output decks |
 | Leakage | an operating point in every input state, counting the power of VDD and of every input source |
 
 A cell with two outputs that one edge moves, such as newt_and2_1, carries the edge's whole energy on its first output only, so that a power tool counts each edge once. The pin's `capacitance` is the mean of all its states and edges, and its rise and fall ranges give the least and greatest state. `cell_leakage_power` is the mean of the input states.
 
 ## Runs
 
-Each cell and corner takes one deck per input slew for every input and side state that moves an output, with the five loads and both edges as ten transients. It also takes one deck for each input and state that moves no output, one for pin capacitance and one for leakage. newt_and2_1 takes 14 decks at each corner. The Makefile states the stage's count, `CHARACTERISE_RUNS`, and the batch is refused before it starts if it would pass it.
+Each cell and corner takes one deck per input slew for every input and side state that moves an output, with the five loads and both edges as ten transients. It also takes one deck for each input and state that moves no output, holding every slew at the first load, and one for leakage. Pin capacitance needs no deck of its own, because the first table point of these decks covers every input, side state and edge. newt_and2_1 takes 13 decks at each corner. The Makefile states the stage's count, `CHARACTERISE_RUNS`, and the characteriser refuses the whole plan before any deck runs if it would pass it.
 
 Every deck runs in its own folder, `build/char/CORNER/CELL/DECK`, with its own `.spiceinit` that sets one thread. Decks run one per core, or as many at once as `NEWT_JOBS` gives, and every deck of a cell and corner goes into one batch. ngspice writes each transient's waveform with `wrdata`, and the characteriser takes crossings, slews and integrals from the simulator's own time points by linear interpolation.
 
