@@ -33,23 +33,23 @@ Batches of decks, such as the sweep's, run one ngspice per core, or as many at o
 
 ## CI
 
-`.ci/run` runs the stages below in this order and prints each one's wall time and ngspice run count. The figures are from a clean-clone run of commit 686610a on this machine's 8 cores, with an empty HOME. Signoff's own ngspice runs are not counted, and the signoff row gives only ours, the 20 runs of the sizing study that `make` writes a report from.
+`.ci/run` runs the stages below in this order and prints each one's wall time and ngspice run count. The figures are from a clean-clone run of commit d615c30 on this machine's 8 cores, with an empty HOME. Signoff's own ngspice runs are not counted, and the signoff row gives only ours, the 20 runs of the sizing study that `make` writes a report from.
 
 | Stage | Command | ngspice runs | Wall on 8 cores |
 |---|---|---|---|
 | install | checks and apt-get | none | 0.4 s |
-| views | `make views-build` | 0 | 4.4 s |
-| char | `make lib` | 28, of a stated 28 | 11.2 s |
-| test | `make test` | 60 | 52.0 s |
-| signoff | `make` | 20 of ours | 33.1 s |
-| total | | | 101.2 s |
+| views | `make views-build` | 0 | 3.9 s |
+| char | `make lib` | 26, of a stated 26 | 12.6 s |
+| test | `make test` | 60 | 55.0 s |
+| signoff | `make` | 20 of ours | 30.2 s |
+| total | | | 102.2 s |
 
 Characterisation runs one batch for each cell and corner and prints the processor time that its ngspice runs took.
 
 | Cell | Corner | ngspice runs | Core-minutes |
 |---|---|---|---|
-| newt_and2_1 | tt | 14 | 0.41 |
-| newt_and2_1 | ss | 14 | 0.40 |
+| newt_and2_1 | tt | 13 | 0.38 |
+| newt_and2_1 | ss | 13 | 0.38 |
 
 ## Tools
 

@@ -64,7 +64,7 @@ A transient lasts 0.1 ns before the ramp, the ramp itself, and then 0.5 ns plus 
 
 ## Results
 
-In a clean-clone CI run of commit 686610a on 8 cores, the characterisation stage ran 28 ngspice runs of a stated 28 in 11.2 s. newt_and2_1 took 24.6 core-seconds at tt and 23.8 at ss, about 4 s of wall time for each corner. In the same run signoff passed logic (9 items), liberty (19) and arcs (139) at both corners, and rebuilt found the committed Liberty and Verilog equal to the ones just built. The newt_and2_1 cell note, section Timing and power against the kit, sets the cell's arcs beside the kit's.
+In a clean-clone CI run of commit d615c30 on 8 cores, the characterisation stage ran 26 ngspice runs of a stated 26 in 12.6 s, which includes reading the kit's Liberty of each corner. newt_and2_1 took 22.6 core-seconds at tt and 22.5 at ss, about 4 s of wall time for each corner. In the same run signoff passed logic (9 items), liberty (19) and arcs (139) at both corners, and rebuilt found the committed Liberty and Verilog equal to the ones just built. The newt_and2_1 cell note, section Timing and power against the kit, sets the cell's arcs beside the kit's.
 
 ## Limits
 
