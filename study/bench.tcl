@@ -19,7 +19,8 @@ namespace eval newt::bench {
 #
 # A circuit is a dict: title, netlist (subcircuit text), subckt, ports in the
 # subcircuit's order, inputs, side (the level of each input that lets the
-# other one through) and outputs, each {pin PIN sense positive|negative}.
+# other ones through, and of any held port that is not switched) and outputs,
+# each {pin PIN sense positive|negative}.
 # A condition is a dict: corner, ramp (0 to 100 % input time in ns) and load
 # (pF on every output).
 proc newt::bench::check_circuit {circuit} {
@@ -35,6 +36,17 @@ proc newt::bench::check_circuit {circuit} {
         }
         if {![dict exists $circuit side $input] || [dict get $circuit side $input] ni {0 1}} {
             error "bench circuit $title gives no side level 0 or 1 for input $input"
+        }
+    }
+    dict for {port level} [dict get $circuit side] {
+        if {$port ni [dict get $circuit ports] || $port in {VDD VSS}} {
+            error "bench circuit $title holds $port, which is not a signal port of [dict get $circuit subckt]"
+        }
+        if {$port in [lmap {output entry} [dict get $circuit outputs] {dict get $entry pin}]} {
+            error "bench circuit $title holds $port, which is one of its outputs"
+        }
+        if {$level ni {0 1}} {
+            error "bench circuit $title holds $port at \"$level\", not 0 or 1"
         }
     }
     dict for {output entry} [dict get $circuit outputs] {
@@ -139,7 +151,7 @@ proc newt::bench::deck {circuit condition} {
             set node [string tolower $port]
             if {$port eq $input} {
                 set node in_$in
-            } elseif {$port in [dict get $circuit inputs]} {
+            } elseif {[dict exists $circuit side $port]} {
                 set node [expr {[dict get $circuit side $port] ? "vdd" : "vss"}]
             } elseif {$port in {VDD VSS}} {
                 set node [string tolower $port]

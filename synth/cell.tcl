@@ -3,7 +3,10 @@ namespace eval newt::synth {
     variable network_keys {style table inputs}
     variable size_keys {nmos_w pmos_w l}
     variable stage_size_keys {nmos_w pmos_w}
-    variable cell_styles {dvl}
+    variable cell_styles {dvl dpl}
+
+    # Most combinations of DPL networks that a cell may weigh for its pin loads
+    variable combinations_max 4096
 
     # Device widths the kit accepts, in um
     variable width_grid 0.005
@@ -224,16 +227,22 @@ proc newt::synth::build_devices {cell} {
     set ports [dict get $cell ports]
 
     # Networks over the cell's pins, each literal as {pin inverted}
-    set networks {}
+    set choices {}
     dict for {output network} [dict get $cell networks] {
-        set net [dvl [dict get $network table]]
+        set table [dict get $network table]
+        if {[dict get $network style] eq "dpl"} {
+            set nets [dpl_options $table]
+        } else {
+            set nets [list [dvl $table]]
+        }
         set literal {VDD VDD VSS VSS}
-        foreach variable [dict get $net inputs] pin [dict get $network inputs] {
+        foreach variable [dict get [lindex $nets 0] inputs] pin [dict get $network inputs] {
             dict set literal $variable [list $pin 0]
             dict set literal ${variable}_N [list $pin 1]
         }
-        dict set networks $output [rename_branches [dict get $net branches] $literal]
+        dict set choices $output [lmap net $nets {rename_branches [dict get $net branches] $literal}]
     }
+    set networks [balanced_networks $cell $choices]
 
     # Which inputs need which inverters
     set pass {}
@@ -323,6 +332,81 @@ proc newt::synth::build_devices {cell} {
         incr number($type)
     }
     return $named
+}
+
+# DPL networks of one cell, chosen together
+#
+# Each DPL output may take any of its cheapest networks. The combination with
+# the least spread of gate terminals over the input pins wins, NMOS and PMOS
+# counted apart and each pin's own inverter included, because a pin's load is
+# what its driver sees. Ties keep each network's own order, the most even
+# literal load first. A DVL output has one network.
+proc newt::synth::balanced_networks {cell choices} {
+    variable combinations_max
+    set combinations 1
+    dict for {output nets} $choices {
+        set combinations [expr {$combinations * [llength $nets]}]
+    }
+    if {$combinations > $combinations_max} {
+        error "cell [dict get $cell name] has $combinations combinations of DPL networks, more than the $combinations_max that are weighed"
+    }
+
+    set outputs [dict keys $choices]
+    set best {}
+    set least {}
+    for {set code 0} {$code < $combinations} {incr code} {
+        set networks {}
+        set rest $code
+        foreach output $outputs {
+            set nets [dict get $choices $output]
+            dict set networks $output [lindex $nets [expr {$rest % [llength $nets]}]]
+            set rest [expr {$rest / [llength $nets]}]
+        }
+        set spread [pin_spread $cell $networks]
+        if {$least eq "" || $spread < $least} {
+            set least $spread
+            set best $networks
+        }
+    }
+    return $best
+}
+
+# Spread of NMOS and of PMOS gate terminals over the cell's input pins
+proc newt::synth::pin_spread {cell networks} {
+    set pins {}
+    set buffered {}
+    dict for {output network} [dict get $cell networks] {
+        foreach pin [dict get $network inputs] {
+            dict set pins $pin {nmos 0 pmos 0}
+        }
+    }
+    dict for {output branches} $networks {
+        foreach branch $branches {
+            set source [dict get $branch source]
+            if {$source ni {VDD VSS}} {
+                dict set buffered [lindex $source 0] 1
+            }
+            foreach gate [concat {*}[dict get $branch gates]] {
+                lassign $gate pin inverted
+                if {$inverted} {
+                    dict set buffered $pin 1
+                } else {
+                    dict set pins $pin [dict get $branch type] [expr {[dict get $pins $pin [dict get $branch type]] + 1}]
+                }
+            }
+        }
+    }
+    foreach pin [dict keys $buffered] {
+        foreach type {nmos pmos} {
+            dict set pins $pin $type [expr {[dict get $pins $pin $type] + 1}]
+        }
+    }
+    set spread 0
+    foreach type {nmos pmos} {
+        set counts [lsort -integer [lmap pin [dict keys $pins] {dict get $pins $pin $type}]]
+        incr spread [expr {[lindex $counts end] - [lindex $counts 0]}]
+    }
+    return $spread
 }
 
 proc newt::synth::inverter {in out} {

@@ -153,6 +153,38 @@ proc newt::synth::load_spread {first second} {
 # PMOS pass stack. Both covers are among the cheapest, and of those the pair
 # with the most even input load wins.
 proc newt::synth::dpl {table} {
+    set least {}
+    set options {}
+    foreach pair [dpl_pairs $table] {
+        lassign $pair spread branches
+        if {$least ne "" && $spread > $least} {
+            continue
+        }
+        if {$least eq "" || $spread < $least} {
+            set least $spread
+            set options {}
+        }
+        lappend options [list [list $spread 0 [lindex [branches_cost $branches] 2]] $branches]
+    }
+    return [network dpl $table [cheapest $options]]
+}
+
+# Every DPL network of the cheapest covers, the most even input load first
+# and then the lowest branch keys, for a cell that weighs its pin loads over
+# several networks
+proc newt::synth::dpl_options {table} {
+    set ranked [lmap pair [dpl_pairs $table] {
+        lassign $pair spread branches
+        list $spread [lindex [branches_cost $branches] 2] $branches
+    }]
+    set ranked [lsort -index 1 $ranked]
+    set ranked [lsort -integer -index 0 $ranked]
+    return [lmap entry $ranked {network dpl $table [lindex $entry 2]}]
+}
+
+# Every pair of a cheapest NMOS cover and a cheapest PMOS cover, as
+# {spread branches}
+proc newt::synth::dpl_pairs {table} {
     set parsed [parse_table $table]
     set inputs [dict get $parsed inputs]
     set cubes [pass_cubes [dict get $parsed values] $inputs]
@@ -166,25 +198,13 @@ proc newt::synth::dpl {table} {
             lappend loads($type) [literal_loads $set $inputs]
         }
     }
-
-    # the even load first, then the usual tie on branch keys
-    set options {}
-    set least {}
+    set pairs {}
     foreach low $branches(nmos) low_loads $loads(nmos) {
         foreach high $branches(pmos) high_loads $loads(pmos) {
-            set spread [load_spread $low_loads $high_loads]
-            if {$least ne "" && $spread > $least} {
-                continue
-            }
-            if {$least eq "" || $spread < $least} {
-                set least $spread
-                set options {}
-            }
-            set both [concat $low $high]
-            lappend options [list [list $spread 0 [lindex [branches_cost $both] 2]] $both]
+            lappend pairs [list [load_spread $low_loads $high_loads] [concat $low $high]]
         }
     }
-    return [network dpl $table [cheapest $options]]
+    return $pairs
 }
 
 # CPL

@@ -91,6 +91,18 @@ test sizing-1.5 "the Liberty reader takes one table entry and refuses a point of
         [catch {newt::bench::liberty_delay $library sg13g2_and2_1 X B rise 0.33 0.0648} message] $message
 } -match glob -result {0.455491 0.341977 1 {Liberty */ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_and2_1, cell_rise of X from B has no entry at slew 0.33 and load 0.0648}}
 
+test sizing-1.6 "a held port that is no input is tied to its rail, and an output or a bad level is refused" -body {
+    set held [dict create title {nand2 with B held} netlist [dict get $kit netlist] subckt sg13g2_nand2_1 \
+        ports [dict get $kit ports] inputs {A} side {A 1 B 1} outputs {X_N {pin Y sense negative}}]
+    set lines [regexp -all -line -inline {^Xa .*$} [newt::bench::deck $held $middle]]
+    set messages {}
+    foreach side {{A 1 B 1 Y 0} {A 1 B h} {A 1 B 1 VDD 1}} {
+        catch {newt::bench::deck [dict replace $held side $side] $middle} message
+        lappend messages $message
+    }
+    list $lines {*}$messages
+} -result {{{Xa x_n_a in_a vdd vdd vss sg13g2_nand2_1}} {bench circuit nand2 with B held holds Y, which is one of its outputs} {bench circuit nand2 with B held holds B at "h", not 0 or 1} {bench circuit nand2 with B held holds VDD, which is not a signal port of sg13g2_nand2_1}}
+
 test sizing-2.1 "the study refuses extra arguments before it runs anything" -body {
     set status [catch {exec [info nameofexecutable] [file join $::root study and2_sizing.tcl] a b 2>@1} output]
     list $status [regsub {\nchild process exited abnormally$} $output ""]

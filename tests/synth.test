@@ -397,6 +397,16 @@ test synth-9.1 "DPL XOR2 covers each vector twice with even loads on A, A_N, B a
     list [dict get $net branches] $gates $sources
 } -result {{{type nmos gates B_N source A} {type nmos gates B source A_N} {type pmos gates A source B} {type pmos gates A_N source B_N}} {1 1 1 1} {1 1 1 1}}
 
+test synth-9.5 "DPL options of XOR2 are the four pairs of cheapest covers, the even loads first, each one checked" -body {
+    set options [newt::synth::dpl_options 0110]
+    set spreads [lmap net $options {
+        lassign [newt::synth::literal_loads [dict get $net branches] {A B}] gates sources
+        newt::synth::load_spread [list $gates $sources] {{0 0 0 0} {0 0 0 0}}
+    }]
+    list [llength $options] $spreads [expr {[lindex $options 0] eq [newt::synth::build 0110 -style dpl]}] \
+        [lsort -unique [lmap net $options {dict get $net style}]]
+} -result {4 {0 0 4 4} 1 dpl}
+
 test synth-9.2 "a DPL network with a vector that no PMOS branch conducts is refused" -body {
     newt::synth::network dpl 0110 {
         {type nmos gates A source B_N} {type nmos gates A_N source B} {type pmos gates B_N source A_N}
