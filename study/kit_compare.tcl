@@ -15,6 +15,8 @@ proc fail {message} {
 # The kit's cells that each of our outputs replaces, by output pin
 set counterparts {
     newt_and2_1 {X {sg13g2_and2_1 X} X_N {sg13g2_nand2_1 Y}}
+    newt_xor2_1 {X {sg13g2_xor2_1 X} X_N {sg13g2_xnor2_1 Y}}
+    newt_mux2_1 {X {sg13g2_mux2_1 X}}
 }
 
 # The comparison point, the middle of our 5 x 5 tables
@@ -30,39 +32,50 @@ proc entry {table slew load} {
     return [lindex [dict get $table values] $row $column]
 }
 
-# The unconditional timing group of one arc, which holds the slowest side state
-proc arc_group {cell output input} {
-    set found {}
-    foreach timing [newt::liberty::timings [newt::liberty::pin $cell $output] $input] {
-        if {![newt::liberty::has_attribute $timing when]} {
-            lappend found $timing
-        }
+# Slowest side state of one arc
+#
+# Ours hold it in the unconditional group. The kit's unconditional group of
+# a multi-state arc need not, so every group of the arc is read on both sides.
+proc slowest {cell output input type} {
+    set timings [newt::liberty::timings [newt::liberty::pin $cell $output] $input]
+    if {[llength $timings] == 0} {
+        error "[lindex [dict get $cell names] 0] has no arc from $input to $output"
     }
-    if {[llength $found] != 1} {
-        error "[lindex [dict get $cell names] 0] has [llength $found] unconditional arcs from $input to $output"
-    }
-    return [lindex $found 0]
+    set values [lmap timing $timings {figure $timing $type}]
+    return [tcl::mathfunc::max {*}$values]
 }
 
 proc figure {group type} {
-    entry [newt::liberty::table $group $type] $::slew $::load
+    variable slew
+    variable load
+    entry [newt::liberty::table $group $type] $slew $load
 }
 
 # Energy of one input's rising and falling edge on one output pin
+#
+# Where the tables are split by side state, the state with the greatest sum
+# counts, and an unconditional table beside them is left out.
 proc energy {cell output input} {
-    set total 0.0
-    set found 0
+    set plain {}
+    set conditional {}
     foreach power [newt::liberty::groups [newt::liberty::pin $cell $output] internal_power] {
         if {[newt::liberty::attribute $power related_pin ""] ni [list $input "\"$input\""]} {
             continue
         }
+        set sum [expr {[figure $power rise_power] + [figure $power fall_power]}]
         if {[newt::liberty::has_attribute $power when]} {
-            error "[lindex [dict get $cell names] 0] has a conditional energy table, which this report does not add up"
+            lappend conditional $sum
+        } else {
+            lappend plain $sum
         }
-        set total [expr {$total + [figure $power rise_power] + [figure $power fall_power]}]
-        incr found
     }
-    return [expr {$found ? $total : ""}]
+    if {[llength $conditional]} {
+        return [tcl::mathfunc::max {*}$conditional]
+    }
+    if {[llength $plain] > 1} {
+        error "[lindex [dict get $cell names] 0] has [llength $plain] unconditional energy tables from $input on $output"
+    }
+    return [lindex $plain 0]
 }
 
 # The arc whose delay is the greatest multiple of the kit's, the first of equals
@@ -109,7 +122,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             in ps, capacitance in fF and energy in fJ. The energy of an input is the sum of its\
             rising and falling edge over every output table that holds it. Our dual-output cells\
             put an edge's whole energy on their first output, and the kit's single cells each\
-            hold their own, so the kit's column adds both of its cells."
+            hold their own, so the kit's column adds both of its cells. Where an arc has several\
+            side states, its delay and slew are those of the slowest state on each side, and its\
+            energy that of the state with the greatest sum."
         foreach corner $corners {
             set name [dict get $corner name]
             set ours [newt::liberty::read [file join $root build lib [file tail [dict get $corner lib]]]]
@@ -117,7 +132,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set kit [newt::liberty::read $kit_file]
             dict for {cell_name outputs} $counterparts {
                 set cell [newt::liberty::cell $ours $cell_name]
-                set kit_cells [lsort -unique [lmap {output pair} $outputs {lindex $pair 0}]]
+                set kit_cells {}
+                foreach {output pair} $outputs {
+                    if {[lindex $pair 0] ni $kit_cells} {
+                        lappend kit_cells [lindex $pair 0]
+                    }
+                }
                 lappend lines "" "## $cell_name at $name" ""
                 lappend lines "Beside [join $kit_cells { and }] from [file tail $kit_file]." ""
 
@@ -135,13 +155,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set rows {}
                 foreach {output pair} $outputs {
                     lassign $pair kit_cell kit_pin
-                    foreach input [lsort [lmap timing [newt::liberty::timings [newt::liberty::pin $cell $output]] {newt::liberty::related_pins $timing}]] {
-                        set group [arc_group $cell $output $input]
-                        set kit_group [arc_group [newt::liberty::cell $kit $kit_cell] $kit_pin $input]
+                    foreach input [lsort -unique [lmap timing [newt::liberty::timings [newt::liberty::pin $cell $output]] {newt::liberty::related_pins $timing}]] {
+                        set kit_cell_group [newt::liberty::cell $kit $kit_cell]
                         foreach edge {rise fall} {
-                            set delay [figure $group cell_$edge]
-                            set kit_delay [figure $kit_group cell_$edge]
-                            lappend lines "| $input to $output | $edge | [ps $delay] | [ps $kit_delay] | [ratio $delay $kit_delay] | [ps [figure $group ${edge}_transition]] | [ps [figure $kit_group ${edge}_transition]] |"
+                            set delay [slowest $cell $output $input cell_$edge]
+                            set kit_delay [slowest $kit_cell_group $kit_pin $input cell_$edge]
+                            set transition [slowest $cell $output $input ${edge}_transition]
+                            set kit_transition [slowest $kit_cell_group $kit_pin $input ${edge}_transition]
+                            lappend lines "| $input to $output | $edge | [ps $delay] | [ps $kit_delay] | [ratio $delay $kit_delay] | [ps $transition] | [ps $kit_transition] |"
                             lappend rows [list "$input to $output $edge" $delay $kit_delay]
                         }
                     }

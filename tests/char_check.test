@@ -7,7 +7,7 @@ file delete -force $work
 file mkdir $work
 set env(NEWT_RUN_LOG) [file join $work runs.txt]
 set env(NEWT_STAGE) char-check
-newt::ngspice::budget 1
+newt::ngspice::budget 2
 
 set liberty [file join $::root build lib newt_tt_1p20V_25C.lib]
 set netlist [file join $::root build extracted newt_and2_1.spice]
@@ -68,5 +68,41 @@ test char-check-1.2 "the rising capacitance of A agrees with the charge in the h
     set measured [expr {([dict get $::hand capacitance_low] + [dict get $::hand capacitance_high]) / 2 * 1e12}]
     expr {abs($table - $measured) <= 0.02 * $measured ? "agree" : "table $table pF, hand $measured pF"}
 } -result agree
+
+# The timing group of an arc in one side state
+proc state_table {cell output input when type} {
+    set found {}
+    foreach timing [newt::liberty::timings [newt::liberty::pin $cell $output] $input] {
+        if {[newt::liberty::attribute $timing when ""] eq $when} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$output has [llength $found] timing groups from $input when \"$when\", expected one"
+    }
+    return [newt::liberty::table [lindex $found 0] $type]
+}
+
+# tests/cases/mux2_select_deck.sp is written by hand in the same way. With
+# A0 low and A1 high, X follows S, and its rise and fall differ by more than
+# a tenth here, so a swapped edge lies outside 2 %.
+test char-check-2.1 "S to X of newt_mux2_1 with A0 low and A1 high agrees with a hand-written deck on both edges" -body {
+    set netlist [file join $::root build extracted newt_mux2_1.spice]
+    set deck [string map [list {$PDK_ROOT} $env(PDK_ROOT) {$NETLIST} $netlist] \
+        [read_file [file join $::root tests cases mux2_select_deck.sp]]]
+    set output [newt::ngspice::run [file join $work mux_select] $deck]
+    set hand [newt::ngspice::print_values $output {rise_delay fall_delay}]
+
+    set cell [newt::liberty::cell [newt::liberty::read $liberty] newt_mux2_1]
+    set apart {}
+    foreach edge {rise fall} {
+        set table [entry [state_table $cell X S {!A0&A1} cell_$edge] 0.3294 0.0648]
+        set measured [expr {[dict get $hand ${edge}_delay] * 1e9}]
+        if {abs($table - $measured) > 0.02 * $measured} {
+            lappend apart $edge $table $measured
+        }
+    }
+    list $apart [expr {abs([dict get $hand rise_delay] - [dict get $hand fall_delay]) > 0.1 * [dict get $hand fall_delay]}]
+} -result {{} 1}
 
 cleanupTests
