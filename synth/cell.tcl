@@ -345,6 +345,9 @@ proc newt::synth::balanced_networks {cell choices} {
     variable combinations_max
     set combinations 1
     dict for {output nets} $choices {
+        if {[llength $nets] == 0} {
+            error "cell [dict get $cell name] has no network to choose for $output"
+        }
         set combinations [expr {$combinations * [llength $nets]}]
     }
     if {$combinations > $combinations_max} {
