@@ -27,6 +27,8 @@ The `split` cover decomposes the map on one variable. A half on which the functi
 
 DPL chooses its NMOS and its PMOS cover among the cheapest covers of pass cubes, each sourced from an input literal that equals the function on the cube. Of those pairs, the one with the most even input load wins. The load measure is the spread of gate terminals over the literals plus the spread of source terminals, after Section 3.1.1 of the paper. The DPL XOR2 comes out with one gate and one source on each of A, A_N, B and B_N. CPL takes the cheapest single NMOS cover of the complement.
 
+A cell with DPL outputs weighs every pair of cheapest covers of each output together, up to 4,096 combinations, and keeps the one whose pass gates spread most evenly over its input pins. NMOS and PMOS gates are counted apart, and each pin's own inverter counts as one of each, since a pin's load is what its driver sees. Ties keep the most even literal load. The two networks of newt_xor2_1 come out so that A and B each drive one NMOS and one PMOS pass gate besides their inverter, where the lone DPL XOR2 and XNOR2 would give A two PMOS gates and B two NMOS gates.
+
 ## Complementarity and duality
 
 `complement NET` gives the network of the complementary function and `dual NET` that of the dual function. Complementarity inverts the pass signals, and a rail counts as one. Duality inverts the gate signals, and in DVL and static CMOS it also swaps the rails. Those two styles drive each level through the device that passes it strongly, so there both operations also exchange NMOS and PMOS devices. A PMOS with inverted gates conducts on the same vectors as the NMOS it replaces, so each branch conducts where it did and drives its new level strongly. The complement of the DVL AND2 is then exactly the DVL NAND2 that synthesis builds, and its dual is exactly the DVL OR2. DPL and CPL keep their device types, as in the paper.
