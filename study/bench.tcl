@@ -294,7 +294,10 @@ proc newt::bench::kit_subckt {name} {
 # Liberty
 #
 # Each file is read once, as the kit's typical Liberty takes about a second.
-proc newt::bench::liberty_delay {file cell pin related edge slew load} {
+# Without a when, the first timing group from the related pin is read. With
+# one, the group whose when condition is that text, as the kit writes a
+# state-dependent arc for each side state of an XOR.
+proc newt::bench::liberty_delay {file cell pin related edge slew load {when ""}} {
     variable libraries
     if {![info exists libraries]} {
         set libraries [dict create]
@@ -304,6 +307,13 @@ proc newt::bench::liberty_delay {file cell pin related edge slew load} {
     }
     set where "Liberty $file, cell $cell"
     set timings [newt::liberty::timings [newt::liberty::pin [newt::liberty::cell [dict get $libraries $file] $cell] $pin] $related]
+    if {$when ne ""} {
+        set timings [lmap timing $timings {
+            if {[newt::liberty::attribute $timing when ""] ne $when} continue
+            set timing
+        }]
+        append related " when \"$when\""
+    }
     if {[llength $timings] == 0} {
         error "$where, pin $pin has no timing from $related"
     }

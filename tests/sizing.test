@@ -103,9 +103,20 @@ test sizing-1.6 "a held port that is no input is tied to its rail, and an output
     list $lines {*}$messages
 } -result {{{Xa x_n_a in_a vdd vdd vss sg13g2_nand2_1}} {bench circuit nand2 with B held holds Y, which is one of its outputs} {bench circuit nand2 with B held holds B at "h", not 0 or 1} {bench circuit nand2 with B held holds VDD, which is not a signal port of sg13g2_nand2_1}}
 
+test sizing-1.7 "a when condition picks its own timing group, and one that the kit does not write is refused" -body {
+    list [newt::bench::liberty_delay $library sg13g2_xor2_1 X A rise 0.3294 0.0648 !B] \
+        [newt::bench::liberty_delay $library sg13g2_xor2_1 X A rise 0.3294 0.0648 B] \
+        [catch {newt::bench::liberty_delay $library sg13g2_xor2_1 X A rise 0.3294 0.0648 C} message] $message
+} -match glob -result {0.541445 0.550393 1 {Liberty */sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_xor2_1, pin X has no timing from A when "C"}}
+
 test sizing-2.1 "the study refuses extra arguments before it runs anything" -body {
     set status [catch {exec [info nameofexecutable] [file join $::root study and2_sizing.tcl] a b 2>@1} output]
     list $status [regsub {\nchild process exited abnormally$} $output ""]
 } -result {1 {and2_sizing: usage: tclsh study/and2_sizing.tcl ?OUTDIR?}}
+
+test sizing-2.2 "the XOR study refuses extra arguments before it runs anything" -body {
+    set status [catch {exec [info nameofexecutable] [file join $::root study xor2_sizing.tcl] a b 2>@1} output]
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
+} -result {1 {xor2_sizing: usage: tclsh study/xor2_sizing.tcl ?OUTDIR?}}
 
 cleanupTests

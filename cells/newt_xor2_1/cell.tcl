@@ -9,5 +9,9 @@ set cell {
     }
     sizes {
         nmos_w 0.74 pmos_w 1.12 l 0.13
+        stages {
+            A_N {nmos_w 1.48 pmos_w 2.24}
+            B_N {nmos_w 1.48 pmos_w 2.24}
+        }
     }
 }
