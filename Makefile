@@ -92,7 +92,7 @@ build/reports/and2_sizing.md: study/and2_sizing.tcl study/bench.tcl study/report
 	$(call start,sizing)
 	$(call stage,sizing) tclsh study/and2_sizing.tcl
 
-build/reports/xor2_sizing.md: study/xor2_sizing.tcl study/bench.tcl study/report.tcl cells/newt_xor2_1/cell.tcl lef/newt_xor2_1.lef $(SYNTH_SOURCES) char/ngspice.tcl char/liberty_reader.tcl tech/pins.tcl | kit
+build/reports/xor2_sizing.md: study/xor2_sizing.tcl study/bench.tcl study/report.tcl cells/newt_xor2_1/cell.tcl $(SYNTH_SOURCES) char/ngspice.tcl char/liberty_reader.tcl | kit
 	$(call start,xor2-sizing)
 	$(call stage,xor2-sizing) tclsh study/xor2_sizing.tcl
 
