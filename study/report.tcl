@@ -25,3 +25,30 @@ proc newt::report::write {folder name lines} {
     }
     return $target
 }
+
+proc newt::report::arc_label {arc} {
+    lassign $arc input output edge
+    return "$input to $output $edge"
+}
+
+# Devices whose width differs from the cell's width for their type
+proc newt::report::widths {cell} {
+    set sizes [dict get $cell sizes]
+    set changed {}
+    foreach device [newt::synth::cell_devices $cell] {
+        set type [dict get $device type]
+        set width [newt::synth::device_width $sizes $device]
+        if {abs($width - [dict get $sizes ${type}_w]) > 1e-9} {
+            set text "[dict get $device name] [format %g $width]"
+            set fingers [newt::synth::fingers $type $width]
+            if {$fingers > 1} {
+                append text " ($fingers fingers)"
+            }
+            lappend changed $text
+        }
+    }
+    if {![llength $changed]} {
+        return "none"
+    }
+    return [join $changed {, }]
+}

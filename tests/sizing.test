@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 package require newt::ngspice
+package require newt::synth
 source [file join $::root study bench.tcl]
+source [file join $::root study report.tcl]
 
 set work [file join $::root build tests sizing]
 file delete -force $work
@@ -108,6 +110,14 @@ test sizing-1.7 "a when condition picks its own timing group, and one that the k
         [newt::bench::liberty_delay $library sg13g2_xor2_1 X A rise 0.3294 0.0648 B] \
         [catch {newt::bench::liberty_delay $library sg13g2_xor2_1 X A rise 0.3294 0.0648 C} message] $message
 } -match glob -result {0.541445 0.550393 1 {Liberty */sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_xor2_1, pin X has no timing from A when "C"}}
+
+# Report helpers shared by the studies
+test sizing-1.8 "an arc reads as a label, and only widened devices are listed, with their fingers" -body {
+    set cell [newt::synth::read_cell [file join $::root cells newt_xor2_1 cell.tcl]]
+    set plain $cell
+    dict set plain sizes stages {}
+    list [newt::report::arc_label {A X_N fall}] [newt::report::widths $cell] [newt::report::widths $plain]
+} -result {{A to X_N fall} {XN0 1.48 (2 fingers), XP0 2.24 (2 fingers), XN2 1.48 (2 fingers), XP2 2.24 (2 fingers)} none}
 
 test sizing-2.1 "the study refuses extra arguments before it runs anything" -body {
     set status [catch {exec [info nameofexecutable] [file join $::root study and2_sizing.tcl] a b 2>@1} output]
