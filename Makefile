@@ -1,4 +1,4 @@
-CELLS = newt_and2_1
+CELLS = newt_and2_1 newt_xor2_1
 
 CONFIG = signoff/newt.toml
 RUNS = build/runs
