@@ -6,8 +6,8 @@ RUNS = build/runs
 # Characterisation stops past this many ngspice runs. Each cell and corner
 # takes one deck per input slew for every input and side state that moves an
 # output, one deck for every input and side state that moves none, and one
-# for leakage. newt_and2_1 takes 13.
-CHARACTERISE_RUNS = 26
+# for leakage. newt_and2_1 takes 13 and newt_xor2_1 21.
+CHARACTERISE_RUNS = 68
 
 SHELL = /bin/bash
 .SHELLFLAGS = -euo pipefail -c
