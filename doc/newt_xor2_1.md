@@ -55,7 +55,7 @@ The cell is fourteen sites wide, 6.72 um by 3.78 um, or 25.40 um2 against 29.03 
 
 The A inverter keeps its drains at both ends of the first strip, so that A_N sits at the left edge, where one Metal1 strip joins its NMOS and PMOS drains. One poly bar joins the three A columns across the first break, and A needs only one poly contact. A second poly bar joins the two B_N columns across the second break, and the two B columns of the inverter share a third.
 
-The wiring runs on seven Metal1 levels. From the bottom they are the VSS contacts and the Metal2 landings at y = 0.63 um, a track over the top of the NMOS diffusions at 1.07 um, two gate tracks at 1.44 um and 1.81 um, two tracks over the PMOS diffusions at 2.21 um and 2.60 um, and the VDD contacts and Metal2 landings at 3.03 um. B_N runs on the NMOS track from its PA source in the second strip to its inverter drain and on to the right edge, where it turns up to its inverter's PMOS drain. A_N runs on the upper gate track from the left edge to its two gate contacts. The A and B pins lie on the lower gate track, and B_N steps up from its NMOS track to a contact on its poly bar at the end of the second strip.
+The wiring runs on seven Metal1 levels. From the bottom they are the VSS contacts and the Metal2 landings at y = 0.63 um, a track over the top of the NMOS diffusions at 1.07 um, two gate tracks at 1.44 um and 1.81 um, two tracks over the PMOS diffusions at 2.21 um and 2.60 um, and the VDD contacts and Metal2 landings at 3.03 um. B_N runs on the NMOS track from the source of the A pass column to the B inverter's NMOS drain and on to the right edge, where it turns up to that inverter's PMOS drain. A_N runs on the upper gate track from the left edge to its two gate contacts. The A and B pins lie on the lower gate track, and B_N steps up from its NMOS track to a contact on its poly bar at the end of the second strip.
 
 X and X_N cross between the second and third strips. X's NMOS drain and X_N's PMOS drain share the gap between the pass columns of the second strip, and X's PMOS drain and X_N's NMOS drain share the gap in the third. X_N runs on the lower PMOS track from near the left edge, past its PMOS drain, to the third strip, where a Metal2 link takes it down to its NMOS drain. X runs on the upper PMOS track from its PMOS drain to the right, and a Metal2 link lifts it from its NMOS drain over the X_N bar to its own. So the two cross once, with one link each and no poly.
 
