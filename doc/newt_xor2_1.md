@@ -86,3 +86,31 @@ Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with 
 | X_N | output | 0.730 to 4.525 | 2.105 to 2.315 | 3.795 |
 | VDD | power | rail | 3.560 to 4.000 | |
 | VSS | ground | rail | -0.220 to 0.220 | |
+
+## Timing and power against the kit
+
+Our figures come from the Liberty that `char/characterise.tcl` writes from the extracted netlist, and the kit's from its own Liberty of the same corner, both at input slew 0.3294 ns and 0.0648 pF. `study/kit_compare.tcl` reads them into the report "Our cells beside the kit's" in `reports/`, which gives the slews as well. Each arc has a side state for the other input low and one for it high, and each column gives the slower of the two on each output edge, for our cell and the kit's alike. Delays are in ps.
+
+| Arc | Edge | tt | Kit at tt | ss | Kit at ss |
+|---|---|---|---|---|---|
+| A to X | rise | 407.9 | 550.4 | 583.8 | 823.9 |
+| A to X | fall | 395.2 | 450.6 | 593.7 | 662.8 |
+| B to X | rise | 391.1 | 540.9 | 572.8 | 807.9 |
+| B to X | fall | 372.6 | 467.3 | 546.7 | 668.7 |
+| A to X_N | rise | 426.1 | 544.3 | 640.0 | 797.9 |
+| A to X_N | fall | 372.3 | 455.5 | 544.5 | 673.5 |
+| B to X_N | rise | 414.1 | 563.2 | 595.8 | 804.6 |
+| B to X_N | fall | 363.0 | 447.0 | 529.5 | 658.1 |
+
+Every arc is ahead of the kit's cells at both corners. The closest is A to X falling, at 0.88 of sg13g2_xor2_1 at tt and 0.90 at ss. X is set beside sg13g2_xor2_1 and X_N beside sg13g2_xnor2_1.
+
+| Figure | newt_xor2_1 at tt | Kit at tt | newt_xor2_1 at ss | Kit at ss |
+|---|---|---|---|---|
+| Area (um2) | 25.40 | 29.03 | 25.40 | 29.03 |
+| Capacitance of A (fF) | 8.55 | 11.37 | 8.25 | 10.51 |
+| Capacitance of B (fF) | 8.71 | 10.22 | 8.40 | 9.63 |
+| Energy of a rising and a falling A (fJ) | 43.75 | 31.06 | 34.43 | 24.36 |
+| Energy of a rising and a falling B (fJ) | 39.93 | 28.82 | 31.21 | 22.33 |
+
+The area and both input loads beat the kit's two cells together. B loads 1.8 % more than A at tt and 1.9 % more at ss, well within the 10 % that the plan allows between them. The energy is the costlier side state of each input, on our X and on each of the kit's outputs, and it does not meet our aim. An input edge of our cell moves both outputs, both buffer chains and the pass sources, where each kit cell switches one output. `signoff/pending` keeps the row `goal:newt_xor2_1:energy`.
+
