@@ -112,5 +112,5 @@ Every arc is ahead of the kit's cells at both corners. The closest is A to X fal
 | Energy of a rising and a falling A (fJ) | 43.75 | 31.06 | 34.43 | 24.36 |
 | Energy of a rising and a falling B (fJ) | 39.93 | 28.82 | 31.21 | 22.33 |
 
-The area and both input loads beat the kit's two cells together. B loads 1.8 % more than A at tt and 1.9 % more at ss, well within the 10 % that the plan allows between them. The energy is the costlier side state of each input, on our X and on each of the kit's outputs, and it does not meet our aim. An input edge of our cell moves both outputs, both buffer chains and the pass sources, where each kit cell switches one output. `signoff/pending` keeps the row `goal:newt_xor2_1:energy`.
+The area and both input loads beat the kit's two cells together. B loads 1.8 % more than A at tt and 1.9 % more at ss, well within the 10 % that the plan allows between them. The energy is the costlier side state of each input, on our X and on each of the kit's outputs, and it does not meet our aim. Besides both outputs, an input edge of our cell switches that input's doubled inverter and its buffer, and the pass sources that they feed. `signoff/pending` keeps the row `goal:newt_xor2_1:energy`.
 
