@@ -2,7 +2,7 @@
 
 newt-tally is a small standard-cell library for IHP SG13G2 that carries the counter and hit logic of a hybrid pixel detector readout. Its combinational cells are pass-transistor gates in the DVL and DPL styles, synthesised from truth tables by our Tcl scripts. Its storage cells keep every bit in a DICE latch of four interlocked nodes, so that a particle strike on one node cannot flip the bit. Each cell is drawn by hand in Magic on the kit's row grid, so that it abuts the kit's own cells.
 
-The first cell is newt_and2_1, a DVL AND with its NAND. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see the note "Network synthesis" in `doc/`). Our characteriser writes the Liberty at the tt and ss corners from the extracted netlists, and the Verilog models with specify delays come from the tt Liberty (see the note "Characterisation" in `doc/`). Every other part of the plan is listed in `signoff/pending` until it is built.
+Three cells are drawn so far: newt_and2_1, a DVL AND with its NAND, newt_xor2_1, a DPL XOR with its XNOR, and newt_mux2_1, a DVL multiplexer. Each has a cell note in `doc/`. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see the note "Network synthesis" in `doc/`). Our characteriser writes the Liberty at the tt and ss corners from the extracted netlists, and the Verilog models with specify delays come from the tt Liberty (see the note "Characterisation" in `doc/`). Every other part of the plan is listed in `signoff/pending` until it is built.
 
 ## Building and testing
 
@@ -23,7 +23,7 @@ make test
 | `test` | the tcltest suite |
 | `views-build` | schematics, GDS, LEF and extracted netlists under `build/` |
 | `lib` | the Liberty at both corners (`char/characterise.tcl`) and the Verilog models (`verilog/make_verilog.tcl`), under `build/` |
-| `reports` | the paper's example (`study/paper_example.tcl`), the generator sweep report, the comparison with the kit's cells (`study/kit_compare.tcl`) and the sizing study of newt_and2_1 (`study/and2_sizing.tcl`), under `build/reports/`; after `make test` the sweep report is already current |
+| `reports` | the paper's example (`study/paper_example.tcl`), the generator sweep report, the comparison with the kit's cells (`study/kit_compare.tcl`) and the sizing studies of newt_and2_1, newt_xor2_1 and newt_mux2_1 (`study/and2_sizing.tcl`, `study/xor2_sizing.tcl`, `study/mux2_sizing.tcl`), under `build/reports/`; after `make test` the sweep report is already current |
 | `views` | copies the built schematics, LEF, Liberty, Verilog and reports over the committed ones |
 | `clean` | removes `build/` |
 
@@ -71,7 +71,7 @@ Every tool that the plan names is available on the build machine, so no substitu
 
 ## Updating the committed views
 
-Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two Liberty files in `lib/`, the Verilog models `verilog/newt.v` and the four reports in `reports/`. `signoff` checks that each equals the one just built, with Liberty figures allowed to differ by 1 % or 0.5 ps. After a change to a cell description, the synthesis scripts, a layout or the characteriser, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
+Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two Liberty files in `lib/`, the Verilog models `verilog/newt.v` and the six reports in `reports/`. `signoff` checks that each equals the one just built, with Liberty figures allowed to differ by 1 % or 0.5 ps. After a change to a cell description, the synthesis scripts, a layout or the characteriser, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
 
 ## Repository layout
 
@@ -87,7 +87,7 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | `reports/` | committed reports, each generated, with its generator named on its first line |
 | `signoff/` | the signoff configuration and the pending list |
 | `spec/` | the specification's locked limits, `newt.limits.toml` |
-| `study/` | the paper's example, mapped in three forms, the sizing study of newt_and2_1 and the comparison of our cells with the kit's |
+| `study/` | the paper's example, mapped in three forms, the sizing study of each cell, their shared bench, and the comparison of our cells with the kit's |
 | `synth/` | the network synthesis package and the generator sweep |
 | `tech/` | the row template, the kit reader and the pin check |
 | `tests/` | tcltest files and the runner, with our own inputs in `cases/` and files taken from elsewhere in `fixtures/` |
