@@ -7,7 +7,7 @@ file delete -force $work
 file mkdir $work
 set env(NEWT_RUN_LOG) [file join $work runs.txt]
 set env(NEWT_STAGE) char-check
-newt::ngspice::budget 2
+newt::ngspice::budget 3
 
 set liberty [file join $::root build lib newt_tt_1p20V_25C.lib]
 set netlist [file join $::root build extracted newt_and2_1.spice]
@@ -104,5 +104,27 @@ test char-check-2.1 "S to X of newt_mux2_1 with A0 low and A1 high agrees with a
     }
     list $apart [expr {abs([dict get $hand rise_delay] - [dict get $hand fall_delay]) > 0.1 * [dict get $hand fall_delay]}]
 } -result {{} 1}
+
+# The balance of newt_xor2_1's inputs rests on the Liberty's pin
+# capacitance, which signoff compares only within a factor of 1.35, so the
+# rising capacitance of A and of B is measured a second way as well.
+test char-check-3.1 "the rising capacitance of A and of B of newt_xor2_1 agrees with a hand-written deck" -body {
+    set netlist [file join $::root build extracted newt_xor2_1.spice]
+    set deck [string map [list {$PDK_ROOT} $env(PDK_ROOT) {$NETLIST} $netlist] \
+        [read_file [file join $::root tests cases xor2_capacitance_deck.sp]]]
+    set output [newt::ngspice::run [file join $work xor_capacitance] $deck]
+    set hand [newt::ngspice::print_values $output {capacitance_a capacitance_b}]
+
+    set cell [newt::liberty::cell [newt::liberty::read $liberty] newt_xor2_1]
+    set apart {}
+    foreach pin {A B} {
+        set table [newt::liberty::attribute [newt::liberty::pin $cell $pin] rise_capacitance]
+        set measured [expr {[dict get $hand capacitance_[string tolower $pin]] * 1e12}]
+        if {abs($table - $measured) > 0.02 * $measured} {
+            lappend apart $pin $table $measured
+        }
+    }
+    set apart
+} -result {}
 
 cleanupTests
