@@ -7,5 +7,10 @@ set cell {
     }
     sizes {
         nmos_w 0.74 pmos_w 1.12 l 0.13
+        stages {
+            A0_BUF {pmos_w 1.68}
+            A1_BUF {pmos_w 1.68}
+            X {nmos_w 1.48}
+        }
     }
 }
