@@ -19,7 +19,7 @@ SCHEMATICS = $(CELLS:%=build/schematic/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
-REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt build/reports/kit_compare.md build/reports/and2_sizing.md
+REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt build/reports/kit_compare.md build/reports/and2_sizing.md build/reports/mux2_sizing.md
 LIBERTY = build/lib/newt_tt_1p20V_25C.lib build/lib/newt_ss_1p08V_125C.lib
 VERILOG = build/verilog/newt.v
 
@@ -91,6 +91,10 @@ build/reports/kit_compare.md: study/kit_compare.tcl study/report.tcl char/libert
 build/reports/and2_sizing.md: study/and2_sizing.tcl study/bench.tcl study/report.tcl cells/newt_and2_1/cell.tcl $(SYNTH_SOURCES) char/ngspice.tcl char/liberty_reader.tcl | kit
 	$(call start,sizing)
 	$(call stage,sizing) tclsh study/and2_sizing.tcl
+
+build/reports/mux2_sizing.md: study/mux2_sizing.tcl study/bench.tcl study/report.tcl cells/newt_mux2_1/cell.tcl $(SYNTH_SOURCES) $(TEMPLATE) char/ngspice.tcl char/liberty_reader.tcl | kit
+	$(call start,mux2-sizing)
+	$(call stage,mux2-sizing) tclsh study/mux2_sizing.tcl
 
 # make test writes this report as well, so after make test it is current
 build/reports/generator_sweep.txt: tests/sweep.test tests/cases/paper_example_split.sp $(SYNTH_SOURCES) char/ngspice.tcl | kit

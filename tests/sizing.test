@@ -108,4 +108,9 @@ test sizing-2.1 "the study refuses extra arguments before it runs anything" -bod
     list $status [regsub {\nchild process exited abnormally$} $output ""]
 } -result {1 {and2_sizing: usage: tclsh study/and2_sizing.tcl ?OUTDIR?}}
 
+test sizing-2.2 "the multiplexer study refuses extra arguments before it runs anything" -body {
+    set status [catch {exec [info nameofexecutable] [file join $::root study mux2_sizing.tcl] a b 2>@1} output]
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
+} -result {1 {mux2_sizing: usage: tclsh study/mux2_sizing.tcl ?OUTDIR?}}
+
 cleanupTests
