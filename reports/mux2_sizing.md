@@ -20,14 +20,16 @@ Each arc below is the slower of its side states. S to X rise is X rising as S ri
 
 ## Kit at the middle point
 
+The kit's Liberty gives S to X for A0 low and A1 high and for A0 high and A1 low, and the slower is given.
+
 | Arc | Liberty (ps) | Kit schematic (ps) |
 |---|---|---|
 | A0 to X rise | 359.1 | 359.3 |
 | A0 to X fall | 369.7 | 364.2 |
 | A1 to X rise | 358.8 | 359.1 |
 | A1 to X fall | 370.0 | 364.2 |
-| S to X rise | conditional, not read | 377.7 |
-| S to X fall | conditional, not read | 381.0 |
+| S to X rise | 383.8 | 377.7 |
+| S to X fall | 384.4 | 381.0 |
 
 ## Sizings
 
@@ -37,7 +39,7 @@ Widths are in um and list only the devices that differ from the cell's 0.74 um N
 2. buffer pairs: X moves through a buffer inverter and a transmission pair in series, so both buffer inverters are doubled, as newt_and2_1 doubled its A_BUF.
 3. pass NMOS pair: The buffer pairs sizing only just keeps pace on the rising arcs and takes as many sites. The pass NMOS pair is doubled instead of the buffer NMOS, so that X falls through two fingers beside the pass PMOS, and the buffer PMOS keep two fingers of 0.84 um, which load A0_N and A1_N less than 2.24 um would.
 
-The area estimate counts contacted poly columns of 0.51 um, the gate, one contact and the space on either side of it. A row of single fingers is one diffusion strip only where its devices form a single path, and the inverters of A0, A1 and S each end a path at their output, so even the single-finger rows take one break, which costs a column. A finger added to one net of a pair changes which nets end a path, and doubling one stage of the output chain adds a second break. The estimate takes the busier row and assumes the gates of both rows line up. No layout is drawn yet, so every area is an estimate, and `cells/newt_mux2_1/cell.tcl` holds the sizing marked described.
+The area estimate counts contacted poly columns of 0.51 um, the gate, one contact and the space on either side of it. A row of single fingers is one diffusion strip only where its devices form a single path, and the inverters of A0, A1 and S each end a path at their output, so even the single-finger rows take one break, which costs a column. A finger added to one net of a pair changes which nets end a path, and doubling one stage of the output chain adds a second break. The estimate takes the busier row and assumes the gates of both rows line up. Every area here is an estimate. The sizing that `cells/newt_mux2_1/cell.tcl` holds is marked described, and the cell note gives its drawn area.
 
 Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps.
 
