@@ -1,4 +1,4 @@
-CELLS = newt_and2_1
+CELLS = newt_and2_1 newt_mux2_1
 
 CONFIG = signoff/newt.toml
 RUNS = build/runs
@@ -6,8 +6,8 @@ RUNS = build/runs
 # Characterisation stops past this many ngspice runs. Each cell and corner
 # takes one deck per input slew for every input and side state that moves an
 # output, one deck for every input and side state that moves none, and one
-# for leakage. newt_and2_1 takes 13.
-CHARACTERISE_RUNS = 26
+# for leakage. newt_and2_1 takes 13 and newt_mux2_1 37.
+CHARACTERISE_RUNS = 100
 
 SHELL = /bin/bash
 .SHELLFLAGS = -euo pipefail -c
