@@ -151,6 +151,14 @@ test lef-5.1 "the committed newt_and2_1 LEF meets the pin rule" -body {
     newt::pins::check $lef $template -macro newt_and2_1
 } -result {}
 
+test lef-5.2 "the committed newt_mux2_1 LEF meets the pin rule" -body {
+    set lef [file join $::root lef newt_mux2_1.lef]
+    if {![file exists $lef]} {
+        error "lef/newt_mux2_1.lef is not committed yet, so the pin rule has not been checked on it"
+    }
+    newt::pins::check $lef $template -macro newt_mux2_1
+} -result {}
+
 # A second reading on the kit's cells
 #
 # The kit's pins are narrower than 0.71 um, as the plan expects. The NAND's Y
