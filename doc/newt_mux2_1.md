@@ -37,4 +37,57 @@ The estimate counts contacted poly columns of 0.51 um, the gate, one contact and
 
 Each row breaks its diffusion where the other row has a column of its own, at columns 3 and 6 for the NMOS and 5 and 9 for the PMOS, so the breaks cost no further column. Meeting every arc therefore costs three sites over the kit's cell, 23.59 um2 against 18.144 um2, or 5.44 um2 (30 %) more.
 
-The cell is not drawn yet, so it has no layout, LEF, extracted netlist or pins, and whether its wiring fits in those thirteen sites is shown only once it is drawn.
+The drawn cell keeps that order and fits in the thirteen sites, as Layout describes.
+
+## Layout
+
+The cell is thirteen sites wide, 6.24 um by 3.78 um, or 23.59 um2 against 18.144 um2 for sg13g2_mux2_1. The eleven poly columns sit 0.51 um apart in the order of the column table above, from x = 0.57 um to 5.67 um, on three diffusion strips in each row. The rails, the continuous tap strips, NWell and pSD follow `tech/template.tcl`, pSD is drawn as a mask-hint property of the layout, and the outermost diffusions keep 0.165 um from the cell's sides.
+
+| Row | Columns | Diffusions from the left |
+|---|---|---|
+| NMOS | 1, 2 | A0_N, VSS, A0_BUF |
+| NMOS | 4, 5 | A1_N, VSS, S_N |
+| NMOS | 7 to 11 | VSS, A1_BUF, X, A0_BUF, X, A1_BUF |
+| PMOS | 1 to 4 | A0_N, VDD, A0_BUF, VDD, A1_N |
+| PMOS | 6 to 8 | VDD, A1_BUF, VDD, S_N |
+| PMOS | 10, 11 | A1_BUF, X, A0_BUF |
+
+Columns 3 and 6 carry no NMOS and columns 5 and 9 no PMOS, so their poly ends in the gap between the rows. A poly bar on the lower gate track joins the two A0_N columns 2 and 3, and bars on the upper gate track join the A1_N columns 6 and 7 and the S_N columns 9 and 10. The four fingers of the buffer PMOS are 0.84 um wide. Under them the PMOS diffusion is cut back from below to y = 2.34 um and keeps its top at 3.18 um, where the VDD contacts sit. Beside the 1.12 um gates of the A0, A1 and S inverters the diffusion keeps its full width for 0.23 um before it steps, so no gate edge meets a step.
+
+The wiring runs on seven Metal1 levels. From the bottom they are the VSS contacts and the Metal2 landings at y = 0.63 um, a track over the NMOS diffusions at 1.07 um, two gate tracks at 1.44 um and 1.83 um, two tracks over the PMOS diffusions at 2.21 um and 2.58 um, and the VDD contacts and Metal2 landings at 3.03 um. The S pin is centred 0.02 um above the lower gate track, and the upper gate track sits 0.39 um above the lower one, so that the S pin keeps its full 0.21 um height between the A0_BUF landing on the NMOS track and the wires on the upper gate track.
+
+The inputs take the gate tracks. A0 has its pin and its poly contact on the upper gate track over columns 1 and 2, and A1 has them on the lower gate track over columns 3 and 4. S runs along the lower gate track from column 5 to column 11 with contacts on columns 5, 8 and 11, and that whole run is its pin. A0_N leaves its NMOS drain at the left edge on the NMOS track and climbs to the lower gate track, which takes it under the A0 pin to the contact of column 2.
+
+The inverter outputs of A1 and S are each closed off by the NMOS track above their NMOS drains, so each leaves by a Metal2 link from the VSS contact level to the lower PMOS track. A1_N runs there to its PMOS drain and steps down onto the upper gate track to the contact of column 6. S_N does the same from its PMOS drain to the contact of column 9.
+
+The pass pairs cross in the third strips. In the NMOS row the two A1_BUF sources lie at both ends with the A0_BUF drain between the S_N fingers, while in the PMOS row A1_BUF lies left of X and A0_BUF right of it. A0_BUF runs on the NMOS track from the first strip to its pass drain at x = 4.905 um, where a link lifts it over the S pin and the A1_BUF track to the VDD contact level, which takes it to its PMOS source at the right edge. A1_BUF runs on the upper PMOS track from its PMOS drain at x = 3.375 um to the right edge, and two links bring it down to its NMOS drain and to the outer NMOS pass source. X joins its two NMOS drains on the VSS contact level, which is its pin, and a link lifts it to its PMOS drain.
+
+Eight vertical Metal2 links, 0.20 um wide and 1.80 um to 2.25 um long, take nets across the tracks where Metal1 cannot. The LEF lists the link of X as part of its pin and the other seven as Metal2 obstructions.
+
+| x (um) | Net | From y (um) to y (um) | Joins | In the LEF |
+|---|---|---|---|---|
+| 0.315 | A0_N | 0.925 to 2.725 | the A0 inverter's NMOS drain to its PMOS drain, past the A0 pin | obstruction |
+| 1.335 | A0_BUF | 0.485 to 2.725 | the A0_N inverter's NMOS drain to its PMOS drain | obstruction |
+| 1.845 | A1_N | 0.485 to 2.355 | the A1 inverter's NMOS drain to the lower PMOS track | obstruction |
+| 2.865 | S_N | 0.485 to 2.355 | the S inverter's NMOS drain to the lower PMOS track | obstruction |
+| 3.885 | A1_BUF | 0.485 to 2.725 | the A1_N inverter's NMOS drain to the upper PMOS track | obstruction |
+| 4.905 | A0_BUF | 0.925 to 3.175 | the NMOS track at the drain between the S_N pass fingers to the VDD contact level | obstruction |
+| 5.415 | X | 0.485 to 2.355 | the X pin to the PMOS drain of X | pin X |
+| 5.925 | A1_BUF | 0.485 to 2.725 | the outer NMOS pass source to the upper PMOS track | obstruction |
+
+Three of the links cross input pins, and they leave a router little room. A Via1 on a pin needs its centre 0.41 um or more from every link of another net, and such centres exist only from x = 0.725 um to 0.925 um on A0 and from 3.275 um to 3.475 um and 4.295 um to 4.495 um on S. On A1 there are none, because the A1_N link at x = 1.845 um runs through the middle of the pin. A router reaches X on its own link. Until the wiring around A1 changes, a router cannot land a Via1 on A1, and A0 and S take a Via1 only where a Metal2 track happens to fall inside those stretches, which are narrower than the 0.42 um track pitch.
+
+Magic prints "Mask-hint property number of values is not divisible by four" twice when it reads this layout, as it does for newt_and2_1.
+
+## Pins
+
+Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with its enclosure.
+
+| Pin | Direction | x (um) | y (um) | Length along x (um) |
+|---|---|---|---|---|
+| A0 | input | 0.440 to 1.210 | 1.705 to 1.915 | 0.770 |
+| A1 | input | 1.460 to 2.230 | 1.335 to 1.545 | 0.770 |
+| S | input | 2.480 to 5.800 | 1.355 to 1.565 | 3.320 |
+| X | output | 4.265 to 5.560 | 0.525 to 0.735 | 1.295 |
+| VDD | power | rail | 3.560 to 4.000 | |
+| VSS | ground | rail | -0.220 to 0.220 | |
