@@ -75,7 +75,7 @@ Eight vertical Metal2 links, 0.20 um wide and 1.80 um to 2.25 um long, take nets
 | 5.415 | X | 0.485 to 2.355 | the X pin to the PMOS drain of X | pin X |
 | 5.925 | A1_BUF | 0.485 to 2.725 | the outer NMOS pass source to the upper PMOS track | obstruction |
 
-Three of the links cross input pins, and they leave a router little room. A Via1 on a pin needs its centre 0.41 um or more from every link of another net, and such centres exist only from x = 0.725 um to 0.925 um on A0 and from 3.275 um to 3.475 um and 4.295 um to 4.495 um on S. On A1 there are none, because the A1_N link at x = 1.845 um runs through the middle of the pin. A router reaches X on its own link. Until the wiring around A1 changes, a router cannot land a Via1 on A1, and A0 and S take a Via1 only where a Metal2 track happens to fall inside those stretches, which are narrower than the 0.42 um track pitch.
+Five of the links cross input pins, one over A1 and four over S, and two more pass close to the ends of A0, so a router has little room on the inputs. A Via1 on a pin needs its centre 0.41 um or more from every link of another net, and such centres exist only from x = 0.725 um to 0.925 um on A0 and from 3.275 um to 3.475 um and 4.295 um to 4.495 um on S. On A1 there are none, because the A1_N link at x = 1.845 um runs through the middle of the pin. A router reaches X on its own link. Until the wiring around A1 changes, a router cannot land a Via1 on A1, and A0 and S take a Via1 only where a Metal2 track happens to fall inside those stretches, which are narrower than the 0.42 um track pitch.
 
 Magic prints "Mask-hint property number of values is not divisible by four" twice when it reads this layout, as it does for newt_and2_1.
 
