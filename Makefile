@@ -1,4 +1,4 @@
-CELLS = newt_and2_1 newt_xor2_1
+CELLS = newt_and2_1 newt_xor2_1 newt_mux2_1
 
 CONFIG = signoff/newt.toml
 RUNS = build/runs
@@ -6,8 +6,8 @@ RUNS = build/runs
 # Characterisation stops past this many ngspice runs. Each cell and corner
 # takes one deck per input slew for every input and side state that moves an
 # output, one deck for every input and side state that moves none, and one
-# for leakage. newt_and2_1 takes 13 and newt_xor2_1 21.
-CHARACTERISE_RUNS = 68
+# for leakage. newt_and2_1 takes 13, newt_xor2_1 21 and newt_mux2_1 37.
+CHARACTERISE_RUNS = 142
 
 SHELL = /bin/bash
 .SHELLFLAGS = -euo pipefail -c
@@ -19,7 +19,7 @@ SCHEMATICS = $(CELLS:%=build/schematic/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEFS = $(CELLS:%=build/lef/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
-REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt build/reports/kit_compare.md build/reports/and2_sizing.md build/reports/xor2_sizing.md
+REPORTS = build/reports/paper_example.md build/reports/generator_sweep.txt build/reports/kit_compare.md build/reports/and2_sizing.md build/reports/xor2_sizing.md build/reports/mux2_sizing.md
 LIBERTY = build/lib/newt_tt_1p20V_25C.lib build/lib/newt_ss_1p08V_125C.lib
 VERILOG = build/verilog/newt.v
 
@@ -95,6 +95,10 @@ build/reports/and2_sizing.md: study/and2_sizing.tcl study/bench.tcl study/report
 build/reports/xor2_sizing.md: study/xor2_sizing.tcl study/bench.tcl study/report.tcl cells/newt_xor2_1/cell.tcl $(SYNTH_SOURCES) char/ngspice.tcl char/liberty_reader.tcl | kit
 	$(call start,xor2-sizing)
 	$(call stage,xor2-sizing) tclsh study/xor2_sizing.tcl
+
+build/reports/mux2_sizing.md: study/mux2_sizing.tcl study/bench.tcl study/report.tcl cells/newt_mux2_1/cell.tcl $(SYNTH_SOURCES) $(TEMPLATE) char/ngspice.tcl char/liberty_reader.tcl | kit
+	$(call start,mux2-sizing)
+	$(call stage,mux2-sizing) tclsh study/mux2_sizing.tcl
 
 # make test writes this report as well, so after make test it is current
 build/reports/generator_sweep.txt: tests/sweep.test tests/cases/paper_example_split.sp $(SYNTH_SOURCES) char/ngspice.tcl | kit

@@ -143,20 +143,16 @@ test lef-4.2 "the script exits non-zero with a message on bad input" -body {
     [list 2 {} "usage: tclsh tech/pins.tcl LEF ?MACRO?"]] \n]
 
 # The committed LEF
-test lef-5.1 "the committed newt_and2_1 LEF meets the pin rule" -body {
-    set lef [file join $::root lef newt_and2_1.lef]
-    if {![file exists $lef]} {
-        error "lef/newt_and2_1.lef is not committed yet, so the pin rule has not been checked on it"
+test lef-5.1 "every committed LEF of ours meets the pin rule" -body {
+    set findings {}
+    foreach cell {newt_and2_1 newt_xor2_1 newt_mux2_1} {
+        set lef [file join $::root lef $cell.lef]
+        if {![file exists $lef]} {
+            error "lef/$cell.lef is not committed yet, so the pin rule has not been checked on it"
+        }
+        lappend findings {*}[newt::pins::check $lef $template -macro $cell]
     }
-    newt::pins::check $lef $template -macro newt_and2_1
-} -result {}
-
-test lef-5.2 "the committed newt_xor2_1 LEF meets the pin rule" -body {
-    set lef [file join $::root lef newt_xor2_1.lef]
-    if {![file exists $lef]} {
-        error "lef/newt_xor2_1.lef is not committed yet, so the pin rule has not been checked on it"
-    }
-    newt::pins::check $lef $template -macro newt_xor2_1
+    set findings
 } -result {}
 
 # A second reading on the kit's cells
