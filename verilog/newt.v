@@ -20,3 +20,55 @@ module newt_and2_1 (A, B, X, X_N);
 
 endmodule
 `endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module newt_xor2_1 (A, B, X, X_N);
+
+	input A, B;
+	output X, X_N;
+
+	assign X = (A & ~B) | (~A & B);
+	assign X_N = (A & B) | (~A & ~B);
+
+	specify
+		ifnone (A => X) = (0.407923, 0.3952);
+		if (B == 1'b0) (A +=> X) = (0.407923, 0.3952);
+		if (B == 1'b1) (A -=> X) = (0.381649, 0.290858);
+		ifnone (B => X) = (0.391054, 0.372645);
+		if (A == 1'b0) (B +=> X) = (0.391054, 0.372645);
+		if (A == 1'b1) (B -=> X) = (0.355073, 0.314175);
+		ifnone (A => X_N) = (0.426132, 0.372346);
+		if (B == 1'b0) (A -=> X_N) = (0.324259, 0.327553);
+		if (B == 1'b1) (A +=> X_N) = (0.426132, 0.372346);
+		ifnone (B => X_N) = (0.414116, 0.363026);
+		if (A == 1'b0) (B -=> X_N) = (0.370465, 0.321605);
+		if (A == 1'b1) (B +=> X_N) = (0.414116, 0.363026);
+	endspecify
+
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
+module newt_mux2_1 (A0, A1, S, X);
+
+	input A0, A1, S;
+	output X;
+
+	assign X = (S & A1) | (~S & A0);
+
+	specify
+		ifnone (A0 +=> X) = (0.334835, 0.346961);
+		if (A1 == 1'b0 && S == 1'b0) (A0 +=> X) = (0.334832, 0.346961);
+		if (A1 == 1'b1 && S == 1'b0) (A0 +=> X) = (0.334835, 0.346958);
+		ifnone (A1 +=> X) = (0.341129, 0.347122);
+		if (A0 == 1'b0 && S == 1'b1) (A1 +=> X) = (0.341119, 0.347122);
+		if (A0 == 1'b1 && S == 1'b1) (A1 +=> X) = (0.341129, 0.347103);
+		ifnone (S => X) = (0.343898, 0.310685);
+		if (A0 == 1'b0 && A1 == 1'b1) (S +=> X) = (0.343898, 0.310685);
+		if (A0 == 1'b1 && A1 == 1'b0) (S -=> X) = (0.328061, 0.306269);
+	endspecify
+
+endmodule
+`endcelldefine

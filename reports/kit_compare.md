@@ -2,7 +2,7 @@
 
 # Our cells beside the kit's
 
-Each figure is read from a Liberty file at the middle point of our tables, input slew 0.3294 ns and load 0.0648 pF, which is also a point of the kit's tables. Ours come from `build/lib`, written by `char/characterise.tcl` from the extracted netlists, and the kit's from its own Liberty of the same corner. Delays and slews are in ps, capacitance in fF and energy in fJ. The energy of an input is the sum of its rising and falling edge over every output table that holds it. Our dual-output cells put an edge's whole energy on their first output, and the kit's single cells each hold their own, so the kit's column adds both of its cells.
+Each figure is read from a Liberty file at the middle point of our tables, input slew 0.3294 ns and load 0.0648 pF, which is also a point of the kit's tables. Ours come from `build/lib`, written by `char/characterise.tcl` from the extracted netlists, and the kit's from its own Liberty of the same corner. Delays and slews are in ps, capacitance in fF and energy in fJ. The energy of an input is the sum of its rising and falling edge over every output table that holds it. Our dual-output cells put an edge's whole energy on their first output, and the kit's single cells each hold their own, so the kit's column adds both of its cells. Where an arc has several side states, its delay and slew are those of the slowest state on each side, and its energy that of the state with the greatest sum.
 
 ## newt_and2_1 at tt
 
@@ -30,6 +30,57 @@ The arc furthest behind the kit is A to X fall, 290.1 ps against 295.7 ps (0.98 
 | A | 9.24 | 5.43 | 35.21 | 16.97 |
 | B | 6.81 | 5.51 | 22.07 | 20.02 |
 
+## newt_xor2_1 at tt
+
+Beside sg13g2_xor2_1 and sg13g2_xnor2_1 from sg13g2_stdcell_typ_1p20V_25C.lib.
+
+| Area | Ours | Kit | Ratio |
+|---|---|---|---|
+| um2 | 25.40 | 29.03 | 0.87 |
+
+| Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
+|---|---|---|---|---|---|---|
+| A to X | rise | 407.9 | 550.4 | 0.74 | 519.2 | 562.6 |
+| A to X | fall | 395.2 | 450.6 | 0.88 | 373.6 | 396.8 |
+| B to X | rise | 391.1 | 540.9 | 0.72 | 535.6 | 553.8 |
+| B to X | fall | 372.6 | 467.3 | 0.80 | 389.4 | 408.3 |
+| A to X_N | rise | 426.1 | 544.3 | 0.78 | 510.5 | 562.3 |
+| A to X_N | fall | 372.3 | 455.5 | 0.82 | 389.6 | 400.1 |
+| B to X_N | rise | 414.1 | 563.2 | 0.74 | 523.0 | 568.4 |
+| B to X_N | fall | 363.0 | 447.0 | 0.81 | 401.2 | 390.3 |
+
+The arc furthest behind the kit is A to X fall, 395.2 ps against 450.6 ps (0.88 times).
+
+| Input | Capacitance | Kit capacitance | Energy | Kit energy |
+|---|---|---|---|---|
+| A | 8.55 | 11.37 | 43.75 | 31.06 |
+| B | 8.71 | 10.22 | 39.93 | 28.82 |
+
+## newt_mux2_1 at tt
+
+Beside sg13g2_mux2_1 from sg13g2_stdcell_typ_1p20V_25C.lib.
+
+| Area | Ours | Kit | Ratio |
+|---|---|---|---|
+| um2 | 23.59 | 18.14 | 1.30 |
+
+| Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
+|---|---|---|---|---|---|---|
+| A0 to X | rise | 334.8 | 359.1 | 0.93 | 411.1 | 273.0 |
+| A0 to X | fall | 347.0 | 369.7 | 0.94 | 287.6 | 213.8 |
+| A1 to X | rise | 341.1 | 358.8 | 0.95 | 412.5 | 272.9 |
+| A1 to X | fall | 347.1 | 370.0 | 0.94 | 284.4 | 213.8 |
+| S to X | rise | 343.9 | 383.8 | 0.90 | 422.0 | 272.6 |
+| S to X | fall | 310.7 | 384.4 | 0.81 | 296.0 | 210.7 |
+
+The arc furthest behind the kit is A1 to X rise, 341.1 ps against 358.8 ps (0.95 times).
+
+| Input | Capacitance | Kit capacitance | Energy | Kit energy |
+|---|---|---|---|---|
+| A0 | 3.32 | 2.78 | 25.65 | 17.96 |
+| A1 | 3.26 | 2.88 | 24.62 | 17.98 |
+| S | 7.21 | 5.05 | 22.32 | 19.22 |
+
 ## newt_and2_1 at ss
 
 Beside sg13g2_and2_1 and sg13g2_nand2_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
@@ -55,3 +106,54 @@ The arc furthest behind the kit is A to X rise, 486.1 ps against 505.8 ps (0.96 
 |---|---|---|---|---|
 | A | 8.89 | 5.11 | 26.99 | 13.49 |
 | B | 6.61 | 5.15 | 17.24 | 16.04 |
+
+## newt_xor2_1 at ss
+
+Beside sg13g2_xor2_1 and sg13g2_xnor2_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
+
+| Area | Ours | Kit | Ratio |
+|---|---|---|---|
+| um2 | 25.40 | 29.03 | 0.87 |
+
+| Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
+|---|---|---|---|---|---|---|
+| A to X | rise | 583.8 | 823.9 | 0.71 | 809.4 | 857.2 |
+| A to X | fall | 593.7 | 662.8 | 0.90 | 623.8 | 627.1 |
+| B to X | rise | 572.8 | 807.9 | 0.71 | 825.1 | 856.5 |
+| B to X | fall | 546.7 | 668.7 | 0.82 | 639.3 | 631.1 |
+| A to X_N | rise | 640.0 | 797.9 | 0.80 | 806.1 | 857.8 |
+| A to X_N | fall | 544.5 | 673.5 | 0.81 | 639.6 | 630.5 |
+| B to X_N | rise | 595.8 | 804.6 | 0.74 | 817.3 | 858.9 |
+| B to X_N | fall | 529.5 | 658.1 | 0.80 | 647.3 | 622.8 |
+
+The arc furthest behind the kit is A to X fall, 593.7 ps against 662.8 ps (0.90 times).
+
+| Input | Capacitance | Kit capacitance | Energy | Kit energy |
+|---|---|---|---|---|
+| A | 8.25 | 10.51 | 34.43 | 24.36 |
+| B | 8.40 | 9.63 | 31.21 | 22.33 |
+
+## newt_mux2_1 at ss
+
+Beside sg13g2_mux2_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
+
+| Area | Ours | Kit | Ratio |
+|---|---|---|---|
+| um2 | 23.59 | 18.14 | 1.30 |
+
+| Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
+|---|---|---|---|---|---|---|
+| A0 to X | rise | 512.3 | 534.2 | 0.96 | 644.6 | 421.5 |
+| A0 to X | fall | 540.1 | 551.8 | 0.98 | 473.9 | 347.8 |
+| A1 to X | rise | 520.0 | 534.7 | 0.97 | 646.8 | 421.6 |
+| A1 to X | fall | 538.0 | 552.5 | 0.97 | 469.3 | 347.9 |
+| S to X | rise | 485.0 | 583.7 | 0.83 | 644.7 | 421.3 |
+| S to X | fall | 471.9 | 593.3 | 0.80 | 472.2 | 344.9 |
+
+The arc furthest behind the kit is A0 to X fall, 540.1 ps against 551.8 ps (0.98 times).
+
+| Input | Capacitance | Kit capacitance | Energy | Kit energy |
+|---|---|---|---|---|
+| A0 | 3.20 | 2.59 | 20.07 | 13.25 |
+| A1 | 3.14 | 2.70 | 19.24 | 13.29 |
+| S | 6.99 | 4.64 | 16.42 | 15.71 |
