@@ -91,3 +91,31 @@ Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with 
 | X | output | 4.265 to 5.560 | 0.525 to 0.735 | 1.295 |
 | VDD | power | rail | 3.560 to 4.000 | |
 | VSS | ground | rail | -0.220 to 0.220 | |
+
+## Timing and power against the kit
+
+Our figures come from the Liberty that `char/characterise.tcl` writes from the extracted netlist, and the kit's from its own Liberty of the same corner, both at input slew 0.3294 ns and 0.0648 pF. `study/kit_compare.tcl` reads them into the report "Our cells beside the kit's" in `reports/`, which gives the slews as well. A0 to X exists only with S low and A1 to X only with S high, each in both states of the other data input, and S to X exists only with A0 and A1 unequal, rising with A1 high and falling with A0 high. Each column gives the slowest of those states on each output edge, for our cell and the kit's alike. Delays are in ps.
+
+| Arc | Edge | tt | Kit at tt | ss | Kit at ss |
+|---|---|---|---|---|---|
+| A0 to X | rise | 334.8 | 359.1 | 512.3 | 534.2 |
+| A0 to X | fall | 347.0 | 369.7 | 540.1 | 551.8 |
+| A1 to X | rise | 341.1 | 358.8 | 520.0 | 534.7 |
+| A1 to X | fall | 347.1 | 370.0 | 538.0 | 552.5 |
+| S to X | rise | 343.9 | 383.8 | 485.0 | 583.7 |
+| S to X | fall | 310.7 | 384.4 | 471.9 | 593.3 |
+
+Every arc is ahead of sg13g2_mux2_1 at both corners. The closest is A1 to X rising at tt, at 0.95, and A0 to X falling at ss, at 0.98. X leaves the transmission pair with a slower edge than the kit's output inverter gives, 411 ps against 273 ps from 20 to 80 % on A0 to X rising at tt, so the next stage sees a slower input than behind the kit's cell.
+
+| Figure | newt_mux2_1 at tt | Kit at tt | newt_mux2_1 at ss | Kit at ss |
+|---|---|---|---|---|
+| Area (um2) | 23.59 | 18.14 | 23.59 | 18.14 |
+| Capacitance of A0 (fF) | 3.32 | 2.78 | 3.20 | 2.59 |
+| Capacitance of A1 (fF) | 3.26 | 2.88 | 3.14 | 2.70 |
+| Capacitance of S (fF) | 7.21 | 5.05 | 6.99 | 4.64 |
+| Energy of a rising and a falling A0 (fJ) | 25.65 | 17.96 | 20.07 | 13.25 |
+| Energy of a rising and a falling A1 (fJ) | 24.62 | 17.98 | 19.24 | 13.29 |
+| Energy of a rising and a falling S (fJ) | 22.32 | 19.22 | 16.42 | 15.71 |
+
+The energy is that of the costliest side state of each input. The cell pays for its speed in area, input load and energy, where it does not meet our aim of beating the kit's cell. S gates both transmission pairs and its own inverter, 4.46 um of gate against the kit's 3.13 um, and each data input drives its inverter, 1.86 um of gate against 1.74 um, whose output carries a two-finger buffer PMOS. `signoff/pending` keeps the row `goal:newt_mux2_1:area_energy`, and the row `review:newt_mux2_1:pin_access` for the pin access that Layout describes.
+
