@@ -28,7 +28,7 @@ An arc is an output, an input and a state of the other inputs in which an edge o
 | one | one unconditional group |
 | several | a group with `when` and `sdf_cond` for each state, and an unconditional group that holds, at every point, the delay of the slowest state there and that state's slew |
 
-The timing sense comes from the truth table. An arc whose states all follow the input is positive unate, one whose states all invert it is negative unate, and any other is non-unate.
+The timing sense comes from the truth table. An arc whose states all follow the input is positive unate, one whose states all invert it is negative unate, and any other is non-unate. Each arc of newt_and2_1 has one state. Each arc of newt_xor2_1 has two, one of each sense, so its unconditional groups are non-unate. The S arc of newt_mux2_1 is non-unate in the same way, and its A0 and A1 arcs are positive unate in both states of the other data input.
 
 ## Energy, capacitance and leakage
 
@@ -43,7 +43,13 @@ A cell with two outputs that one edge moves, such as newt_and2_1, carries the ed
 
 ## Runs
 
-Each cell and corner takes one deck per input slew for every input and side state that moves an output, with the five loads and both edges as ten transients. It also takes one deck for each input and state that moves no output, holding every slew at the first load, and one for leakage. Pin capacitance needs no deck of its own, because the first table point of these decks covers every input, side state and edge. newt_and2_1 takes 13 decks at each corner. The Makefile states the stage's count, `CHARACTERISE_RUNS`, and the characteriser refuses the whole plan before any deck runs if it would pass it.
+Each cell and corner takes one deck per input slew for every input and side state that moves an output, with the five loads and both edges as ten transients. It also takes one deck for each input and state that moves no output, holding every slew at the first load, and one for leakage. Pin capacitance needs no deck of its own, because the first table point of these decks covers every input, side state and edge. The Makefile states the stage's count, `CHARACTERISE_RUNS`, and the characteriser refuses the whole plan before any deck runs if it would pass it.
+
+| Cell | Units that move the output | Units that move none | Decks a corner |
+|---|---|---|---|
+| newt_and2_1 | A with B high, B with A high | A with B low, B with A low | 13 |
+| newt_xor2_1 | A and B, each with the other input low and high | none | 21 |
+| newt_mux2_1 | A0 with S low and A1 with S high, each in both states of the other data input, and S with A0 and A1 unequal both ways | A0 with S high, A1 with S low and S with A0 and A1 equal, two states each | 37 |
 
 Every deck runs in its own folder, `build/char/CORNER/CELL/DECK`, with its own `.spiceinit` that sets one thread. Decks run one per core, or as many at once as `NEWT_JOBS` gives, and every deck of a cell and corner goes into one batch. ngspice writes each transient's waveform with `wrdata`, and the characteriser takes crossings, slews and integrals from the simulator's own time points by linear interpolation.
 
@@ -58,7 +64,7 @@ A transient lasts 0.1 ns before the ramp, the ramp itself, and then 0.5 ns plus 
 | Check | What it shows |
 |---|---|
 | `tests/char.test` | crossings and 20 to 80 % slews on hand-made waveforms, the slowest side state in both orders, table points just past the kit's first and last, missing, truncated and garbled waveforms and ngspice output, a run with no crossing or too short a window, a made-up run's delay, slew, energy and charge worked by hand, and the stated run count stopping the stage |
-| `tests/char_check.test` | A to X rising and A to X_N falling at the middle point, and A's rising capacitance, each within 2 % of the hand-written deck `tests/cases/and2_second_deck.sp`, which ngspice measures itself |
+| `tests/char_check.test` | three hand-written decks that ngspice measures itself, each within 2 % of the Liberty: A to X rising, A to X_N falling and A's rising capacitance of newt_and2_1 (`tests/cases/and2_second_deck.sp`), S to X of newt_mux2_1 on both edges with A0 low and A1 high (`tests/cases/mux2_select_deck.sp`), and the rising capacitance of A and of B of newt_xor2_1 (`tests/cases/xor2_capacitance_deck.sp`) |
 | `tests/liberty.test`, `tests/verilog.test` | the Liberty reader on the kit's own file and on broken cases, and the Verilog written from a case Liberty |
 | signoff `logic`, `liberty`, `arcs` | the cell in ngspice against the Liberty and the Verilog, OpenSTA and Yosys reading the files, and every table checked by signoff's own runs |
 
