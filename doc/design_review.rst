@@ -56,7 +56,7 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - The 2-core CI time came out over the 60-minute cap once characterisation and the critical-charge study were counted by the plan's own rules.
      - high
      - Budgets in core-minutes from measured costs, smaller tables, seeded bisections, and a run count per stage that stops the stage past its stated count (CI and budgets).
-     - ``.ci/run`` prints the wall time and ngspice run count of each stage and the number of cores. It prints signoff's own ngspice runs as not counted, with a lower bound. A 2-core total over the cap becomes a pending row. The characterisation stage states its count as ``CHARACTERISE_RUNS`` in the ``Makefile``, and ``tests/char.test`` shows a count one short stopping it before any run. The clean-clone CI run given in the characterisation note, section Results, ran that stage with 26 runs of a stated 26 and gives its processor time for each corner.
+     - ``.ci/run`` prints the wall time and ngspice run count of each stage and the number of cores. It prints signoff's own ngspice runs as not counted, with a lower bound. A 2-core total over the cap becomes a pending row. The characterisation stage states its count as ``CHARACTERISE_RUNS`` in the ``Makefile``, and ``tests/char.test`` shows a count one short stopping it before any run. The clean-clone CI run given in the characterisation note, section Results, ran that stage with 142 runs of a stated 142 and gives its processor time for each cell and corner.
    * - 10
      - Pins sized for a 0.48 um track miss the router's vertical Metal2 tracks, which repeat every 0.42 um, in most placements.
      - medium
