@@ -94,5 +94,5 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | `study/` | the paper's example, mapped in three forms, the sizing study of each cell, their shared bench, and the comparison of our cells with the kit's |
 | `synth/` | the network synthesis package and the generator sweep |
 | `tech/` | the row template, the kit reader and the pin check |
-| `tests/` | tcltest files and the runner, with our own inputs in `cases/` and files taken from elsewhere in `fixtures/` |
+| `tests/` | tcltest files and the runner, with our own inputs in `cases/`, files taken from elsewhere in `fixtures/` and the faults that signoff plants in `faults/` |
 | `verilog/` | the Verilog models, `newt.v`, and their generator |
