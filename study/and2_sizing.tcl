@@ -114,40 +114,22 @@ foreach {name outputs} $kit_cells {
 # Decks go in circuit order, then condition order, and come back in that order.
 # Ten circuits at two points make the stated count of the study's stage.
 set stated_runs 20
-if {![info exists env(NEWT_STAGE)] || $env(NEWT_STAGE) eq ""} {
-    set env(NEWT_STAGE) and2-sizing
-}
-if {![info exists env(NEWT_RUN_LOG)] || $env(NEWT_RUN_LOG) eq ""} {
-    set env(NEWT_RUN_LOG) [file join $root build runs and2_sizing.txt]
-    file mkdir [file dirname $env(NEWT_RUN_LOG)]
-    close [open $env(NEWT_RUN_LOG) w]
-}
-set jobs {}
+newt::bench::default_log $root and2-sizing
+set runs {}
 set keys {}
 set number 0
 foreach circuit $circuits {
     foreach {condition settings} $conditions {
-        if {[catch {newt::bench::deck $circuit $settings} deck]} {
-            fail $deck
-        }
-        lappend jobs [file join $work [format %02d-%s [incr number] $condition]] $deck
-        lappend keys [list $circuit $condition $settings]
+        lappend runs [list [file join $work [format %02d-%s [incr number] $condition]] $circuit $settings]
+        lappend keys [list [dict get $circuit title] $condition]
     }
 }
-if {[catch {
-    newt::ngspice::budget $stated_runs
-    set outputs [newt::ngspice::run_batch $jobs]
-} message]} {
-    fail $message
+if {[catch {newt::bench::run_all $runs $stated_runs} measured]} {
+    fail $measured
 }
-
 set results {}
-foreach key $keys output $outputs {
-    lassign $key circuit condition settings
-    if {[catch {newt::bench::arcs $circuit $settings $output} arcs]} {
-        fail $arcs
-    }
-    dict set results [dict get $circuit title] $condition $arcs
+foreach key $keys arcs $measured {
+    dict set results {*}$key $arcs
 }
 
 # Kit figures

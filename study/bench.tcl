@@ -325,3 +325,36 @@ proc newt::bench::liberty_delay {file cell pin related edge slew load {when ""}}
     }
     return [lindex [dict get $table values] $row $column]
 }
+
+# Studies
+#
+# make gives each study its stage and run log. A study run by hand takes
+# its own stage name and a log of that name under build/runs.
+proc newt::bench::default_log {root stage} {
+    global env
+    if {![info exists env(NEWT_STAGE)] || $env(NEWT_STAGE) eq ""} {
+        set env(NEWT_STAGE) $stage
+    }
+    if {![info exists env(NEWT_RUN_LOG)] || $env(NEWT_RUN_LOG) eq ""} {
+        set env(NEWT_RUN_LOG) [file join $root build runs $stage.txt]
+        file mkdir [file dirname $env(NEWT_RUN_LOG)]
+        close [open $env(NEWT_RUN_LOG) w]
+    }
+}
+
+# Arcs of every run, each {folder circuit condition}, in the order given.
+# Every deck is written and the stated count checked before anything runs.
+proc newt::bench::run_all {runs stated} {
+    set jobs {}
+    foreach run $runs {
+        lassign $run folder circuit condition
+        lappend jobs $folder [deck $circuit $condition]
+    }
+    newt::ngspice::budget $stated
+    set outputs [newt::ngspice::run_batch $jobs]
+    return [lmap run $runs output $outputs {
+        lassign $run folder circuit condition
+        arcs $circuit $condition $output
+    }]
+}
+

@@ -137,35 +137,19 @@ lappend circuits {*}$kit_circuits
 # Decks go in circuit order and come back in that order. Three sizings and
 # the kit's cell at five decks each make the stated count of the study's stage.
 set stated_runs 20
-if {![info exists env(NEWT_STAGE)] || $env(NEWT_STAGE) eq ""} {
-    set env(NEWT_STAGE) mux2-sizing
-}
-if {![info exists env(NEWT_RUN_LOG)] || $env(NEWT_RUN_LOG) eq ""} {
-    set env(NEWT_RUN_LOG) [file join $root build runs mux2-sizing.txt]
-    file mkdir [file dirname $env(NEWT_RUN_LOG)]
-    close [open $env(NEWT_RUN_LOG) w]
-}
-set jobs {}
+newt::bench::default_log $root mux2-sizing
+set runs {}
 set number 0
 foreach circuit $circuits {
-    if {[catch {newt::bench::deck $circuit $condition} deck]} {
-        fail $deck
-    }
-    lappend jobs [file join $work [format %02d [incr number]]] $deck
+    lappend runs [list [file join $work [format %02d [incr number]]] $circuit $condition]
 }
-if {[catch {
-    newt::ngspice::budget $stated_runs
-    set outputs [newt::ngspice::run_batch $jobs]
-} message]} {
-    fail $message
+if {[catch {newt::bench::run_all $runs $stated_runs} measured]} {
+    fail $measured
 }
 
 # Slowest side state of each arc
 set results {}
-foreach circuit $circuits output $outputs {
-    if {[catch {newt::bench::arcs $circuit $condition $output} arcs]} {
-        fail $arcs
-    }
+foreach circuit $circuits arcs $measured {
     dict set results [dict get $circuit title] $arcs
 }
 

@@ -180,35 +180,19 @@ set stated_runs [expr {2 * [llength $rows] + 2 + 4}]
 if {[llength $circuits] != $stated_runs} {
     fail "[llength $circuits] bench circuits against the stated count of $stated_runs runs"
 }
-if {![info exists env(NEWT_STAGE)] || $env(NEWT_STAGE) eq ""} {
-    set env(NEWT_STAGE) xor2-sizing
-}
-if {![info exists env(NEWT_RUN_LOG)] || $env(NEWT_RUN_LOG) eq ""} {
-    set env(NEWT_RUN_LOG) [file join $root build runs xor2_sizing.txt]
-    file mkdir [file dirname $env(NEWT_RUN_LOG)]
-    close [open $env(NEWT_RUN_LOG) w]
-}
-set jobs {}
+newt::bench::default_log $root xor2-sizing
+set runs {}
 set number 0
 foreach circuit $circuits {
-    if {[catch {newt::bench::deck $circuit $middle} deck]} {
-        fail $deck
-    }
-    lappend jobs [file join $work [format %02d-middle [incr number]]] $deck
+    lappend runs [list [file join $work [format %02d-middle [incr number]]] $circuit $middle]
 }
-if {[catch {
-    newt::ngspice::budget $stated_runs
-    set outputs [newt::ngspice::run_batch $jobs]
-} message]} {
-    fail $message
+if {[catch {newt::bench::run_all $runs $stated_runs} measured]} {
+    fail $measured
 }
 
 # Each circuit's arcs, and the slower side of every arc
 set results {}
-foreach circuit $circuits output $outputs {
-    if {[catch {newt::bench::arcs $circuit $middle $output} arcs]} {
-        fail $arcs
-    }
+foreach circuit $circuits arcs $measured {
     dict set results [dict get $circuit title] $arcs
 }
 set arc_keys {{A X rise} {A X fall} {A X_N rise} {A X_N fall} {B X rise} {B X fall} {B X_N rise} {B X_N fall}}

@@ -119,6 +119,26 @@ test sizing-1.8 "an arc reads as a label, and only widened devices are listed, w
     list [newt::report::arc_label {A X_N fall}] [newt::report::widths $cell] [newt::report::widths $plain]
 } -result {{A to X_N fall} {XN0 1.48 (2 fingers), XP0 2.24 (2 fingers), XN2 1.48 (2 fingers), XP2 2.24 (2 fingers)} none}
 
+test sizing-1.9 "a batch past its stated count, or with a garbled circuit, is refused before any run" -body {
+    set saved $env(NEWT_STAGE)
+    set env(NEWT_STAGE) sizing-batch-test
+    try {
+        set runs [list [list [file join $work batch1] $nand $middle] [list [file join $work batch2] $nand $middle]]
+        set before [newt::ngspice::count]
+        set messages {}
+        catch {newt::bench::run_all $runs 1} message
+        lappend messages $message
+        catch {newt::bench::run_all [list [list [file join $work batch3] [dict remove $nand side] $middle]] 2} message
+        lappend messages $message
+        lappend messages [expr {[newt::ngspice::count] - $before}]
+    } finally {
+        set env(NEWT_STAGE) $saved
+    }
+    join $messages \n
+} -result {stage "sizing-batch-test" has run ngspice 0 times and a batch of 2 runs would pass its stated count of 1; the batch was not run
+bench circuit has no "side" entry
+0}
+
 test sizing-2.1 "the study refuses extra arguments before it runs anything" -body {
     set status [catch {exec [info nameofexecutable] [file join $::root study and2_sizing.tcl] a b 2>@1} output]
     list $status [regsub {\nchild process exited abnormally$} $output ""]
