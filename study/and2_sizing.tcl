@@ -187,16 +187,7 @@ foreach arc $arc_keys {
 }
 lappend lines ""
 
-lappend lines "## Sizings" ""
-lappend lines "Widths are in um and list only the devices that differ from the cell's\
-    [dict get $cell sizes nmos_w] um NMOS and [dict get $cell sizes pmos_w] um PMOS. A device wider\
-    than the row's finger ([dict get $newt::synth::finger_max nmos] um NMOS,\
-    [dict get $newt::synth::finger_max pmos] um PMOS) is split into equal fingers." ""
-set number 0
-foreach row $rows {
-    lappend lines "[incr number]. [dict get $row name]: [dict get $row reason]"
-}
-lappend lines ""
+lappend lines {*}[newt::report::sizing_list $cell $rows]
 lappend lines "The area estimate counts sites. The first layout held the six NMOS and six PMOS\
     of the single-finger sizing in $single_sites sites\
     ([format %.2f [expr {$single_sites * $site_width * $row_height}]] um2), and each finger beyond one per device needs one more poly column of about\
@@ -205,13 +196,7 @@ lappend lines "The area estimate counts sites. The first layout held the six NMO
     \`lef/newt_and2_1.lef\`." ""
 lappend lines "Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps." ""
 
-set header "| Sizing | Widths | Sites | Area (um2) | Worst arc | Ratio |"
-set rule "|---|---|---|---|---|---|"
-foreach arc $arc_keys {
-    append header " [newt::report::arc_label $arc] |"
-    append rule "---|"
-}
-lappend lines $header $rule
+lappend lines {*}[newt::report::table_head {Sizing Widths Sites {Area (um2)} {Worst arc} Ratio} $arc_keys]
 set kit_row "| kit schematic | | | | | |"
 set liberty_row "| kit Liberty | | | | | |"
 foreach arc $arc_keys {
@@ -250,13 +235,7 @@ lappend lines "## Review point" ""
 lappend lines "The same decks with a 60 ps ramp from 0 to 100 % and 10 fF on every output. The review\
     deck's rows are its figures on the extracted netlist as they were given to us, not run\
     here, and it gave only the three arcs that were behind the kit." ""
-set header "| Circuit |"
-set rule "|---|"
-foreach arc $arc_keys {
-    append header " [newt::report::arc_label $arc] |"
-    append rule "---|"
-}
-lappend lines $header $rule
+lappend lines {*}[newt::report::table_head {Circuit} $arc_keys]
 set line "| kit schematic |"
 foreach arc $arc_keys {
     append line " [format %.1f [dict get $kit_schematic review $arc]] |"

@@ -236,16 +236,7 @@ foreach arc $arc_keys {
 }
 lappend lines ""
 
-lappend lines "## Sizings" ""
-lappend lines "Widths are in um and list only the devices that differ from the cell's\
-    [dict get $cell sizes nmos_w] um NMOS and [dict get $cell sizes pmos_w] um PMOS. A device wider\
-    than the row's finger ([dict get $newt::synth::finger_max nmos] um NMOS,\
-    [dict get $newt::synth::finger_max pmos] um PMOS) is split into equal fingers." ""
-set number 0
-foreach row $rows {
-    lappend lines "[incr number]. [dict get $row name]: [dict get $row reason]"
-}
-lappend lines ""
+lappend lines {*}[newt::report::sizing_list $cell $rows]
 lappend lines "The area estimate counts contacted poly columns of $column_pitch um, the gate, one contact\
     and the space on either side of it. A row of single fingers is one diffusion strip\
     only where its devices form a single path, and the inverters of A0, A1 and S each end a\
@@ -257,13 +248,7 @@ lappend lines "The area estimate counts contacted poly columns of $column_pitch 
     gives its drawn area." ""
 lappend lines "Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps." ""
 
-set header "| Sizing | Widths | Sites | Area (um2) | Worst arc | Ratio |"
-set rule "|---|---|---|---|---|---|"
-foreach arc $arc_keys {
-    append header " [newt::report::arc_label $arc] |"
-    append rule "---|"
-}
-lappend lines $header $rule
+lappend lines {*}[newt::report::table_head {Sizing Widths Sites {Area (um2)} {Worst arc} Ratio} $arc_keys]
 set kit_row "| kit schematic | | $kit_sites | [format %.2f $kit_area] | | |"
 foreach arc $arc_keys {
     append kit_row " [format %.1f [dict get $kit_schematic $arc]] |"

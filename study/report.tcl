@@ -52,3 +52,33 @@ proc newt::report::widths {cell} {
     }
     return [join $changed {, }]
 }
+
+# Sizings section, each sizing with the reason it was tried
+proc newt::report::sizing_list {cell rows {remark ""}} {
+    set text "Widths are in um and list only the devices that differ from the cell's\
+        [dict get $cell sizes nmos_w] um NMOS and [dict get $cell sizes pmos_w] um PMOS. A device wider\
+        than the row's finger ([dict get $newt::synth::finger_max nmos] um NMOS,\
+        [dict get $newt::synth::finger_max pmos] um PMOS) is split into equal fingers."
+    if {$remark ne ""} {
+        append text " $remark"
+    }
+    set lines [list "## Sizings" "" $text ""]
+    set number 0
+    foreach row $rows {
+        lappend lines "[incr number]. [dict get $row name]: [dict get $row reason]"
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Table head, the given columns and then one per arc
+proc newt::report::table_head {columns arcs} {
+    set header "| [join $columns { | }] |"
+    set rule "|[string repeat ---| [llength $columns]]"
+    foreach arc $arcs {
+        append header " [arc_label $arc] |"
+        append rule "---|"
+    }
+    return [list $header $rule]
+}
+

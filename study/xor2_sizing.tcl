@@ -292,17 +292,7 @@ foreach arc $arc_keys {
 }
 lappend lines ""
 
-lappend lines "## Sizings" ""
-lappend lines "Widths are in um and list only the devices that differ from the cell's\
-    [dict get $cell sizes nmos_w] um NMOS and [dict get $cell sizes pmos_w] um PMOS. A device wider\
-    than the row's finger ([dict get $newt::synth::finger_max nmos] um NMOS,\
-    [dict get $newt::synth::finger_max pmos] um PMOS) is split into equal fingers. Every sizing\
-    keeps the A chain like the B chain and the X stage like the X_N stage." ""
-set number 0
-foreach row $rows {
-    lappend lines "[incr number]. [dict get $row name]: [dict get $row reason]"
-}
-lappend lines ""
+lappend lines {*}[newt::report::sizing_list $cell $rows "Every sizing keeps the A chain like the B chain and the X stage like the X_N stage."]
 lappend lines "The area estimate counts poly columns. An NMOS and a PMOS finger on the same gate net\
     share a column, so a gate net takes as many columns as its busier row has fingers, and\
     the estimate adds $edge_sites sites to the columns, as newt_and2_1 was drawn with nine columns in\
@@ -311,13 +301,7 @@ lappend lines "The area estimate counts poly columns. An NMOS and a PMOS finger 
     \`cells/newt_xor2_1/cell.tcl\` holds is marked, and the cell note gives its drawn area once it is drawn." ""
 lappend lines "Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps." ""
 
-set header "| Sizing | Widths | Columns | Sites | Area (um2) | Worst arc | Ratio |"
-set rule "|---|---|---|---|---|---|---|"
-foreach arc $arc_keys {
-    append header " [newt::report::arc_label $arc] |"
-    append rule "---|"
-}
-lappend lines $header $rule
+lappend lines {*}[newt::report::table_head {Sizing Widths Columns Sites {Area (um2)} {Worst arc} Ratio} $arc_keys]
 lappend lines "| kit schematic | | | 16 | [format %.2f [expr {16 * $site_width * $row_height}]] | | |[arc_cells $kit_schematic]"
 set number 0
 set chosen_row ""
@@ -346,13 +330,7 @@ if {$chosen_row eq ""} {
 lappend lines "## Side states" ""
 lappend lines "The sizing in cell.tcl, $chosen_row, and the kit's schematics in each side state. A low side\
     state holds the other input low, so that the input reaches X in phase, and a high one holds it high." ""
-set header "| Circuit | Side |"
-set rule "|---|---|"
-foreach arc $arc_keys {
-    append header " [newt::report::arc_label $arc] |"
-    append rule "---|"
-}
-lappend lines $header $rule
+lappend lines {*}[newt::report::table_head {Circuit Side} $arc_keys]
 set chosen_title "newt_xor2_1, [dict get [lindex $rows $chosen_row-1] name]"
 foreach side [dict keys $sides] {
     lappend lines "| kit schematic | $side |[arc_cells [side_arcs kit $side]]"
@@ -380,13 +358,7 @@ foreach {form form_cell title} [list "DPL, sizing $chosen_row" $cell $chosen_tit
     lappend lines $line
 }
 lappend lines ""
-set header "| Form |"
-set rule "|---|"
-foreach arc $arc_keys {
-    append header " [newt::report::arc_label $arc] |"
-    append rule "---|"
-}
-lappend lines $header $rule
+lappend lines {*}[newt::report::table_head {Form} $arc_keys]
 lappend lines "| kit schematic |[arc_cells $kit_schematic]"
 lappend lines "| DPL, sizing $chosen_row |[arc_cells [slower $chosen_title]]"
 lappend lines "| DVL |[arc_cells [slower "newt_xor2_1, DVL form"]]"

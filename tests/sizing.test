@@ -119,6 +119,13 @@ test sizing-1.8 "an arc reads as a label, and only widened devices are listed, w
     list [newt::report::arc_label {A X_N fall}] [newt::report::widths $cell] [newt::report::widths $plain]
 } -result {{A to X_N fall} {XN0 1.48 (2 fingers), XP0 2.24 (2 fingers), XN2 1.48 (2 fingers), XP2 2.24 (2 fingers)} none}
 
+test sizing-1.10 "a table head has one column per arc, and the sizings are numbered with their reasons" -body {
+    set cell [newt::synth::read_cell [file join $::root cells newt_xor2_1 cell.tcl]]
+    set rows {{name first reason {the smallest}} {name second reason {more drive}}}
+    list [newt::report::table_head {Sizing {Area (um2)}} {{A X rise} {B X_N fall}}] \
+        [lrange [newt::report::sizing_list $cell $rows "One remark."] 2 end]
+} -result {{{| Sizing | Area (um2) | A to X rise | B to X_N fall |} |---|---|---|---|} {{Widths are in um and list only the devices that differ from the cell's 0.74 um NMOS and 1.12 um PMOS. A device wider than the row's finger (0.74 um NMOS, 1.12 um PMOS) is split into equal fingers. One remark.} {} {1. first: the smallest} {2. second: more drive} {}}}
+
 test sizing-1.9 "a batch past its stated count, or with a garbled circuit, is refused before any run" -body {
     set saved $env(NEWT_STAGE)
     set env(NEWT_STAGE) sizing-batch-test
