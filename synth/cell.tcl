@@ -245,22 +245,7 @@ proc newt::synth::build_devices {cell} {
     set networks [balanced_networks $cell $choices]
 
     # Which inputs need which inverters
-    set pass {}
-    set complement {}
-    dict for {output branches} $networks {
-        foreach branch $branches {
-            set source [dict get $branch source]
-            if {$source ni {VDD VSS}} {
-                dict set pass [lindex $source 0] 1
-            }
-            foreach gate [concat {*}[dict get $branch gates]] {
-                lassign $gate pin inverted
-                if {$inverted} {
-                    dict set complement $pin 1
-                }
-            }
-        }
-    }
+    lassign [inverter_needs $networks] pass complement
 
     set devices {}
     set inner {}
@@ -377,7 +362,6 @@ proc newt::synth::balanced_networks {cell choices} {
 # Spread of NMOS and of PMOS gate terminals over the cell's input pins
 proc newt::synth::pin_spread {cell networks} {
     set pins {}
-    set buffered {}
     dict for {output network} [dict get $cell networks] {
         foreach pin [dict get $network inputs] {
             dict set pins $pin {nmos 0 pmos 0}
@@ -385,21 +369,17 @@ proc newt::synth::pin_spread {cell networks} {
     }
     dict for {output branches} $networks {
         foreach branch $branches {
-            set source [dict get $branch source]
-            if {$source ni {VDD VSS}} {
-                dict set buffered [lindex $source 0] 1
-            }
+            set type [dict get $branch type]
             foreach gate [concat {*}[dict get $branch gates]] {
                 lassign $gate pin inverted
-                if {$inverted} {
-                    dict set buffered $pin 1
-                } else {
-                    dict set pins $pin [dict get $branch type] [expr {[dict get $pins $pin [dict get $branch type]] + 1}]
+                if {!$inverted} {
+                    dict set pins $pin $type [expr {[dict get $pins $pin $type] + 1}]
                 }
             }
         }
     }
-    foreach pin [dict keys $buffered] {
+    lassign [inverter_needs $networks] pass complement
+    foreach pin [dict keys [dict merge $pass $complement]] {
         foreach type {nmos pmos} {
             dict set pins $pin $type [expr {[dict get $pins $pin $type] + 1}]
         }
@@ -410,6 +390,28 @@ proc newt::synth::pin_spread {cell networks} {
         incr spread [expr {[lindex $counts end] - [lindex $counts 0]}]
     }
     return $spread
+}
+
+# Inputs that a source reaches, which take two inverters, and inputs whose
+# complement is a gate, which take at least the first
+proc newt::synth::inverter_needs {networks} {
+    set pass {}
+    set complement {}
+    dict for {output branches} $networks {
+        foreach branch $branches {
+            set source [dict get $branch source]
+            if {$source ni {VDD VSS}} {
+                dict set pass [lindex $source 0] 1
+            }
+            foreach gate [concat {*}[dict get $branch gates]] {
+                lassign $gate pin inverted
+                if {$inverted} {
+                    dict set complement $pin 1
+                }
+            }
+        }
+    }
+    return [list $pass $complement]
 }
 
 proc newt::synth::inverter {in out} {
