@@ -61,7 +61,7 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - Pins sized for a 0.48 um track miss the router's vertical Metal2 tracks, which repeat every 0.42 um, in most placements.
      - medium
      - The template records both grids, and every signal pin is wide enough in Metal1 to hold a Via1 under a track at any offset (Template, Cell conventions).
-     - ``tests/lef.test`` checks the pin rule on the LEF of every drawn cell with ``tech/pins.tcl``. The rule counts Metal1 only, and the Metal2 links of newt_mux2_1 leave its A1 pin no place for a Via1, which ``review:newt_mux2_1:pin_access`` keeps open. Detailed routing without pin-access errors comes with the central block, ``plan:block:central``.
+     - ``tests/lef.test`` checks the pin rule on the LEF of every drawn cell with ``tech/pins.tcl``. The rule counts Metal1 only, so each cell note, section Layout, also gives where a Via1 can land clear of the cell's own Metal2 links. Detailed routing without pin-access errors comes with the central block, ``plan:block:central``.
    * - 11
      - Under the kit's start-up file ngspice runs multithreaded, and parallel workers then run several times slower than one.
      - medium

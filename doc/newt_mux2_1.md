@@ -23,72 +23,75 @@ The widths come from a sizing study on schematics, "Sizing newt_mux2_1", which `
 |---|---|---|
 | 1. every device single | 18.14, estimated | A1 to X rise, 1.18 |
 | 2. both buffer inverters doubled | 23.59, estimated | A1 to X rise, 1.00 |
-| 3. pass NMOS doubled, buffer PMOS in two fingers of 0.84 um, described | 23.59, estimated | A0 to X fall, 0.96 |
+| 3. pass NMOS doubled, buffer PMOS in two fingers of 0.84 um, described | 23.59 estimated, 25.40 drawn | A0 to X fall, 0.96 |
 
 These are the figures of the study's run at commit 5759334.
 
-The estimate counts contacted poly columns of 0.51 um, the gate, one contact and 0.11 um on either side of it, and one more such pitch for the ends of the row. A row is one diffusion strip only where its fingers form a single path from drain to source, and each further strip costs one column. The inverters of A0, A1 and S each end a path at their output, so even the single-finger rows need two strips: seven fingers and one break make eight columns, which fit the kit's ten sites. A second finger on a buffer or on a pass device makes its node end a path as well, so either doubled sizing needs three strips a row: nine fingers and two breaks make eleven columns, 6.12 um, which is thirteen sites. The estimate assumes that the gates of the two rows can be lined up. For the sizing described they can, without splitting a poly column, in this order of eleven columns:
-
-| Column | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Gate | A0 | A0_N | A0_N | A1 | S | A1_N | A1_N | S | S_N | S_N | S |
-| NMOS | XN0 | XN1 | | XN2 | XN4 | | XN3 | XN6 | XN5 | XN5 | XN6 |
-| PMOS | XP0 | XP1 | XP1 | XP2 | | XP3 | XP3 | XP4 | | XP6 | XP5 |
-
-Each row breaks its diffusion where the other row has a column of its own, at columns 3 and 6 for the NMOS and 5 and 9 for the PMOS, so the breaks cost no further column. Meeting every arc therefore costs three sites over the kit's cell, 23.59 um2 against 18.144 um2, or 5.44 um2 (30 %) more.
-
-The drawn cell keeps that order and fits in the thirteen sites, as Layout describes.
+The estimate counts contacted poly columns of 0.51 um, the gate, one contact and 0.11 um on either side of it, and one more such pitch for the ends of the row. A row is one diffusion strip only where its fingers form a single path from drain to source, and each further strip costs one column. The inverters of A0, A1 and S each end a path at their output, so even the single-finger rows need two strips: seven fingers and one break make eight columns, which fit the kit's ten sites. A second finger on a buffer or on a pass device makes its node end a path as well, so either doubled sizing needs three strips a row: nine fingers and two breaks make eleven columns, 6.12 um, which is thirteen sites. The estimate assumes that the gates of the two rows can be lined up. For the sizing described they can, without splitting a poly column, in four orders of eleven columns and their mirror images, but a routing search wired none of them in thirteen sites with six Metal2 links or fewer. The drawn cell has a twelfth, empty slot and is fourteen sites wide, as Layout explains. Meeting every arc therefore costs four sites over the kit's cell, 25.40 um2 against 18.144 um2, or 7.26 um2 (40 %) more.
 
 ## Layout
 
-The cell is thirteen sites wide, 6.24 um by 3.78 um, or 23.59 um2 against 18.144 um2 for sg13g2_mux2_1. The eleven poly columns sit 0.51 um apart in the order of the column table above, from x = 0.57 um to 5.67 um, on three diffusion strips in each row. The rails, the continuous tap strips, NWell and pSD follow `tech/template.tcl`, pSD is drawn as a mask-hint property of the layout, and the outermost diffusions keep 0.165 um from the cell's sides.
+The cell is fourteen sites wide, 6.72 um by 3.78 um, or 25.40 um2 against 18.144 um2 for sg13g2_mux2_1. Eleven poly columns sit 0.51 um apart in twelve slots, and the fifth slot is left empty. From the left, the A0 chain takes three slots and the S inverter one, the transmission pairs take four after the empty slot, and the A1 chain takes the last three as a mirror image of the A0 chain. The rails, the continuous tap strips, NWell and pSD follow `tech/template.tcl`, pSD is drawn as a mask-hint property of the layout, and the outermost diffusions keep 0.15 um from the cell's sides.
 
-| Row | Columns | Diffusions from the left |
+| Slot | x (um) | Gate | NMOS | PMOS |
+|---|---|---|---|---|
+| 1 | 0.555 | A0 | A0 inverter | A0 inverter |
+| 2 | 1.065 | A0_N | A0_N inverter | A0_N inverter, one finger |
+| 3 | 1.575 | A0_N | | A0_N inverter, one finger |
+| 4 | 2.085 | S | S inverter | S inverter |
+| 5 | 2.595 | | | |
+| 6 | 3.105 | S_N | pass from A0_BUF, one finger | |
+| 7 | 3.615 | S_N | pass from A0_BUF, one finger | pass from A1_BUF |
+| 8 | 4.125 | S | pass from A1_BUF, one finger | pass from A0_BUF |
+| 9 | 4.635 | S | pass from A1_BUF, one finger | |
+| 10 | 5.145 | A1_N | | A1_N inverter, one finger |
+| 11 | 5.655 | A1_N | A1_N inverter | A1_N inverter, one finger |
+| 12 | 6.165 | A1 | A1 inverter | A1 inverter |
+
+The NMOS row has four diffusion strips and the PMOS row three, and each strip shares its source and drain diffusions between neighbours. The PMOS diffusion is 0.84 um high under the four buffer fingers, from x = 0.85 um to 1.79 um and from 4.74 um to 5.87 um, with its top edge on the row's, so that the VDD contacts stay on one line. Each step in its height keeps 0.23 um from the next full-height gate.
+
+| Row | Slots | Diffusions from the left |
 |---|---|---|
-| NMOS | 1, 2 | A0_N, VSS, A0_BUF |
-| NMOS | 4, 5 | A1_N, VSS, S_N |
-| NMOS | 7 to 11 | VSS, A1_BUF, X, A0_BUF, X, A1_BUF |
-| PMOS | 1 to 4 | A0_N, VDD, A0_BUF, VDD, A1_N |
-| PMOS | 6 to 8 | VDD, A1_BUF, VDD, S_N |
-| PMOS | 10, 11 | A1_BUF, X, A0_BUF |
+| NMOS | 1 and 2 | A0_N, VSS, A0_BUF |
+| NMOS | 4 | VSS, S_N |
+| NMOS | 6 to 9 | X, A0_BUF, X, A1_BUF, X |
+| NMOS | 11 and 12 | A1_BUF, VSS, A1_N |
+| PMOS | 1 to 4 | A0_N, VDD, A0_BUF, VDD, S_N |
+| PMOS | 7 and 8 | A1_BUF, X, A0_BUF |
+| PMOS | 10 to 12 | VDD, A1_BUF, VDD, A1_N |
 
-Columns 3 and 6 carry no NMOS and columns 5 and 9 no PMOS, so their poly ends in the gap between the rows. A poly bar on the lower gate track joins the two A0_N columns 2 and 3, and bars on the upper gate track join the A1_N columns 6 and 7 and the S_N columns 9 and 10. The four fingers of the buffer PMOS are 0.84 um wide. Under them the PMOS diffusion is cut back from below to y = 2.34 um and keeps its top at 3.18 um, where the VDD contacts sit. Beside the 1.12 um gates of the A0, A1 and S inverters the diffusion keeps its full width for 0.23 um before it steps, so no gate edge meets a step.
+The empty slot costs the site over the estimate in Circuit. In every order of eleven columns that lines up the gates of both rows, a column of S_N passes A0_BUF in the NMOS row and A1_BUF in the PMOS row, so the two buffered inputs must change sides between the rows, and each single-finger inverter has both its drains beside its own gate, where a wire joining them across the gate band blocks that gate's contact. A routing search on the level grid below, which is not part of the repository, found no wiring of those orders in thirteen sites with fewer than eight Metal2 links, and it is heuristic, so that is no proof. Splitting a poly column into different NMOS and PMOS gates does not help either, because two poly contacts above each other need 0.92 um of height with their spacing to each other and to the diffusions, and the band between the rows is 0.84 um. With the empty slot, the S inverter's NMOS has a strip of its own, and the pass NMOS strip ends at X on both sides.
 
-The wiring runs on seven Metal1 levels. From the bottom they are the VSS contacts and the Metal2 landings at y = 0.63 um, a track over the NMOS diffusions at 1.07 um, two gate tracks at 1.44 um and 1.83 um, two tracks over the PMOS diffusions at 2.21 um and 2.58 um, and the VDD contacts and Metal2 landings at 3.03 um. The S pin is centred 0.02 um above the lower gate track, and the upper gate track sits 0.39 um above the lower one, so that the S pin keeps its full 0.21 um height between the A0_BUF landing on the NMOS track and the wires on the upper gate track.
+The wiring runs on seven Metal1 levels. From the bottom they are the VSS contacts and the X pin at y = 0.63 um, a track over the NMOS diffusions at 1.03 um, two gate tracks at 1.44 um and 1.84 um, two tracks over the PMOS diffusions at 2.24 um and 2.63 um, and the VDD contacts at 3.03 um. Neighbouring levels are at least 0.39 um apart, so a 0.21 um pin or a Via1 landing keeps the Metal1 spacing to a wire or landing on the next level.
 
-The inputs take the gate tracks. A0 has its pin and its poly contact on the upper gate track over columns 1 and 2, and A1 has them on the lower gate track over columns 3 and 4. S runs along the lower gate track from column 5 to column 11 with contacts on columns 5, 8 and 11, and that whole run is its pin. A0_N leaves its NMOS drain at the left edge on the NMOS track and climbs to the lower gate track, which takes it under the A0 pin to the contact of column 2.
+The two drains of A0_N meet only through poly. Its NMOS drain at the left edge rises to the lower gate track and runs to a contact on slot 2, and its PMOS drain runs along the lower PMOS track to slot 3 and down to a contact at the upper gate track. A poly bar on the lower gate track joins slots 2 and 3, 0.51 um of poly between two contacts. This leaves the upper gate track over slots 1 and 2 to the A0 pin, which has its contact on slot 1. The A1 chain is wired in the same way, mirrored, with the A1 pin on the upper gate track over slots 11 and 12.
 
-The inverter outputs of A1 and S are each closed off by the NMOS track above their NMOS drains, so each leaves by a Metal2 link from the VSS contact level to the lower PMOS track. A1_N runs there to its PMOS drain and steps down onto the upper gate track to the contact of column 6. S_N does the same from its PMOS drain to the contact of column 9.
+S has contacts on slot 4 at both gate tracks and on slot 8 at the lower one, and the S pin on the lower gate track joins them. A poly bar joins slots 8 and 9, and another joins the S_N columns in slots 6 and 7. The two drains of S_N lie right beside the S contacts on slot 4, so a Metal2 link takes its NMOS drain up to its PMOS drain, and the lower PMOS track carries S_N over the empty slot to a contact on slot 6 at the upper gate track.
 
-The pass pairs cross in the third strips. In the NMOS row the two A1_BUF sources lie at both ends with the A0_BUF drain between the S_N fingers, while in the PMOS row A1_BUF lies left of X and A0_BUF right of it. A0_BUF runs on the NMOS track from the first strip to its pass drain at x = 4.905 um, where a link lifts it over the S pin and the A1_BUF track to the VDD contact level, which takes it to its PMOS source at the right edge. A1_BUF runs on the upper PMOS track from its PMOS drain at x = 3.375 um to the right edge, and two links bring it down to its NMOS drain and to the outer NMOS pass source. X joins its two NMOS drains on the VSS contact level, which is its pin, and a link lifts it to its PMOS drain.
+The three X drains of the pass NMOS strip lie under the X pin on the lowest level, and a Metal2 link at the middle drain lifts X to its PMOS drain. A0_BUF runs on the NMOS track from the A0_N inverter's NMOS drain to its pass source in the NMOS row, and a Metal2 link lifts it to the inverter's PMOS drain. From there it runs on the upper PMOS track to x = 2.34 um and on the VDD contact level, between the VDD contacts, to its pass source in the PMOS row. A1_BUF runs on the NMOS track from the A1_N inverter's NMOS drain to its pass source, crosses the gate band over the poly of slot 9, and takes the upper PMOS track both to the A1_N inverter's PMOS drain and to its pass source in the PMOS row. So the two buffered inputs change sides with one Metal2 link, on A0_BUF.
 
-Eight vertical Metal2 links, 0.20 um wide and 1.80 um to 2.25 um long, take nets across the tracks where Metal1 cannot. The LEF lists the link of X as part of its pin and the other seven as Metal2 obstructions.
+Three vertical Metal2 links, 0.20 um wide and 1.89 um or 1.90 um long, take nets across the tracks where Metal1 cannot. The LEF lists the X link as part of pin X and the other two as Metal2 obstructions.
 
 | x (um) | Net | From y (um) to y (um) | Joins | In the LEF |
 |---|---|---|---|---|
-| 0.315 | A0_N | 0.925 to 2.725 | the A0 inverter's NMOS drain to its PMOS drain, past the A0 pin | obstruction |
-| 1.335 | A0_BUF | 0.485 to 2.725 | the A0_N inverter's NMOS drain to its PMOS drain | obstruction |
-| 1.845 | A1_N | 0.485 to 2.355 | the A1 inverter's NMOS drain to the lower PMOS track | obstruction |
-| 2.865 | S_N | 0.485 to 2.355 | the S inverter's NMOS drain to the lower PMOS track | obstruction |
-| 3.885 | A1_BUF | 0.485 to 2.725 | the A1_N inverter's NMOS drain to the upper PMOS track | obstruction |
-| 4.905 | A0_BUF | 0.925 to 3.175 | the NMOS track at the drain between the S_N pass fingers to the VDD contact level | obstruction |
-| 5.415 | X | 0.485 to 2.355 | the X pin to the PMOS drain of X | pin X |
-| 5.925 | A1_BUF | 0.485 to 2.725 | the outer NMOS pass source to the upper PMOS track | obstruction |
+| 1.32 | A0_BUF | 0.885 to 2.775 | the A0_N inverter's NMOS drain on the NMOS track to its PMOS drain on the upper PMOS track | obstruction |
+| 2.34 | S_N | 0.485 to 2.385 | the S inverter's NMOS drain to its PMOS drain on the lower PMOS track | obstruction |
+| 3.87 | X | 0.485 to 2.385 | the X pin at the middle X drain of the NMOS row to the X drain of the PMOS row | pin X |
 
-Five of the links cross input pins, one over A1 and four over S, and two more pass close to the ends of A0, so a router has little room on the inputs. A Via1 on a pin needs its centre 0.41 um or more from every link of another net, and such centres exist only from x = 0.725 um to 0.925 um on A0 and from 3.275 um to 3.475 um and 4.295 um to 4.495 um on S. On A1 there are none, because the A1_N link at x = 1.845 um runs through the middle of the pin. A router reaches X on its own link. Until the wiring around A1 changes, a router cannot land a Via1 on A1, and A0 and S take a Via1 only where a Metal2 track happens to fall inside those stretches, which are narrower than the 0.42 um track pitch.
+No link passes over the A0 or A1 pin. The S_N and X links cross the S pin, and the X link lies over the middle of the X pin. Each signal pin still keeps a stretch of at least 0.59 um, longer than the 0.42 um track pitch, where the centre of a Via1 lies 0.41 um or more from every link of another net, so a vertical Metal2 track can land on it at any offset. Whether the router reaches the pins from the tracks is shown only once the central block is routed.
 
 Magic prints "Mask-hint property number of values is not divisible by four" twice when it reads this layout, as it does for newt_and2_1.
 
 ## Pins
 
-Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with its enclosure.
+Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with its enclosure. The LEF adds to S the Metal1 that joins its pin to its contact on slot 4 at the upper gate track, and to X its link with the landing on the PMOS drain.
 
 | Pin | Direction | x (um) | y (um) | Length along x (um) |
 |---|---|---|---|---|
-| A0 | input | 0.440 to 1.210 | 1.705 to 1.915 | 0.770 |
-| A1 | input | 1.460 to 2.230 | 1.335 to 1.545 | 0.770 |
-| S | input | 2.480 to 5.800 | 1.355 to 1.565 | 3.320 |
-| X | output | 4.265 to 5.560 | 0.525 to 0.735 | 1.295 |
+| A0 | input | 0.170 to 1.195 | 1.735 to 1.945 | 1.025 |
+| A1 | input | 5.525 to 6.550 | 1.735 to 1.945 | 1.025 |
+| S | input | 1.955 to 4.255 | 1.335 to 1.545 | 2.300 |
+| X | output | 2.720 to 5.020 | 0.525 to 0.735 | 2.300 |
 | VDD | power | rail | 3.560 to 4.000 | |
 | VSS | ground | rail | -0.220 to 0.220 | |
 
@@ -98,26 +101,26 @@ Our figures come from the Liberty that `char/characterise.tcl` writes from the e
 
 | Arc | Edge | tt | Kit at tt | ss | Kit at ss |
 |---|---|---|---|---|---|
-| A0 to X | rise | 334.8 | 359.1 | 512.3 | 534.2 |
-| A0 to X | fall | 347.0 | 369.7 | 540.1 | 551.8 |
-| A1 to X | rise | 341.1 | 358.8 | 520.0 | 534.7 |
-| A1 to X | fall | 347.1 | 370.0 | 538.0 | 552.5 |
-| S to X | rise | 343.9 | 383.8 | 485.0 | 583.7 |
-| S to X | fall | 310.7 | 384.4 | 471.9 | 593.3 |
+| A0 to X | rise | 337.6 | 359.1 | 516.1 | 534.2 |
+| A0 to X | fall | 350.6 | 369.7 | 544.6 | 551.8 |
+| A1 to X | rise | 339.4 | 358.8 | 518.6 | 534.7 |
+| A1 to X | fall | 345.5 | 370.0 | 536.7 | 552.5 |
+| S to X | rise | 343.3 | 383.8 | 484.9 | 583.7 |
+| S to X | fall | 308.7 | 384.4 | 470.8 | 593.3 |
 
-Every arc is ahead of sg13g2_mux2_1 at both corners. The closest is A1 to X rising at tt, at 0.95, and A0 to X falling at ss, at 0.98. X leaves the transmission pair with a slower edge than the kit's output inverter gives, 411 ps against 273 ps from 20 to 80 % on A0 to X rising at tt, so the next stage sees a slower input than behind the kit's cell.
+Every arc is ahead of sg13g2_mux2_1 at both corners. The closest is A0 to X falling, at 0.95 at tt and 0.99 at ss. X leaves the transmission pair with a slower edge than the kit's output inverter gives, 412 ps against 273 ps from 20 to 80 % on A0 to X rising at tt, so the next stage sees a slower input than behind the kit's cell.
 
 | Figure | newt_mux2_1 at tt | Kit at tt | newt_mux2_1 at ss | Kit at ss |
 |---|---|---|---|---|
-| Area (um2) | 23.59 | 18.14 | 23.59 | 18.14 |
-| Capacitance of A0 (fF) | 3.32 | 2.78 | 3.20 | 2.59 |
-| Capacitance of A1 (fF) | 3.26 | 2.88 | 3.14 | 2.70 |
-| Capacitance of S (fF) | 7.21 | 5.05 | 6.99 | 4.64 |
-| Energy of a rising and a falling A0 (fJ) | 25.65 | 17.96 | 20.07 | 13.25 |
-| Energy of a rising and a falling A1 (fJ) | 24.62 | 17.98 | 19.24 | 13.29 |
-| Energy of a rising and a falling S (fJ) | 22.32 | 19.22 | 16.42 | 15.71 |
+| Area (um2) | 25.40 | 18.14 | 25.40 | 18.14 |
+| Capacitance of A0 (fF) | 3.75 | 2.78 | 3.63 | 2.59 |
+| Capacitance of A1 (fF) | 3.75 | 2.88 | 3.63 | 2.70 |
+| Capacitance of S (fF) | 6.62 | 5.05 | 6.40 | 4.64 |
+| Energy of a rising and a falling A0 (fJ) | 25.68 | 17.96 | 20.15 | 13.25 |
+| Energy of a rising and a falling A1 (fJ) | 24.30 | 17.98 | 19.04 | 13.29 |
+| Energy of a rising and a falling S (fJ) | 22.20 | 19.22 | 16.39 | 15.71 |
 
-The energy is that of the costliest side state of each input. The cell pays for its speed in area, input load and energy, where it does not meet our aim of beating the kit's cell. S gates both transmission pairs and its own inverter, 4.46 um of gate against the kit's 3.13 um, and each data input drives its inverter, 1.86 um of gate against 1.74 um, whose output carries a two-finger buffer PMOS. `signoff/pending` keeps the row `goal:newt_mux2_1:area_energy`, and the row `review:newt_mux2_1:pin_access` for the pin access that Layout describes.
+The energy is that of the costliest side state of each input. The cell pays for its speed in area, input load and energy, where it does not meet our aim of beating the kit's cell. S gates both transmission pairs and its own inverter, 4.46 um of gate against the kit's 3.13 um, and each data input drives its inverter, 1.86 um of gate against 1.74 um, whose output carries a two-finger buffer PMOS. `signoff/pending` keeps the row `goal:newt_mux2_1:area_energy`.
 
 ## Figures
 

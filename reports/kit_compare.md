@@ -62,24 +62,24 @@ Beside sg13g2_mux2_1 from sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 23.59 | 18.14 | 1.30 |
+| um2 | 25.40 | 18.14 | 1.40 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A0 to X | rise | 334.8 | 359.1 | 0.93 | 411.1 | 273.0 |
-| A0 to X | fall | 347.0 | 369.7 | 0.94 | 287.6 | 213.8 |
-| A1 to X | rise | 341.1 | 358.8 | 0.95 | 412.5 | 272.9 |
-| A1 to X | fall | 347.1 | 370.0 | 0.94 | 284.4 | 213.8 |
-| S to X | rise | 343.9 | 383.8 | 0.90 | 422.0 | 272.6 |
-| S to X | fall | 310.7 | 384.4 | 0.81 | 296.0 | 210.7 |
+| A0 to X | rise | 337.6 | 359.1 | 0.94 | 411.9 | 273.0 |
+| A0 to X | fall | 350.6 | 369.7 | 0.95 | 289.0 | 213.8 |
+| A1 to X | rise | 339.4 | 358.8 | 0.95 | 413.6 | 272.9 |
+| A1 to X | fall | 345.5 | 370.0 | 0.93 | 285.6 | 213.8 |
+| S to X | rise | 343.3 | 383.8 | 0.89 | 423.7 | 272.6 |
+| S to X | fall | 308.7 | 384.4 | 0.80 | 298.0 | 210.7 |
 
-The arc furthest behind the kit is A1 to X rise, 341.1 ps against 358.8 ps (0.95 times).
+The arc furthest behind the kit is A0 to X fall, 350.6 ps against 369.7 ps (0.95 times).
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A0 | 3.32 | 2.78 | 25.65 | 17.96 |
-| A1 | 3.26 | 2.88 | 24.62 | 17.98 |
-| S | 7.21 | 5.05 | 22.32 | 19.22 |
+| A0 | 3.75 | 2.78 | 25.68 | 17.96 |
+| A1 | 3.75 | 2.88 | 24.30 | 17.98 |
+| S | 6.62 | 5.05 | 22.20 | 19.22 |
 
 ## newt_and2_1 at ss
 
@@ -139,21 +139,21 @@ Beside sg13g2_mux2_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 23.59 | 18.14 | 1.30 |
+| um2 | 25.40 | 18.14 | 1.40 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A0 to X | rise | 512.3 | 534.2 | 0.96 | 644.6 | 421.5 |
-| A0 to X | fall | 540.1 | 551.8 | 0.98 | 473.9 | 347.8 |
-| A1 to X | rise | 520.0 | 534.7 | 0.97 | 646.8 | 421.6 |
-| A1 to X | fall | 538.0 | 552.5 | 0.97 | 469.3 | 347.9 |
-| S to X | rise | 485.0 | 583.7 | 0.83 | 644.7 | 421.3 |
-| S to X | fall | 471.9 | 593.3 | 0.80 | 472.2 | 344.9 |
+| A0 to X | rise | 516.1 | 534.2 | 0.97 | 647.0 | 421.5 |
+| A0 to X | fall | 544.6 | 551.8 | 0.99 | 476.1 | 347.8 |
+| A1 to X | rise | 518.6 | 534.7 | 0.97 | 648.4 | 421.6 |
+| A1 to X | fall | 536.7 | 552.5 | 0.97 | 471.3 | 347.9 |
+| S to X | rise | 484.9 | 583.7 | 0.83 | 647.7 | 421.3 |
+| S to X | fall | 470.8 | 593.3 | 0.79 | 475.0 | 344.9 |
 
-The arc furthest behind the kit is A0 to X fall, 540.1 ps against 551.8 ps (0.98 times).
+The arc furthest behind the kit is A0 to X fall, 544.6 ps against 551.8 ps (0.99 times).
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A0 | 3.20 | 2.59 | 20.07 | 13.25 |
-| A1 | 3.14 | 2.70 | 19.24 | 13.29 |
-| S | 6.99 | 4.64 | 16.42 | 15.71 |
+| A0 | 3.63 | 2.59 | 20.15 | 13.25 |
+| A1 | 3.63 | 2.70 | 19.04 | 13.29 |
+| S | 6.40 | 4.64 | 16.39 | 15.71 |
