@@ -33,27 +33,27 @@ Batches of decks, such as the sweep's, run one ngspice per core, or as many at o
 
 ## CI
 
-`.ci/run` runs the stages below in this order and prints each one's wall time and ngspice run count. The figures are from a clean-clone run of commit bc0fd37 on this machine's 8 cores, with an empty HOME, while two solver processes of other work were running on the same machine. Signoff's own ngspice runs are not counted, and the signoff row gives only ours, the 20, 22 and 20 runs of the three sizing studies that `make` writes reports from.
+`.ci/run` runs the stages below in this order and prints each one's wall time and ngspice run count. The figures are from a clean-clone run of commit 41bd992 on this machine's 8 cores, with an empty HOME, while solver processes of other work were running on the same machine. Signoff's own ngspice runs are not counted, and the signoff row gives only ours, the 20, 22 and 20 runs of the three sizing studies that `make` writes reports from.
 
 | Stage | Command | ngspice runs | Wall on 8 cores |
 |---|---|---|---|
-| install | checks and apt-get | none | 0.3 s |
-| views | `make views-build` | 0 | 11.0 s |
-| char | `make lib` | 142, of a stated 142 | 70.3 s |
-| test | `make test` | 60 | 55.3 s |
-| signoff | `make` | 62 of ours | 86.9 s |
-| total | | | 224.0 s |
+| install | checks and apt-get | none | 0.2 s |
+| views | `make views-build` | 0 | 12.0 s |
+| char | `make lib` | 142, of a stated 142 | 79.9 s |
+| test | `make test` | 60 | 70.3 s |
+| signoff | `make` | 62 of ours | 102.1 s |
+| total | | | 264.7 s |
 
-Characterisation runs one batch for each cell and corner and prints the processor time that its ngspice runs took. In the same run the three cells took 3.96 core-minutes in all.
+Characterisation runs one batch for each cell and corner and prints the processor time that its ngspice runs took. In the same run the three cells took 4.59 core-minutes in all.
 
 | Cell | Corner | ngspice runs | Core-minutes |
 |---|---|---|---|
-| newt_and2_1 | tt | 13 | 0.33 |
-| newt_xor2_1 | tt | 21 | 0.69 |
-| newt_mux2_1 | tt | 37 | 0.99 |
-| newt_and2_1 | ss | 13 | 0.35 |
-| newt_xor2_1 | ss | 21 | 0.73 |
-| newt_mux2_1 | ss | 37 | 0.88 |
+| newt_and2_1 | tt | 13 | 0.39 |
+| newt_xor2_1 | tt | 21 | 0.77 |
+| newt_mux2_1 | tt | 37 | 1.12 |
+| newt_and2_1 | ss | 13 | 0.39 |
+| newt_xor2_1 | ss | 21 | 0.82 |
+| newt_mux2_1 | ss | 37 | 1.11 |
 
 ## Tools
 

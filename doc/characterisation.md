@@ -70,13 +70,13 @@ A transient lasts 0.1 ns before the ramp, the ramp itself, and then 0.5 ns plus 
 
 ## Results
 
-In a clean-clone CI run of commit bc0fd37 on 8 cores, the characterisation stage ran 142 ngspice runs of a stated 142 in 70.3 s, which includes reading the kit's Liberty of each corner. Two solver processes of other work shared the machine during that run, so its wall times are longer than on an idle machine.
+In a clean-clone CI run of commit 41bd992 on 8 cores, the characterisation stage ran 142 ngspice runs of a stated 142 in 79.9 s, which includes reading the kit's Liberty of each corner. Solver processes of other work shared the machine during that run, so its times are longer than on an idle machine.
 
 | Cell | Core-seconds at tt | Core-seconds at ss |
 |---|---|---|
-| newt_and2_1 | 20.0 | 21.0 |
-| newt_xor2_1 | 41.1 | 43.6 |
-| newt_mux2_1 | 59.6 | 52.5 |
+| newt_and2_1 | 23.3 | 23.1 |
+| newt_xor2_1 | 46.0 | 49.0 |
+| newt_mux2_1 | 67.2 | 66.8 |
 
 In the same run signoff passed logic (21 items), liberty (41) and arcs (774) for the three cells at both corners, and rebuilt found the committed Liberty and Verilog equal to the ones just built. Each cell note, section Timing and power against the kit, sets the cell's arcs beside the kit's.
 

@@ -85,4 +85,4 @@ A carries the three-finger NMOS and two-finger PMOS of its inverter, which is wh
 
 ## Figures
 
-In a clean-clone CI run of commit bc0fd37, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_and2_1 at tt and ss. It gave an area of 19.96 um2, 3.63 um2 more than sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and `cells/summary.tcl` gave 6.83 fF of wiring capacitance in the extracted netlist. Lock reads N/A in a clone outside the project's folder and passes in it. Routed waits for the central block, as `signoff/pending` lists.
+In a clean-clone CI run of commit 41bd992, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_and2_1 at tt and ss. It gave an area of 19.96 um2, 3.63 um2 more than sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and `cells/summary.tcl` gave 6.83 fF of wiring capacitance in the extracted netlist. Lock reads N/A in a clone outside the project's folder and passes in it. Routed waits for the central block, as `signoff/pending` lists.

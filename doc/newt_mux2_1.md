@@ -124,4 +124,4 @@ The energy is that of the costliest side state of each input. The cell pays for 
 
 ## Figures
 
-In a clean-clone CI run of commit bc0fd37, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_mux2_1 at tt and ss. It gave an area of 23.59 um2, 5.44 um2 more than sg13g2_mux2_1, and `cells/summary.tcl` gave 8.01 fF of wiring capacitance in the extracted netlist. In the same run `tests/char_check.test` measured S to X with A0 low and A1 high on both edges with a hand-written deck, within 2 % of the Liberty, and signoff caught the fault `mux_select_swap`, a patch under `tests/faults/` that swaps the S and A0 labels in the layout and the schematic together. In the patched copy netgen still matched the layout to the schematic, by its log, and logic failed on newt_mux2_1 at tt, where X differed from the Liberty's function in 7 of 28 steps. Lock reads N/A in a clone outside the project's folder and passes in it. Routed waits for the central block, as `signoff/pending` lists.
+In a clean-clone CI run of commit 41bd992, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_mux2_1 at tt and ss. It gave an area of 25.40 um2, 7.26 um2 more than sg13g2_mux2_1, and `cells/summary.tcl` gave 6.81 fF of wiring capacitance in the extracted netlist. In the same run `tests/char_check.test` measured S to X with A0 low and A1 high on both edges with a hand-written deck, within 2 % of the Liberty, and signoff caught the fault `mux_select_swap`, a patch under `tests/faults/` that swaps the S and A0 labels in the layout and the schematic together. In the patched copy netgen still matched the layout to the schematic, by its log, and logic failed on newt_mux2_1 at tt, where X differed from the Liberty's function in 7 of 28 steps. Lock reads N/A in a clone outside the project's folder and passes in it. Routed waits for the central block, as `signoff/pending` lists.

@@ -116,4 +116,4 @@ The area and both input loads beat the kit's two cells together. B loads 1.8 % m
 
 ## Figures
 
-In a clean-clone CI run of commit bc0fd37, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_xor2_1 at tt and ss. It gave an area of 25.40 um2, 3.63 um2 less than sg13g2_xor2_1 and sg13g2_xnor2_1 together (14.52 + 14.52 um2), and `cells/summary.tcl` gave 9.36 fF of wiring capacitance in the extracted netlist. `tests/char_check.test` measured the rising capacitance of A and B with a hand-written deck in the same run, within 2 % of the Liberty. Lock reads N/A in a clone outside the project's folder and passes in it. Routed waits for the central block, as `signoff/pending` lists.
+In a clean-clone CI run of commit 41bd992, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_xor2_1 at tt and ss. It gave an area of 25.40 um2, 3.63 um2 less than sg13g2_xor2_1 and sg13g2_xnor2_1 together (14.52 + 14.52 um2), and `cells/summary.tcl` gave 9.36 fF of wiring capacitance in the extracted netlist. `tests/char_check.test` measured the rising capacitance of A and B with a hand-written deck in the same run, within 2 % of the Liberty. Lock reads N/A in a clone outside the project's folder and passes in it. Routed waits for the central block, as `signoff/pending` lists.
