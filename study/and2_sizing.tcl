@@ -213,15 +213,10 @@ foreach row $rows circuit [lrange $circuits 0 [llength $rows]-1] {
     if {[dict get $row netlist] eq $drawn_netlist} {
         append area ", drawn [format %.2f [expr {$drawn_width * $drawn_height}]]"
     }
-    set worst ""
-    set worst_ratio 0
-    foreach arc $arc_keys {
-        set ratio [expr {[dict get $arcs $arc] / [dict get $kit_schematic middle $arc]}]
-        if {$ratio > $worst_ratio} {
-            set worst $arc
-            set worst_ratio $ratio
-        }
+    if {[catch {newt::report::worst_ratio $arcs [dict get $kit_schematic middle] $arc_keys} found]} {
+        fail "sizing \"[dict get $row name]\": $found"
     }
+    lassign $found worst worst_ratio
     set line "| [incr number]. [dict get $row name] | [newt::report::widths [dict get $row cell]] | $sites | $area |\
         [newt::report::arc_label $worst] | [format %.2f $worst_ratio] |"
     foreach arc $arc_keys {

@@ -262,18 +262,10 @@ foreach row $rows {
     if {[dict get $row netlist] eq $described_netlist} {
         append area ", described"
     }
-    set worst ""
-    set worst_ratio 0
-    foreach arc $arc_keys {
-        if {![dict exists $arcs $arc]} {
-            fail "the decks of sizing \"[dict get $row name]\" gave no $arc arc"
-        }
-        set ratio [expr {[dict get $arcs $arc] / [dict get $kit_schematic $arc]}]
-        if {$ratio > $worst_ratio} {
-            set worst $arc
-            set worst_ratio $ratio
-        }
+    if {[catch {newt::report::worst_ratio $arcs $kit_schematic $arc_keys} found]} {
+        fail "sizing \"[dict get $row name]\": $found"
     }
+    lassign $found worst worst_ratio
     set line "| [incr number]. [dict get $row name] | [newt::report::widths [dict get $row cell]] | $sites | $area |\
         [newt::report::arc_label $worst] | [format %.2f $worst_ratio] |"
     foreach arc $arc_keys {

@@ -82,3 +82,25 @@ proc newt::report::table_head {columns arcs} {
     return [list $header $rule]
 }
 
+# Arc furthest behind the reference, as {arc ratio}, the first of equals
+proc newt::report::worst_ratio {arcs reference keys} {
+    set worst ""
+    set worst_ratio 0
+    foreach arc $keys {
+        foreach {name figures} [list "our figures" $arcs "the reference figures" $reference] {
+            if {![dict exists $figures $arc]} {
+                error "no [arc_label $arc] arc among $name"
+            }
+        }
+        set ratio [expr {[dict get $arcs $arc] / [dict get $reference $arc]}]
+        if {$ratio > $worst_ratio} {
+            set worst $arc
+            set worst_ratio $ratio
+        }
+    }
+    if {$worst eq ""} {
+        error "no arc to set beside the reference"
+    }
+    return [list $worst $worst_ratio]
+}
+

@@ -126,6 +126,16 @@ test sizing-1.10 "a table head has one column per arc, and the sizings are numbe
         [lrange [newt::report::sizing_list $cell $rows "One remark."] 2 end]
 } -result {{{| Sizing | Area (um2) | A to X rise | B to X_N fall |} |---|---|---|---|} {{Widths are in um and list only the devices that differ from the cell's 0.74 um NMOS and 1.12 um PMOS. A device wider than the row's finger (0.74 um NMOS, 1.12 um PMOS) is split into equal fingers. One remark.} {} {1. first: the smallest} {2. second: more drive} {}}}
 
+test sizing-1.11 "the arc furthest behind is found in either order, and a missing arc fails" -body {
+    set kit {{A X rise} 100.0 {A X fall} 100.0}
+    set results {}
+    foreach ours {{{A X rise} 120.0 {A X fall} 90.0} {{A X rise} 90.0 {A X fall} 120.0}} {
+        lappend results [newt::report::worst_ratio $ours $kit {{A X rise} {A X fall}}]
+    }
+    catch {newt::report::worst_ratio {{A X rise} 120.0} $kit {{A X rise} {A X fall}}} message
+    lappend results $message
+} -result {{{A X rise} 1.2} {{A X fall} 1.2} {no A to X fall arc among our figures}}
+
 test sizing-1.9 "a batch past its stated count, or with a garbled circuit, is refused before any run" -body {
     set saved $env(NEWT_STAGE)
     set env(NEWT_STAGE) sizing-batch-test
