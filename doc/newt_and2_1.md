@@ -41,6 +41,10 @@ Three short vertical Metal2 links cross the band where Metal1 cannot. X runs fro
 
 Magic prints "Mask-hint property number of values is not divisible by four" twice when it reads this layout, and again on a copy that Magic itself saved. The GDS it writes has both pSD rectangles at the template's edges, which `tests/template.test` reads back.
 
+### How the layout was made
+
+The first layout of the cell, nine sites wide, came in with commit bcca140. Its placement was chosen directly, with no placement program, and a drawing aid in a scratch folder painted its coordinates into Magic, which saved the cell. The present layout, eleven sites wide for the sizing that Circuit describes, replaced it in commit 09a776a. The closing note of issue 7, which records that redraw, says only that the cell was redrawn for that sizing and not how its coordinates were entered. Magic writes a new timestamp line when it saves a cell that it has changed and keeps the old line when it saves a cell unchanged, as a load and save of a copy of `newt_xor2_1.mag` in Magic 8.3 shows. The line in this file reads 19 December 2026, 21:38:08 UTC, two minutes before commit 09a776a, so Magic saved the redrawn cell then. Neither the drawing aid nor anything used for the redraw is in the repository or on this machine. From commit 09a776a on, `newt_and2_1.mag` is the source of the layout, and any change to it is made in Magic.
+
 ## Pins
 
 Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with its enclosure.

@@ -82,6 +82,10 @@ No link passes over the A0 or A1 pin. The S_N and X links cross the S pin, and t
 
 Magic prints "Mask-hint property number of values is not divisible by four" twice when it reads this layout, as it does for newt_and2_1.
 
+### How the layout was made
+
+The placement of the columns was chosen directly, with no placement program. Planning and routing scripts, some of which searched with the z3 solver, then wrote the coordinates of every shape into the `.mag` file, and Magic loaded the file and saved it. The routing search named above is one of them. None of those scripts was committed, and none is on this machine, so they cannot be run again. The first layout, thirteen sites wide, came in with commit 367a995, and the present one replaced it in commit 41bd992. From 41bd992 on, `newt_mux2_1.mag` is the source of the layout, and any change to it is made in Magic. The file's timestamp line, 1797716288, is the same as in `newt_and2_1.mag`. Magic saved this file unchanged and so kept the line that the scripts wrote, which therefore does not date this layout. The note "newt_and2_1", section Layout, gives Magic's rule for the timestamp.
+
 ## Pins
 
 Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with its enclosure. The LEF adds to S the Metal1 that joins its pin to its contact on slot 4 at the upper gate track, and to X its link with the landing on the PMOS drain.

@@ -74,6 +74,10 @@ The links pass over the middle of the X and X_N pins. Each signal pin still keep
 
 Magic prints "Mask-hint property number of values is not divisible by four" twice when it reads this layout, as it does for newt_and2_1.
 
+### How the layout was made
+
+The placement of the columns and strips was chosen directly, with no placement program. Planning and routing scripts, some of which searched with the z3 solver, then wrote the coordinates of every shape into the `.mag` file, and Magic loaded the file and saved it. Those scripts were never committed and are not on this machine, so they cannot be run again. The layout came in with commit 4d5f6ec and has not changed since. From that commit on, `newt_xor2_1.mag` is the source of the layout, and any change to it is made in Magic. The file's timestamp line, 1797716288, is the same as in `newt_and2_1.mag`. Magic saved this file unchanged and so kept the line that the scripts wrote, which therefore does not date this layout. The note "newt_and2_1", section Layout, gives Magic's rule for the timestamp.
+
 ## Pins
 
 Every signal pin is one Metal1 rectangle, 0.21 um high, which holds a Via1 with its enclosure.
