@@ -1,0 +1,12 @@
+magic
+tech nokit
+magscale 1 2
+timestamp 0
+<< nmos >>
+rect 100 200 126 429
+<< ndiff >>
+rect 60 200 100 429
+rect 126 200 166 429
+<< psubdiff >>
+rect 0 -30 400 30
+<< end >>
