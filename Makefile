@@ -39,7 +39,7 @@ CHARACTERISER = char/characterise.tcl char/ngspice.tcl $(wildcard char/[a-z]*.tc
 stage = NEWT_STAGE=$(1) NEWT_RUN_LOG=$(CURDIR)/$(RUNS)/$(1).txt
 start = mkdir -p $(RUNS) && rm -f $(RUNS)/$(1).txt && : > $(RUNS)/$(1).txt
 
-.PHONY: all test views-build views-start lib reports summary signoff views clean kit
+.PHONY: all test views-build views-start lib reports summary hardening signoff views clean kit
 
 all: summary signoff
 
@@ -118,6 +118,10 @@ build/reports/generator_sweep.txt: tests/sweep.test tests/cases/paper_example_sp
 # Size, devices and wiring of each cell
 summary: views-build
 	tclsh cells/summary.tcl $(CELLS)
+
+# Tap distance and node spacing of each cell
+hardening: kit
+	tclsh hard/hardening.tcl -out build/hard $(CELLS)
 
 # Sign-off
 signoff: views-build lib reports

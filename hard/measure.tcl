@@ -17,8 +17,16 @@ proc setting {name} {
     return $env($name)
 }
 
+# Layers that a net is selected on from a label's layer. A label on Metal1
+# often sits over a contact or via, which is a type of its own in Magic.
+set label_layers {
+    metal1 allm1 metal2 allm2 metal3 allm3 metal4 allm4 metal5 allm5
+    ndiff ndiff,ndc pdiff pdiff,pdc poly poly,pc
+}
+
 # Selects the net under a label and saves it as a layout of its own
 proc save_net {label folder name per_lambda} {
+    global label_layers
     lassign $label text layer x1 y1 x2 y2
     if {$x2 == $x1} {
         incr x2
@@ -28,7 +36,11 @@ proc save_net {label folder name per_lambda} {
     }
     box values $x1 $y1 $x2 $y2
     select clear
-    select net $layer
+    set layers $layer
+    if {[dict exists $label_layers $layer]} {
+        set layers [dict get $label_layers $layer]
+    }
+    select net $layers
     if {[lindex [what -list] 0] eq ""} {
         error "label $text finds no $layer under it"
     }

@@ -233,7 +233,12 @@ test hard-5.4 "every pair counts, so m1 next to m4 sets the figure" -body {
     list [um [dict get $result spacing_um]] [dict get $result spacing worst nodes] [llength [dict get $result spacing pairs]]
 } -result {1.9000 {m1 m4} 6}
 
-test hard-5.5 "a storage node without a label is an error" -body {
+test hard-5.5 "a label on Metal1 over a diffusion contact finds its node" -body {
+    set result [measure_case hard_spacing_contact_label {{m1 m2 m3 m4}}]
+    list [um [dict get $result spacing_um]] [dict get $result spacing worst nodes]
+} -result {1.9950 {m1 m2}}
+
+test hard-5.6 "a storage node without a label is an error" -body {
     measure_case hard_spacing_under {{m1 m2 m3 m5}}
 } -returnCodes error -match glob -result "*storage node m5 has no label in*"
 

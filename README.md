@@ -24,6 +24,7 @@ make test
 | `views-build` | schematics, the layouts that scripts write, GDS, LEF and extracted netlists under `build/` |
 | `lib` | the Liberty at both corners (`char/characterise.tcl`) and the Verilog models (`verilog/make_verilog.tcl`), under `build/` |
 | `reports` | the paper's example (`study/paper_example.tcl`), the generator sweep report, the comparison with the kit's cells (`study/kit_compare.tcl`) and the sizing studies of newt_and2_1, newt_xor2_1 and newt_mux2_1 (`study/and2_sizing.tcl`, `study/xor2_sizing.tcl`, `study/mux2_sizing.tcl`), under `build/reports/`; after `make test` the sweep report is already current |
+| `hardening` | the tap distance and node spacing of every cell, measured by `hard/` on Magic's extraction (see the note "Hardening proofs" in `doc/`), under `build/hard/` |
 | `views` | copies the built schematics, written layouts, LEF, Liberty, Verilog and reports over the committed ones |
 | `clean` | removes `build/` |
 
@@ -67,7 +68,7 @@ The project needs the tools below. `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE` must
 | Tool | Used for |
 |---|---|
 | `signoff` | judges the built views against the kit's DRC and LVS and the specification, and extracts the netlists that we simulate |
-| Magic, with the kit's magicrc | hand layout, GDS and LEF |
+| Magic, with the kit's magicrc | hand layout, GDS, LEF and the hardening geometry |
 | netgen | LVS, run by `signoff` |
 | ngspice | network simulation in the tests, characterisation and benches |
 | KLayout, with the `klayout` module in `$PYTHON_EXE` | reading the kit's cells (`tech/read_kit.py`) and the kit's DRC deck |
@@ -87,9 +88,11 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | Folder | Contents |
 |---|---|
 | `.ci/` | the CI script |
+| `benches/` | the signoff benches behind the hardening rows of the specification |
 | `cells/` | the schematic writer and one folder per cell with its description, layout and schematic, and for newt_dfrbp_1 the script that writes its layout |
 | `char/` | the ngspice runner, which counts runs, gives each run one thread and runs batches one per core, the characteriser with its flip-flop runs and constraint searches, and the Liberty reader |
-| `doc/` | the design review table, the cell notes and the notes on network synthesis and characterisation |
+| `doc/` | the design review table, the cell notes and the notes on network synthesis, characterisation and the hardening proofs |
+| `hard/` | the hardening geometry tool, which measures tap distance and node spacing in Magic |
 | `lef/` | committed LEF views |
 | `lib/` | committed Liberty at tt and ss |
 | `magic/` | Magic batch scripts for GDS and LEF |

@@ -1,0 +1,58 @@
+# Hardening proofs
+
+Three locked rows of the specification judge how well a cell resists a particle strike. `tap_distance` keeps every MOS channel within 2.0 um of a tap of its own well, `node_spacing` keeps the source/drain diffusions of any two storage nodes of one DICE latch at least 2.0 um apart, and `dice_upsets` allows no single 100 fC strike on a storage node to flip the stored bit. The first two are geometry, measured by `hard/` on Magic's extraction of each layout. The third is a simulation of the extracted newt_dfrbp_1. Both run as benches inside `signoff run`, so the rows are judged at tt and ss with everything else.
+
+## Geometry
+
+`hard/hardening.tcl` starts Magic with the kit's magicrc for each layout and runs `hard/measure.tcl` in it. The Magic session loads the cell, flattens it, extracts the flat copy and saves it, and then reads the tiles of that copy and the device records of its `.ext` file. A device record holds only one corner point of its channel and no taps ("Design review of the architecture", finding 1), so the records serve to name the device on each channel and the nodes on its terminals. All distances come from the tiles.
+
+| Quantity | Taken from |
+|---|---|
+| Channel of a device | the connected nmos or pmos tiles that hold the corner of its record. Every channel must match one record and every MOS record one channel |
+| Taps of a channel | the ptap tiles (psubdiff and ptapdiff, with their contacts) outside any n-well for an NMOS, and the ntap tiles inside the PMOS's own n-well for a PMOS, as the template's `hardening` entry pairs them |
+| Diffusion of a storage node | the ndiff, pdiff, ndiffc and pdiffc tiles of the net that Magic selects from the node's label with `select net`. A label on Metal1 selects on `allm1`, Metal1 and every contact and via that carries it, because a label often sits on a contact tile that holds no plain Metal1 |
+
+Tap distance is the greatest distance from any point of any channel to the nearest of its taps. The distance to one tap is greatest at a corner of a box, so a branch and bound splits each channel rectangle until no unsplit box can hold a point farther than the best found, which places the figure within 0.05 nm even where the farthest point lies between two taps. A channel with no tap of its well in the cell is an error, not a figure.
+
+Node spacing is the least edge-to-edge distance between the diffusions of two storage nodes of one latch, over all six pairs of the four nodes, because a strike on two adjacent nodes flips a DICE latch at about a third of the charge that the same-level pairs need ("Design review of the architecture", finding 2). The latches come from the template's `storage_labels`, grouped by their letter, m1 to m4 and s1 to s4. A storage node without a label, without a source/drain diffusion or without a device on it is an error. A cell without storage labels gives no spacing figure, and the report says so.
+
+`tclsh hard/hardening.tcl CELL ...` measures listed cells of the library and `tclsh hard/hardening.tcl -layout FILE.mag -latches {{m1 m2 m3 m4}}` any layout. Each prints a line for each layout and then the two worst values with the device or the nodes that set them. `make hardening` measures every cell in `CELLS`.
+
+## The hardening bench
+
+signoff runs `benches/hardening.tcl` once for each corner. It measures the layout of every cell in the `[library]` list of `signoff/newt.toml` and prints `tap_distance_max_um`, the greatest over the cells, and `node_spacing_min_um`, the least over the cells that have storage nodes. With no storage node in the library it prints no spacing figure at all, so the row fails for want of a value and never reads 0.
+
+signoff hands a command bench the extracted netlist of one cell and refuses figures from a bench that does not read it. The bench names newt_dfrbp_1 and uses its netlist as a check of the layout it measured: the netlist must hold as many MOS devices as Magic extracted from that layout, and every storage node must be a net of it.
+
+## Results
+
+From the `signoff run` of the clean-clone CI run given in the README, at both corners.
+
+| Cell | Tap distance (um) | Set by | Node spacing (um) | Set by |
+|---|---|---|---|---|
+| newt_and2_1 | 1.450 | PMOS with gate B, to the ntap strip | none | no storage nodes |
+| newt_xor2_1 | 1.570 | PMOS with gate A, to the ntap strip | none | no storage nodes |
+| newt_mux2_1 | 1.570 | PMOS with gate A0, to the ntap strip | none | no storage nodes |
+| newt_dfrbp_1 | 1.450 | PMOS with gate CLK, to the ntap strip | 2.080 | m1 to m3 |
+
+The library's figures are therefore 1.570 um against at most 2.0 um and 2.080 um against at least 2.0 um. In newt_dfrbp_1 the pairs m2 to m3, s1 to s2 and s3 to s4 also sit at 2.080 um and m2 to m4 and s2 to s3 at 2.310 um. As the design review's finding 3 notes, the tap rule does not tell a hardened cell from the kit's, which keeps its devices within about 1.6 um of a tap. It is there to catch a missing or shortened tap strip.
+
+## Tests
+
+`tests/hard.test` runs the tool on small layouts drawn for it in `tests/cases/hard_*.mag`.
+
+| Case | Expected |
+|---|---|
+| a channel edge 1.995 um and 2.005 um above a tap strip | 1.995 um and 2.005 um |
+| a channel corner 1.2 um by 1.605 um from the end of a short tap | 2.004 um, the hand calculation |
+| a wide channel whose record corner lies 0.2 um from the tap | 2.700 um, its far edge |
+| two devices at 1.45 um and 1.75 um, the farther one first and then second | 1.750 um, the device with gate `far` both times |
+| a PMOS with a near n-tap in another n-well | 1.575 um, to the tap in its own well |
+| node diffusions 1.995 um and 2.005 um apart, with channels 2.065 um apart in the first | 1.995 um and 2.005 um |
+| pairs at 2.1 um and 2.2 um, in both orders | 2.100 um and the closer pair |
+| m1 placed next to m4 | 1.900 um, m1 to m4 |
+| storage labels on Metal1 over diffusion contacts | 1.995 um, as without the contacts |
+| no tap, a garbled rect, a missing file, a missing storage label | an error |
+| newt_dfrbp_1 | all twelve pairs of both latches and 66 devices |
+
+The bench's own inputs have tests too: the cell list from a configuration, the netlist check with a device too many and a storage net missing, and a library without storage nodes, which prints no spacing figure.
