@@ -16,17 +16,17 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - Magic's device records hold only one corner of a channel and no taps, so distances taken from them pass real spacing and tap violations.
      - high
      - Distances come from the flattened layout's own tiles in the same Magic session, and the records only tell which device sits on which node (Template).
-     - The hardening geometry tool, ``plan:tool:hardening_geometry``, with a case whose record corner lies inside a limit while its far edge lies outside. The planted spacing and tap faults, ``plan:fault:node_spacing`` and ``plan:fault:tap_distance``.
+     - ``tests/hard.test`` runs the geometry tool, ``hard/``, on layouts drawn for it. In one, a wide channel's record corner lies 0.2 um from its tap while the tool reads its far edge at 2.700 um. The faults ``tap_distance`` and ``node_spacing`` in ``signoff/newt.toml`` are caught by the spec rows in every ``signoff run``.
    * - 2
      - Two adjacent DICE nodes flip together at far less charge than the same-level pairs, and spacing measured between channels hides drains that sit much closer.
      - high
      - Spacing covers every pair of a latch's four storage nodes and is measured between source/drain diffusions, with master and slave columns alternating (Template, Cell conventions). A two-node bench reports each pair's critical charge.
-     - Spec row ``node_spacing`` through the hardening bench, ``plan:bench:hardening``. The planted spacing fault, ``plan:fault:node_spacing``. The two-node bench, ``plan:bench:two_node``.
+     - Spec row ``node_spacing`` through the hardening bench, ``benches/hardening.tcl``. ``tests/hard.test`` has two nodes 1.995 um apart whose channels are 2.065 um apart, m1 placed next to m4 setting the figure, and all twelve pairs of newt_dfrbp_1. The fault ``node_spacing`` places s3 of newt_dfrbp_1 1.490 um from s2 and is caught. The two-node bench, ``plan:bench:two_node``.
    * - 3
      - The kit's unhardened flip-flop already meets the tap distance rule, so the rule cannot tell a hardened cell from it.
      - low
      - None beyond stating its purpose. The rule is kept to catch a missing or shortened tap strip and devices placed away from it (Template).
-     - Spec row ``tap_distance`` through the hardening bench, ``plan:bench:hardening``. The planted tap fault, ``plan:fault:tap_distance``.
+     - Spec row ``tap_distance`` through the hardening bench, ``benches/hardening.tcl``, which reads 1.570 um at worst, in newt_xor2_1. The fault ``tap_distance`` cuts the ntap strip of newt_xor2_1 short so that a PMOS lies 2.860 um from it, and is caught.
    * - 4
      - A level-set hit latch that is cleared while HIT is still high sets again and counts one hit several times.
      - high

@@ -37,6 +37,17 @@ From the `signoff run` of the clean-clone CI run given in the README, at both co
 
 The library's figures are therefore 1.570 um against at most 2.0 um and 2.080 um against at least 2.0 um. In newt_dfrbp_1 the pairs m2 to m3, s1 to s2 and s3 to s4 also sit at 2.080 um and m2 to m4 and s2 to s3 at 2.310 um. As the design review's finding 3 notes, the tap rule does not tell a hardened cell from the kit's, which keeps its devices within about 1.6 um of a tap. It is there to catch a missing or shortened tap strip.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing spec row into a failing one. The figures below are from the `signoff run` of the clean-clone CI run given in the README.
+
+| Fault | What the patch does | Caught by | Figure under the fault |
+|---|---|---|---|
+| `node_spacing` | the layout generator of newt_dfrbp_1 places the s3 column as if the spacing rule were 0, and the fault's build writes the layout again, with the same nets | `spec:node_spacing` | 1.490 um, s2 to s3 |
+| `tap_distance` | the ntap strip of newt_xor2_1 ends at x = 3.84 um, and Metal1 fills the rail where its contacts were | `spec:tap_distance` | 2.860 um, the PMOS of the B inverter |
+
+Both faulted layouts still match their schematics in `signoff extract` and pass the kit's DRC, as runs on patched copies showed. The faulted newt_dfrbp_1 is 0.96 um narrower and its LEF is left as committed, because only the spec row judges the fault. Its layout takes about a minute to route instead of 20 s.
+
 ## Tests
 
 `tests/hard.test` runs the tool on small layouts drawn for it in `tests/cases/hard_*.mag`.

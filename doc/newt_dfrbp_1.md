@@ -49,7 +49,7 @@ From the left the cell holds the two clock inverters with the CLK pin, the NAND 
 | Least distance between the source and drain diffusions of two storage nodes of one latch | 2.0 um | 2.080 um, m1 to m3 and s1 to s2 |
 | Greatest distance from a point of a MOS channel to a tap of its well | 2.0 um | 1.450 um, a clock inverter's PMOS to the ntap strip |
 
-Both figures were taken by a scratch script from the rectangles that `draw_layout.tcl` writes, counting every diffusion of a node, its contacted areas included. The tool that measures them on Magic's extraction, and the specification rows that judge them, come with the hardening issue and stand in `signoff/pending` until then. The columns of one latch are held apart by filler, because columns of the two latches interleaved, as "newt-tally architecture", section Cell conventions, plans, did not route in the two widths tried, 29.28 um and 29.76 um. Neither width reaches the goal of 27.84 um, and narrower columns or another way to feed the clocks would be needed for that.
+Both figures are measured by `hard/` on Magic's extraction of the cell, and the specification rows `node_spacing` and `tap_distance` judge them inside `signoff run` (see the note "Hardening proofs"). They equal the figures that a scratch script took earlier from the rectangles that `draw_layout.tcl` writes. The columns of one latch are held apart by filler, because columns of the two latches interleaved, as "newt-tally architecture", section Cell conventions, plans, did not route in the two widths tried, 29.28 um and 29.76 um. Neither width reaches the goal of 27.84 um, and narrower columns or another way to feed the clocks would be needed for that.
 
 About eleven nets cross each storage column, and only Metal2 and Metal3 can cross its Metal1 strap. Every routed net uses Metal2, in 891 rectangles with 58 Via1 cuts. CLK_N and CLK_B alone may also use Metal3, with 19 Via2 cuts, so that both clocks reach all eight columns. In the LEF the Metal3 is 43 obstruction rectangles of 5.34 um2 in all, between x = 4.56 um and 26.08 um, so the block router loses those Metal3 tracks over the cell. Magic writes a pin's whole net into its LEF port, so the RESET_B pin also lists the reset gate pads and its Metal2 spine along y = 0.75 um to 0.95 um.
 
