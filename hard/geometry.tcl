@@ -21,6 +21,16 @@ namespace eval newt::hard {
 
 # Layout files
 
+proc newt::hard::read_lines {file what} {
+    if {![file readable $file]} {
+        error "$what $file is missing"
+    }
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    return [split $text \n]
+}
+
 # Rectangles by layer and labels of a .mag file that Magic wrote, in the
 # session's internal units. Magic saves a cell whose coordinates are all
 # even at half its own scale, so each file's magscale is applied against
@@ -28,12 +38,7 @@ namespace eval newt::hard {
 # error, so a garbled file never measures as empty.
 proc newt::hard::read_mag {file {per_lambda 2}} {
     variable kit
-    if {![file readable $file]} {
-        error "layout $file is missing"
-    }
-    set fh [open $file]
-    set lines [split [read $fh] \n]
-    close $fh
+    set lines [read_lines $file layout]
 
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "$file is no Magic layout: its first line is not \"magic\""
@@ -175,12 +180,7 @@ proc newt::hard::rects {layout types} {
 # gate and the other terminals, by node name
 proc newt::hard::read_ext {file} {
     variable kit
-    if {![file readable $file]} {
-        error "extraction $file is missing"
-    }
-    set fh [open $file]
-    set lines [split [read $fh] \n]
-    close $fh
+    set lines [read_lines $file extraction]
 
     set tech ""
     set unit ""
@@ -281,19 +281,16 @@ proc newt::hard::root {parent i} {
     return $i
 }
 
-proc newt::hard::point_distance {x y rect} {
-    lassign $rect x1 y1 x2 y2
-    set dx [expr {max($x1 - $x, 0, $x - $x2)}]
-    set dy [expr {max($y1 - $y, 0, $y - $y2)}]
-    return [expr {hypot($dx, $dy)}]
-}
-
 proc newt::hard::rect_distance {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     set dx [expr {max($bx1 - $ax2, 0, $ax1 - $bx2)}]
     set dy [expr {max($by1 - $ay2, 0, $ay1 - $by2)}]
     return [expr {hypot($dx, $dy)}]
+}
+
+proc newt::hard::point_distance {x y rect} {
+    return [rect_distance [list $x $y $x $y] $rect]
 }
 
 proc newt::hard::inside {box rects} {

@@ -184,12 +184,7 @@ proc newt::hard::figures {results} {
 
 # The library's cells, from [library] cells of the configuration
 proc newt::hard::library_cells {config} {
-    if {![file readable $config]} {
-        error "configuration $config is missing"
-    }
-    set fh [open $config]
-    set text [read $fh]
-    close $fh
+    set text [join [read_lines $config configuration] \n]
     if {![regexp {\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
         error "$config has no cells list under \[library\]"
     }
@@ -202,12 +197,7 @@ proc newt::hard::library_cells {config} {
 
 # MOS devices and nets of each subcircuit of an extracted netlist
 proc newt::hard::netlist_cells {netlist} {
-    if {![file readable $netlist]} {
-        error "netlist $netlist is missing"
-    }
-    set fh [open $netlist]
-    set lines [split [read $fh] \n]
-    close $fh
+    set lines [read_lines $netlist netlist]
     set cells [dict create]
     set current ""
     foreach line $lines {
