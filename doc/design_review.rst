@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table keeps the findings of "Design review of the architecture" and of "Cases from a second review of the plan" (issue 5, whose cases were found by reading the plan and have not been simulated), with the test or run that covers each. The fix column names the section of the plan, "newt-tally architecture", that the fix belongs to, and a test or run of a part not built yet is named with its key in ``signoff/pending``.
+This table keeps the findings of "Design review of the architecture" and of "Cases from a second review of the plan" (issue 5, whose cases were found by reading the plan and have not been simulated), and findings R3-1 and R3-2 of the review of the plan for the remaining cells, which the strike bench covers, with the test or run that covers each. The fix column names the section of the plan, "newt-tally architecture", that the fix belongs to, and a test or run of a part not built yet is named with its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A single strike does not flip a DICE latch even at zero node spacing, so the strike gate cannot see a spacing fault.
      - medium
      - Spacing is judged by its own geometric spec row, and the single-node gate stays for what it catches, a cut interlock (Hardening analysis).
-     - Spec rows ``node_spacing`` and ``dice_upsets``, ``plan:bench:hardening`` and ``plan:bench:dice_strike``. The planted feedback-cut fault, ``plan:fault:feedback_cut``.
+     - Spec row ``node_spacing`` through the hardening bench, ``plan:bench:hardening``. Spec row ``dice_upsets`` through the ``dice_strike`` bench, ``benches/dice_strike.tcl``, which fails on newt_dfrbp_1 and stands in ``signoff/pending`` (see the cell note, section Single-node strikes). The planted feedback-cut fault, ``tests/faults/feedback_cut.patch``, raises the flips from 47 to 54 at tt and from 42 to 47 at ss, with flips mid-phase where the clean cell has none, but signoff's faults check cannot show it while the clean cell fails, ``newt:faults:feedback_cut``.
    * - R2-1
      - A hit latch of one DICE stage is transparent while HIT is high, so a clear released during a long HIT pulse lets it set again and count one hit twice.
      - high
@@ -81,9 +81,19 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A strike gate that strikes each node in one direction never strikes a low node upward, which can be the worse case.
      - high
      - Strike every labelled node both upward and downward, and count a flip from either direction (Hardening analysis).
-     - The ``dice_strike`` bench, ``plan:bench:dice_strike``, with its rule listed as ``review2:strike_direction``.
+     - The ``dice_strike`` bench, ``benches/dice_strike.tcl``, strikes each of the eight nodes of newt_dfrbp_1 both ways in every case and counts a flip from either, at tt and ss.
    * - R2-3
      - A constraint search that accepts an on-time output edge passes pulse widths and hold times at which the DICE latch later restores the old value.
      - high
      - Where the output must switch, also require Q and Q_N to reach the correct final state after the latch has closed and recovered (Characterisation).
      - ``tests/flop.test``: an output that switches on time and then falls back fails, and so does Q on time with Q_N left between the rails. Every must-switch probe of newt_dfrbp_1, the pulse widths and hold included, is judged after its last edge.
+   * - R3-1
+     - A clamped DICE node already leaves its rail by about 1 V under a 100 to 200 fC strike, so an error limit of 1 V outside the rails turns every strike on it into an error.
+     - high
+     - The rail-excursion error sits at 2 V outside the rails (Hardening analysis).
+     - ``tests/strike.test``: a node 1.999 V past either rail is no error and 2.001 V is, and the furthest excursion is found whichever rail comes first. On the extracted newt_dfrbp_1 the struck nodes reach about 0.9 V above VDD and 0.95 V below VSS, and no run is an error.
+   * - R3-2
+     - A strike that feeds a latch's write path is captured only if it comes just before the closing edge, so mid-phase strikes alone report no flip.
+     - high
+     - Every sequential cell is struck mid-phase and at the closing edge less the master's setup time and the node's recovery time (Hardening analysis).
+     - The ``dice_strike`` bench strikes at both times and also at the edge less the setup time alone, because the plan's time leaves the node recovered when the setup window opens. That third time finds the flips that keep ``dice_upsets`` open on newt_dfrbp_1. ``tests/strike.test`` checks the three strike times.

@@ -87,6 +87,7 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | Folder | Contents |
 |---|---|
 | `.ci/` | the CI script |
+| `benches/` | our own signoff benches: `dice_strike.tcl` strikes the storage nodes of newt_dfrbp_1 for the spec row `dice_upsets` |
 | `cells/` | the schematic writer and one folder per cell with its description, layout and schematic, and for newt_dfrbp_1 the script that writes its layout |
 | `char/` | the ngspice runner, which counts runs, gives each run one thread and runs batches one per core, the characteriser with its flip-flop runs and constraint searches, and the Liberty reader |
 | `doc/` | the design review table, the cell notes and the notes on network synthesis and characterisation |

@@ -131,3 +131,20 @@ The cell's Liberty groups, runs and the two pass criteria of its constraints are
 | `tests/dice.test` | RESET_B settles all eight storage nodes of the extracted cell, and Q and Q_N, to a stored 0 from either stored value and either clock level, at tt and at ss, and the slave keeps it after the release |
 | `tests/cell.test` | the gate-level description, its 66 devices and its checks |
 | signoff `logic`, `liberty`, `arcs` | 8 logic, 11 Liberty and 64 arc items of this cell over both corners, every constraint among them worked at its table value and disturbed 30 % short of it |
+
+## Single-node strikes
+
+The spec row `dice_upsets` allows no flip under a single strike of 100 fC. Its bench, `benches/dice_strike.tcl`, runs under `signoff` on the extracted cell at tt and ss, and the bench's own comments define what counts as a flip. It strikes each of the eight storage nodes upward and downward with the plan's double-exponential pulse, with CLK low in all four pairs of master and slave bits and with CLK high in both states. Each of these is struck at three times, in the middle of the phase, at the closing edge less the setup time and the node's recovery time as "newt-tally architecture", section Hardening analysis, asks, and at the closing edge less the setup time alone. The setup time is the Liberty's at the middle table point, and the recovery time comes from the mid-phase strike of the same node, direction and state.
+
+| Strike time | Strikes a corner | Flips at tt | Flips at ss |
+|---|---|---|---|
+| Middle of the phase | 96 | 0 | 0 |
+| Edge less setup and recovery | 96 | 0 | 0 |
+| Edge less setup | 96 | 47 | 42 |
+
+The plan's time leaves the struck node back within 10 % of VDD of its level when the setup window opens, so the bench adds the strike at the edge less the setup time, and there the cell fails. In four strikes at each corner it loses its bit. A master node at 0 that is struck upward while CLK is high turns on the NMOS keeper of the node before it and pulls that node low, so two adjacent master nodes are wrong at once. The open slave copies both, and when CLK falls it closes on two wrong adjacent nodes and flips. In the bench's deck at ss, run again with a 5 ps step, m1 is struck 428 ps before CLK falls and peaks at 1.94 V, m4 drops from 1.08 V to 0.10 V, and when CLK starts to fall s3 stands at 1.05 V and s4 at -0.02 V, both wrong. Q then stays at 1.08 V, where 0 is written, until the next rising edge. The other 43 flips at tt and 38 at ss are a node or an output still past VDD/2 when the phase ends, with Q right after the edge.
+
+A bench run takes 26 ngspice runs a corner, 80 s on 4 workers and about 250 s of processor time. Each run holds 12 strikes in one transient, at about 0.7 s of processor time a strike against 1.25 s for a deck of one strike, measured on the first 12 mid-phase strikes at tt.
+
+The planted fault `feedback_cut` gates the NMOS keeper that pulls s2 down by VSS in place of s3. On a patched copy the bench counts 54 flips at tt and 47 at ss, 8 of them at each corner mid-phase or at the plan's edge time, where the clean cell has none. Signoff's faults check cannot show the catch while the clean cell fails the row, so the row and the fault both stand in `signoff/pending`.
+
