@@ -91,7 +91,7 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A clamped DICE node already leaves its rail by about 1 V under a 100 to 200 fC strike, so an error limit of 1 V outside the rails turns every strike on it into an error.
      - high
      - The rail-excursion error sits at 2 V outside the rails (Hardening analysis).
-     - ``tests/strike.test``: a node 1.999 V past either rail is no error and 2.001 V is, and the furthest excursion is found whichever rail comes first. On the extracted newt_dfrbp_1 the struck nodes reach about 0.9 V above VDD and 0.95 V below VSS, and no run is an error.
+     - ``tests/strike.test``: a node 1.999 V past either rail is no error and 2.001 V is, and the furthest excursion is found whichever rail comes first. On the extracted newt_dfrbp_1 the printed peaks of the struck nodes reach at most 0.98 V above VDD and 0.96 V below VSS, both at tt, and no run is an error.
    * - R3-2
      - A strike that feeds a latch's write path is captured only if it comes just before the closing edge, so mid-phase strikes alone report no flip.
      - high
