@@ -373,7 +373,6 @@ proc newt::strike::wrong_side {value level vdd} {
 
 proc newt::strike::checks {case window} {
     set node [dict get $case node]
-    set latch [latch $node]
     set slave [dict get $case slave]
     set master [dict get $case master]
     set at [dict get $window phase_check]
