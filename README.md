@@ -88,7 +88,7 @@ Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are com
 | Folder | Contents |
 |---|---|
 | `.ci/` | the CI script |
-| `benches/` | the signoff benches behind the hardening rows of the specification |
+| `benches/` | our own signoff benches behind the hardening rows of the specification: `hardening.tcl` for tap distance and node spacing, `dice_strike.tcl` for strikes on the storage nodes of newt_dfrbp_1 |
 | `cells/` | the schematic writer and one folder per cell with its description, layout and schematic, and for newt_dfrbp_1 the script that writes its layout |
 | `char/` | the ngspice runner, which counts runs, gives each run one thread and runs batches one per core, the characteriser with its flip-flop runs and constraint searches, and the Liberty reader |
 | `doc/` | the design review table, the cell notes and the notes on network synthesis, characterisation and the hardening proofs |
