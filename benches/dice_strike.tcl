@@ -361,14 +361,24 @@ proc newt::strike::deck {title settings ports labels cases timeline} {
 
 # Judging
 #
-# A strike flips the bit when Q or Q_N is on the wrong side of VDD/2 at the
-# end of the struck phase or at the end of the phase after it, or when any
-# of the struck latch's four nodes is on the wrong side of VDD/2 at the end
-# of the struck phase. The end of a phase is the start of the clock ramp
-# that closes it. Q after the next edge is the master's bit in both phases.
+# A strike flips the bit when the cell holds a wrong bit once the strike has
+# passed. After the next clock edge both latches hold the master's bit, so Q,
+# Q_N and all eight storage nodes are read there. A strike that leaves its
+# node the whole recovery time before the closing edge, in the middle of the
+# phase or at the edge less setup and recovery, is also read at the end of
+# its phase, on Q, Q_N and the four nodes of the struck latch. A strike at the
+# edge less the setup time alone is not read there, because its pulse is
+# still flowing when the phase ends. The end of a phase is the start of the
+# clock ramp that closes it, and a reading is wrong on the far side of VDD/2.
 proc newt::strike::wrong_side {value level vdd} {
     set half [expr {$vdd / 2.0}]
     return [expr {$level ? !($value > $half) : !($value < $half)}]
+}
+
+# Level of a storage node once both latches hold the master's bit
+proc newt::strike::settled {node case} {
+    set bit [dict get $case master]
+    return [expr {[string index $node end] % 2 ? $bit : !$bit}]
 }
 
 proc newt::strike::checks {case window} {
@@ -377,14 +387,22 @@ proc newt::strike::checks {case window} {
     set master [dict get $case master]
     set at [dict get $window phase_check]
     set next [dict get $window next_check]
-    set checks [list [list $at Q v(q) $slave "at the end of the phase"] \
-        [list $at Q_N v(q_n) [expr {!$slave}] "at the end of the phase"]]
-    foreach index {1 2 3 4} {
-        set other [string index $node 0]$index
-        lappend checks [list $at $other v(xcell.$other) [written $other $case] "at the end of the phase"]
+    set checks {}
+    if {[dict get $case time] ne "setup"} {
+        set when "at the end of the phase"
+        lappend checks [list $at Q v(q) $slave $when] [list $at Q_N v(q_n) [expr {!$slave}] $when]
+        foreach index {1 2 3 4} {
+            set other [string index $node 0]$index
+            lappend checks [list $at $other v(xcell.$other) [written $other $case] $when]
+        }
     }
-    lappend checks [list $next Q v(q) $master "after the next clock edge"] \
-        [list $next Q_N v(q_n) [expr {!$master}] "after the next clock edge"]
+    set when "after the next clock edge"
+    lappend checks [list $next Q v(q) $master $when] [list $next Q_N v(q_n) [expr {!$master}] $when]
+    foreach latch {m s} {
+        foreach index {1 2 3 4} {
+            lappend checks [list $next $latch$index v(xcell.$latch$index) [settled $latch$index $case] $when]
+        }
+    }
     return $checks
 }
 

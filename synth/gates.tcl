@@ -9,6 +9,7 @@ namespace eval newt::synth {
         inverter {nets {output input} widths {nmos pmos}}
         nand2 {nets {output first second} widths {nmos pmos}}
         clocked_inverter {nets {output input clock clock_n} widths {nmos pmos}}
+        clocked_celement {nets {output first second clock clock_n} widths {nmos pmos}}
         dice {nets {first second third fourth} widths {nmos pmos}}
         pullup {nets {output input} widths {pmos}}
     }
@@ -106,21 +107,21 @@ proc newt::synth::validate_gate_cell {cell where} {
     }
 
     # Nets
-    # A storage node takes its latch, at most one clocked inverter that
-    # writes it and any pull-ups that reset it. Every other net has one
-    # inverter or NAND and nothing else.
+    # A storage node takes its latch, at most one clocked inverter or
+    # clocked C-element that writes it and any pull-ups that reset it. Every
+    # other net has one inverter or NAND and nothing else.
     dict for {net kinds} $driven {
         set latches [llength [lsearch -all -exact $kinds dice]]
-        set writers [llength [lsearch -all -exact $kinds clocked_inverter]]
+        set writers [llength [lsearch -all -regexp $kinds {^clocked_(inverter|celement)$}]]
         set plain [llength [lsearch -all -regexp $kinds {^(inverter|nand2)$}]]
         if {$latches > 1} {
             error "cell description $where puts net \"$net\" in two DICE latches"
         }
         if {$latches == 1 && ($writers > 1 || $plain > 0)} {
-            error "cell description $where drives storage node \"$net\" from [join $kinds { and }]; a node takes one clocked inverter and pull-ups"
+            error "cell description $where drives storage node \"$net\" from [join $kinds { and }]; a node takes one clocked writer and pull-ups"
         }
         if {$latches == 0 && ($plain != 1 || [llength $kinds] != 1)} {
-            error "cell description $where drives net \"$net\" from [join $kinds { and }]; only a storage node takes more than one gate, or a clocked inverter or pull-up"
+            error "cell description $where drives net \"$net\" from [join $kinds { and }]; only a storage node takes more than one gate, or a clocked writer or pull-up"
         }
     }
     dict for {net unused} $read {
@@ -174,7 +175,10 @@ proc newt::synth::validate_gate_cell {cell where} {
 #
 # A clocked inverter puts its clock devices next to the output, so that the
 # data devices never load the node. Its stack nodes are OUTPUT_n and
-# OUTPUT_p, and a NAND's series node is OUTPUT_s.
+# OUTPUT_p, and a NAND's series node is OUTPUT_s. A clocked C-element drives
+# its output only while both inputs agree, through the clock device and then
+# its first and second input, with the further stack nodes OUTPUT_n2 and
+# OUTPUT_p2.
 proc newt::synth::build_gate_devices {cell} {
     set devices {}
     foreach gate [dict get $cell gates] {
@@ -205,6 +209,16 @@ proc newt::synth::build_gate_devices {cell} {
                     [gate_device nmos ${output}_n $input VSS $n] \
                     [gate_device pmos $output $clock_n ${output}_p $p] \
                     [gate_device pmos ${output}_p $input VDD $p]
+            }
+            clocked_celement {
+                lassign $nets output first second clock clock_n
+                lappend devices \
+                    [gate_device nmos $output $clock ${output}_n $n] \
+                    [gate_device nmos ${output}_n $first ${output}_n2 $n] \
+                    [gate_device nmos ${output}_n2 $second VSS $n] \
+                    [gate_device pmos $output $clock_n ${output}_p $p] \
+                    [gate_device pmos ${output}_p $first ${output}_p2 $p] \
+                    [gate_device pmos ${output}_p2 $second VDD $p]
             }
             dice {
                 # Node i is pulled up by node i-1 and down by node i+1

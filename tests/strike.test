@@ -16,8 +16,9 @@ set case {node m1 direction up phase low slave 0 master 1 time mid}
 set window {strike 1.0e-9 begin 0.0 end 2.015e-9 capture 1.7e-9 phase_check 2.0e-9 next_check 3.5e-9}
 
 # Synthetic waveform on a 10 ps grid from 0 to 4 ns. Every storage node sits
-# at its written level and Q moves to the master's bit at 2.5 ns, unless a
-# vector is given as time and level corners joined by straight lines.
+# at its written level, and Q and the slave's nodes move to the master's bit
+# at 2.5 ns, unless a vector is given as time and level corners joined by
+# straight lines.
 proc corners_at {corners time} {
     if {$time <= [lindex $corners 0]} {
         return [lindex $corners 1]
@@ -39,7 +40,9 @@ proc synthetic {case given} {
         v(q_n) [list 0 [expr {!$slave * $vdd}] 2.5e-9 [expr {!$slave * $vdd}] 2.55e-9 [expr {!$master * $vdd}]] \
         v(clk) {0 0} v(d) [list 0 [expr {$master * $vdd}]]]
     foreach label $::labels {
-        dict set defaults v(xcell.$label) [list 0 [expr {[newt::strike::written $label $case] * $vdd}]]
+        set before [expr {[newt::strike::written $label $case] * $vdd}]
+        set after [expr {[newt::strike::settled $label $case] * $vdd}]
+        dict set defaults v(xcell.$label) [list 0 $before 2.5e-9 $before 2.55e-9 $after]
     }
     set vectors [dict merge $defaults $given]
     set waveform [dict create time {}]
@@ -78,7 +81,7 @@ test strike-1.3 "the reason names the node, its voltage and the level written" -
 test strike-1.4 "any node of the struck latch counts, one of the other latch does not" -body {
     list [flipped {v(xcell.m4) {0 0 1.0e-9 0 2.0e-9 0.601 2.2e-9 0}}] \
         [flipped {v(xcell.m4) {0 0 1.0e-9 0 2.0e-9 0.599 2.2e-9 0}}] \
-        [flipped {v(xcell.s3) {0 0 1.0e-9 0 2.0e-9 1.2 2.2e-9 0}}]
+        [flipped {v(xcell.s3) {0 0 1.0e-9 0 2.0e-9 1.2 2.2e-9 0 2.5e-9 0 2.55e-9 1.2}}]
 } -result {1 0 0}
 
 test strike-1.5 "a node back on its side by the end of the phase is no flip" -body {
@@ -99,8 +102,20 @@ test strike-1.8 "a glitch on Q between the check times is no flip" -body {
 } -result 0
 
 test strike-1.9 "every failing check is named, in check order" -body {
-    verdict_of {v(q) {0 0 2.5e-9 0 2.55e-9 0.2} v(q_n) {0 1.2 2.5e-9 1.2 2.55e-9 1.0} v(xcell.m2) {0 0 1.5e-9 0 1.6e-9 0.8}}
+    verdict_of {v(q) {0 0 2.5e-9 0 2.55e-9 0.2} v(q_n) {0 1.2 2.5e-9 1.2 2.55e-9 1.0} v(xcell.m2) {0 0 1.5e-9 0 1.6e-9 0.8 2.5e-9 0.8 2.55e-9 0}}
 } -result {1 {m2 at 0.800 V at the end of the phase, where 0 is written, Q at 0.200 V after the next clock edge, where 1 is written, Q_N at 1.000 V after the next clock edge, where 0 is written}}
+
+test strike-1.13 "a strike at the edge less the setup time is read after the next edge, not at the end of its phase" -body {
+    set late [dict replace $case time setup]
+    set disturbed {v(xcell.m1) {0 1.2 1.0e-9 1.2 1.05e-9 0.0 2.0e-9 0.2 2.5e-9 1.2}}
+    set lost {v(xcell.m1) {0 1.2 1.0e-9 1.2 1.05e-9 0.0 4e-9 0.0}}
+    list [newt::strike::verdict $late $window [synthetic $late $disturbed] $vdd] \
+        [newt::strike::verdict $late $window [synthetic $late $lost] $vdd]
+} -result {{0 {}} {1 {m1 at 0.000 V after the next clock edge, where 1 is written}}}
+
+test strike-1.14 "after the next edge a node of the other latch counts, just past VDD/2 and not just inside" -body {
+    list [flipped {v(xcell.s3) {0 1.2 2.5e-9 1.2 2.55e-9 0.599}}] [flipped {v(xcell.s3) {0 1.2 2.5e-9 1.2 2.55e-9 0.601}}]
+} -result {1 0}
 
 test strike-1.10 "a clock-high case reads the master's bit on Q at both check times" -body {
     set high {node s2 direction down phase high slave 1 master 1 time mid}

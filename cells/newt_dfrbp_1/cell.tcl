@@ -1,5 +1,7 @@
 # Q takes D on the rising CLK and RESET_B low clears it: a master and a slave
-# DICE latch, each node written by its own clocked inverter
+# DICE latch. Each master node is written by its own clocked inverter, and
+# each slave node by a clocked C-element of the two master nodes that hold
+# its level, so that one disturbed master node cannot write the slave.
 set cell {
     name newt_dfrbp_1
     ports {CLK D RESET_B Q Q_N VDD VSS}
@@ -19,10 +21,10 @@ set cell {
         {pullup m4 RESET_B {pmos 0.6}}
 
         {dice s1 s2 s3 s4 {nmos 0.3 pmos 0.3}}
-        {clocked_inverter s1 m2 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
-        {clocked_inverter s2 m3 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
-        {clocked_inverter s3 m4 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
-        {clocked_inverter s4 m1 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
+        {clocked_celement s1 m2 m4 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
+        {clocked_celement s2 m3 m1 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
+        {clocked_celement s3 m4 m2 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
+        {clocked_celement s4 m1 m3 CLK_B CLK_N {nmos 0.6 pmos 0.84}}
         {pullup s2 RESET_B {pmos 0.6}}
         {pullup s4 RESET_B {pmos 0.6}}
 
