@@ -307,25 +307,40 @@ proc write_layout {file width} {
 # PMOS with a second node contact at the right end. The clock and keeper
 # gates are split between the rows, and their pads step 135 nm away from the
 # strap so that a Via1 on either keeps the Metal1 spacing.
+#
+# A slave column stacks a second data gate left of the first, so that its
+# writer is a C-element of two master nodes, and its strips start at
+# second_start_x. The first gate's pad then sits beside its lane, as the
+# clock pads do, and the second gate's pad lies left of its strip.
 set column_lanes {
     data_x 405 clock_x 955 node_x 1210 keeper_x 1465 reset_x 1995 node_end_x 2250
     data_pad_x -20 clock_pad_x 800 keeper_pad_x 1620 reset_pad_x 2440
     end_x 1870 end_reset_x 2400 link_y 2760 reset_jog_y 2555
+    second_start_x -550 second_x -145 second_pad_x -430 first_pad_x 250
 }
 
 proc column {x0 node wn wp with_reset pads nets} {
     dict with ::column_lanes {}
     set kw [dict get $::widths keeper]
     set rw [dict get $::widths reset]
-    set n_spec [list {340 VSS 1} $wn [list $::stack_gap ${node}_n 0] $wn [list $::contacted_gap $node 1] $kw {340 VSS 1}]
-    set p_spec [list {340 VDD 1} $wp [list $::stack_gap ${node}_p 0] $wp [list $::contacted_gap $node 1] $kw]
+    set start $x0
+    set n_stack {}
+    set p_stack {}
+    if {[dict get $nets second] ne ""} {
+        set start [expr {$x0 + $second_start_x}]
+        set n_stack [list $wn [list $::stack_gap ${node}_n2 0]]
+        set p_stack [list $wp [list $::stack_gap ${node}_p2 0]]
+        set data_pad_x $first_pad_x
+    }
+    set n_spec [list {340 VSS 1} {*}$n_stack $wn [list $::stack_gap ${node}_n 0] $wn [list $::contacted_gap $node 1] $kw {340 VSS 1}]
+    set p_spec [list {340 VDD 1} {*}$p_stack $wp [list $::stack_gap ${node}_p 0] $wp [list $::contacted_gap $node 1] $kw]
     if {$with_reset} {
         lappend p_spec [list $::wide_gap VDD 1] $rw [list $::end_gap $node 1]
     } else {
         lappend p_spec {340 VDD 1}
     }
-    strip n $x0 $n_spec
-    strip p $x0 $p_spec
+    strip n $start $n_spec
+    strip p $start $p_spec
     set ::current_net $node
     strap [expr {$x0 + $node_x}]
 
@@ -336,6 +351,15 @@ proc column {x0 node wn wp with_reset pads nets} {
     poly_line [expr {$x0 + $data_x}] $data_y [expr {$x0 + $data_pad_x}] $data_y
     set ::current_net $data
     pad [expr {$x0 + $data_pad_x}] $data_y
+    if {$second ne ""} {
+        # The join is as tall as the pad, because the 70 nm slot between the
+        # pad and the lane would be a poly notch.
+        shared_gate [expr {$x0 + $second_x}] $wn $wp
+        box poly [expr {$x0 + $second_pad_x}] [expr {$data_y - $::pad_poly / 2}] \
+            [expr {$x0 + $second_x}] [expr {$data_y + $::pad_poly / 2}]
+        set ::current_net $second
+        pad [expr {$x0 + $second_pad_x}] $data_y
+    }
     gate_to_pad n [expr {$x0 + $clock_x}] $wn [expr {$x0 + $clock_pad_x}] $clock_n_y
     set ::current_net $clock_n
     pad [expr {$x0 + $clock_pad_x}] $clock_n_y
@@ -1277,8 +1301,10 @@ proc draw_routes {} {
 #
 # Clock and data inverters on the left with the inputs, then the master
 # latch, the slave latch and the outputs. Two nodes of one latch sit in
-# columns at least node_space apart; the order m1 m3 m2 m4 keeps the ring and
-# data wires to five tracks at any cut of the master half.
+# columns at least node_space apart. The order m1 m3 m2 m4 keeps the ring and
+# data wires to five tracks at any cut of the master half, and the order
+# s2 s4 s3 s1 does the same for the ring and the master nodes in the slave
+# half, where every master node gates two slave columns.
 proc align {x offset} {
     set r [expr {($x + $offset - $::grid_x0) % $::grid_pitch}]
     if {$r} {
@@ -1296,11 +1322,20 @@ set x [align [expr {$x + $strip_space}] 1800]
 lassign [data_block $x] x
 
 set previous ""
-foreach node {m1 m3 m2 m4 s1 s2 s3 s4} {
+foreach node {m1 m3 m2 m4 s2 s4 s3 s1} {
     set latch [string index $node 0]
     set i [string index $node 1]
     set with_reset [expr {$i % 2 == 0}]
     set x [expr {$x + $strip_space}]
+
+    # a slave column starts with its second data gate, and the router needs
+    # one more grid column between two slave columns
+    if {$latch eq "s"} {
+        set x [expr {$x - [dict get $column_lanes second_start_x]}]
+        if {[string index $previous 0] eq "s"} {
+            set x [expr {$x + $grid_pitch}]
+        }
+    }
 
     # the first column's data pad reaches left of its strip, and the wires
     # between the latches need one more grid column
@@ -1313,15 +1348,17 @@ foreach node {m1 m3 m2 m4 s1 s2 s3 s4} {
     if {$latch eq "m"} {
         set wn [dict get $widths master_n]; set wp [dict get $widths master_p]
         set data [expr {$i % 2 ? "DB" : "D_P"}]
+        set second ""
         set clock_n CLK_N; set clock_p CLK_B
     } else {
         set wn [dict get $widths slave_n]; set wp [dict get $widths slave_p]
         set data "m[expr {$i % 4 + 1}]"
+        set second "m[expr {($i + 2) % 4 + 1}]"
         set clock_n CLK_B; set clock_p CLK_N
     }
     set pads [dict create data_y 1755 clock_n_y 1300 clock_p_y 2210 keeper_n_y 1300 \
         keeper_p_y [expr {$with_reset ? 2210 : 2665}] reset_y 845]
-    set nets [dict create data $data clock_n $clock_n clock_p $clock_p \
+    set nets [dict create data $data second $second clock_n $clock_n clock_p $clock_p \
         keeper_n "$latch[expr {$i % 4 + 1}]" keeper_p "$latch[expr {($i + 2) % 4 + 1}]"]
     set x [column $x0 $node $wn $wp $with_reset $pads $nets]
     if {$with_reset} {
