@@ -71,7 +71,7 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A single strike does not flip a DICE latch even at zero node spacing, so the strike gate cannot see a spacing fault.
      - medium
      - Spacing is judged by its own geometric spec row, and the single-node gate stays for what it catches, a cut interlock (Hardening analysis).
-     - Spec row ``node_spacing`` through the hardening bench, ``plan:bench:hardening``. Spec row ``dice_upsets`` through the ``dice_strike`` bench, ``benches/dice_strike.tcl``, which fails on newt_dfrbp_1 and stands in ``signoff/pending`` (see the cell note, section Single-node strikes). The planted feedback-cut fault, ``tests/faults/feedback_cut.patch``, raises the flips from 47 to 54 at tt and from 42 to 47 at ss, with flips mid-phase where the clean cell has none, but signoff's faults check cannot show it while the clean cell fails, ``newt:faults:feedback_cut``.
+     - Spec row ``node_spacing`` through the hardening bench, ``benches/hardening.tcl``. Spec row ``dice_upsets`` through the ``dice_strike`` bench, ``benches/dice_strike.tcl``, which counts no flip on newt_dfrbp_1 at tt or ss. The fault ``feedback_cut`` gates the NMOS keeper of s2 by VSS in the schematic and the layout together and is caught by that row (see the note "Hardening proofs").
    * - R2-1
      - A hit latch of one DICE stage is transparent while HIT is high, so a clear released during a long HIT pulse lets it set again and count one hit twice.
      - high
@@ -96,4 +96,4 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - A strike that feeds a latch's write path is captured only if it comes just before the closing edge, so mid-phase strikes alone report no flip.
      - high
      - Every sequential cell is struck mid-phase and at the closing edge less the master's setup time and the node's recovery time (Hardening analysis).
-     - The ``dice_strike`` bench strikes at both times and also at the edge less the setup time alone, because the plan's time leaves the node recovered when the setup window opens. That third time finds the flips that keep ``dice_upsets`` open on newt_dfrbp_1. ``tests/strike.test`` checks the three strike times.
+     - The ``dice_strike`` bench strikes at both times and also at the edge less the setup time alone, because the plan's time leaves the node recovered when the setup window opens. That third time found the first design of newt_dfrbp_1 losing its bit when a master node was struck before CLK fell. Its slave is now written through clocked C-elements of two master nodes, and no strike flips it (see the cell note, section Single-node strikes). ``tests/strike.test`` checks the three strike times.

@@ -119,16 +119,16 @@ module newt_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
 	assign Q_N = IQN;
 
 	specify
-		(posedge CLK => (Q +: D)) = (0.604256, 0.598794);
-		(negedge RESET_B => (Q +: 1'b0)) = 0.96705;
-		(posedge CLK => (Q_N -: D)) = (0.625888, 0.600871);
-		(negedge RESET_B => (Q_N -: 1'b0)) = 1.00083;
-		$setuphold (posedge CLK, posedge D, 0.276562, -0.248437, notifier, , , delayed_CLK, delayed_D);
-		$setuphold (posedge CLK, negedge D, 0.290625, -0.248438, notifier, , , delayed_CLK, delayed_D);
-		$recrem (posedge RESET_B, posedge CLK, 0.267188, -0.253125, notifier, , , delayed_RESET_B, delayed_CLK);
-		$width (posedge CLK, 0.465625, 0, notifier);
-		$width (negedge CLK, 0.448437, 0, notifier);
-		$width (negedge RESET_B, 1.15469, 0, notifier);
+		(posedge CLK => (Q +: D)) = (0.712172, 0.726654);
+		(negedge RESET_B => (Q +: 1'b0)) = 1.12898;
+		(posedge CLK => (Q_N -: D)) = (0.717726, 0.727198);
+		(negedge RESET_B => (Q_N -: 1'b0)) = 1.20413;
+		$setuphold (posedge CLK, posedge D, 0.303125, -0.251562, notifier, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.31875, -0.264063, notifier, , , delayed_CLK, delayed_D);
+		$recrem (posedge RESET_B, posedge CLK, 0.295312, -0.271875, notifier, , , delayed_RESET_B, delayed_CLK);
+		$width (posedge CLK, 0.489062, 0, notifier);
+		$width (negedge CLK, 0.478125, 0, notifier);
+		$width (negedge RESET_B, 1.30313, 0, notifier);
 	endspecify
 
 endmodule

@@ -37,16 +37,35 @@ From the `signoff run` of the clean-clone CI run given in the README, at both co
 
 The library's figures are therefore 1.570 um against at most 2.0 um and 2.080 um against at least 2.0 um. In newt_dfrbp_1 the pairs m2 to m3, s1 to s2 and s3 to s4 also sit at 2.080 um and m2 to m4 and s2 to s3 at 2.310 um. As the design review's finding 3 notes, the tap rule does not tell a hardened cell from the kit's, which keeps its devices within about 1.6 um of a tap. It is there to catch a missing or shortened tap strip.
 
+## The strike bench
+
+signoff runs `benches/dice_strike.tcl` at each corner on the extracted newt_dfrbp_1 that it hands the bench. The bench strikes each of the eight storage nodes, m1 to m4 and s1 to s4, with the double-exponential pulse of "newt-tally architecture", section Hardening analysis: 100 fC, a rise time constant of 10 ps and a fall time constant of 100 ps, from an ngspice EXP source whose peak is 100 fC / 90 ps. Each node is struck upward and downward. With CLK low the master follows D and the slave holds, so all four pairs of master and slave bits are struck. With CLK high both latches hold one bit, so two states are struck. Each of these 96 strikes comes at three times.
+
+| Strike time | Why |
+|---|---|
+| the middle of the phase | the plan's first time |
+| the closing edge less the setup time and the node's recovery time | the plan's second time, so that a disturbed node that feeds a write path is captured. The recovery time is the struck node's own, from its mid-phase strike |
+| the closing edge less the setup time | the plan's second time leaves the struck node back within 10 % of VDD just as the setup window opens, so a strike still in progress at the capture needs this third time |
+
+The setup time is the Liberty's for D to the rising CLK at the middle table point of that corner, the longer of its rise and fall values. Each case takes four clock phases of 3 ns. It writes both latches from D, strikes, and reads the cell after the next clock edge, so no case carries into the next. The inputs ramp at the first constraint slew of the table, 31 ps between the thresholds.
+
+A strike flips the bit when the cell holds a wrong bit once the strike has passed. After the next clock edge both latches hold the master's bit, so Q, Q_N and all eight storage nodes are read there. Strikes in the middle of the phase and at the plan's edge time leave the node its recovery time before the phase ends, so Q, Q_N and the four nodes of the struck latch are also read at the end of that phase. A reading on the far side of VDD/2 from its written level is wrong. A struck node more than 2 V outside the rails is an error, not a figure, because it means the junctions that clamp a real node are missing from the netlist (design review R3-1).
+
+The bench puts 12 strikes into one transient, 26 decks a corner, which ngspice runs one per core. A deck of 12 strikes took about 0.7 s of processor time a strike, against 1.25 s for a deck of one. Every strike prints a line with its peak and recovery time or the readings that failed, and the bench then prints `flips`.
+
+{{STRIKE_RESULTS}}
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing spec row into a failing one. The figures below are from the `signoff run` of the clean-clone CI run given in the README.
 
 | Fault | What the patch does | Caught by | Figure under the fault |
 |---|---|---|---|
-| `node_spacing` | the layout generator of newt_dfrbp_1 places the s3 column as if the spacing rule were 0, and the fault's build writes the layout again, with the same nets | `spec:node_spacing` | 1.490 um, s2 to s3 |
+| `node_spacing` | the layout generator of newt_dfrbp_1 places the m4 column as if the spacing rule were 0, with the same nets | `spec:node_spacing` | 1.490 um, m2 to m4 |
 | `tap_distance` | the ntap strip of newt_xor2_1 ends at x = 3.84 um, and Metal1 fills the rail where its contacts were | `spec:tap_distance` | 2.860 um, the PMOS of the B inverter |
+| `feedback_cut` | the NMOS keeper that pulls s2 down is gated by VSS in place of s3, in the schematic and in the layout generator together | `spec:dice_upsets` | {{CUT_FLIPS}} |
 
-Both faulted layouts still match their schematics in `signoff extract` and pass the kit's DRC, as runs on patched copies showed. The faulted newt_dfrbp_1 is 0.96 um narrower and its LEF is left as committed, because only the spec row judges the fault. Its layout takes about a minute to route instead of 20 s.
+The faulted layouts still match their schematics, since signoff extracts them for the spec rows. The two faults of newt_dfrbp_1 are written by `tests/faults/layout_fault.sh` from a patch of the cell's sources, `tests/faults/NAME.source`. It runs the patched generator and adds the layout that it writes to the fault's patch, so that signoff does not route the cell again in each run. Routing the spacing fault took 8 min 40 s against 150 s for the cell. Their LEF is left as committed, because only the spec row judges the faults.
 
 ## Tests
 

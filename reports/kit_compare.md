@@ -10,63 +10,63 @@ Beside sg13g2_dfrbp_1 from sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 119.75 | 52.62 | 2.28 |
+| um2 | 130.64 | 52.62 | 2.48 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| CLK to Q | rise | 604.3 | 465.2 | 1.30 | 270.7 | 269.6 |
-| CLK to Q | fall | 598.8 | 415.4 | 1.44 | 205.0 | 202.3 |
-| CLK to Q_N | rise | 625.9 | 435.2 | 1.44 | 270.6 | 272.5 |
-| CLK to Q_N | fall | 600.9 | 441.1 | 1.36 | 205.0 | 215.5 |
-| RESET_B to Q | fall | 967.0 | 521.8 | 1.85 | 202.5 | 202.3 |
-| RESET_B to Q_N | rise | 1000.8 | 539.6 | 1.85 | 270.5 | 272.0 |
+| CLK to Q | rise | 712.2 | 465.2 | 1.53 | 272.4 | 269.6 |
+| CLK to Q | fall | 726.7 | 415.4 | 1.75 | 210.7 | 202.3 |
+| CLK to Q_N | rise | 717.7 | 435.2 | 1.65 | 272.8 | 272.5 |
+| CLK to Q_N | fall | 727.2 | 441.1 | 1.65 | 208.9 | 215.5 |
+| RESET_B to Q | fall | 1129.0 | 521.8 | 2.16 | 204.9 | 202.3 |
+| RESET_B to Q_N | rise | 1204.1 | 539.6 | 2.23 | 270.9 | 272.0 |
 
-The arc furthest behind the kit is RESET_B to Q_N rise, 1000.8 ps against 539.6 ps (1.85 times).
+The arc furthest behind the kit is RESET_B to Q_N rise, 1204.1 ps against 539.6 ps (2.23 times).
 
 Constraints are read at 0.51636 ns on both pins, in ps.
 
 | Constraint | Pin | Edge | Ours | Kit |
 |---|---|---|---|---|
-| setup | D | rise | 276.6 | 185.9 |
-| setup | D | fall | 290.6 | 170.6 |
-| hold | D | rise | -248.4 | -137.5 |
-| hold | D | fall | -248.4 | -94.2 |
-| recovery | RESET_B | rise | 267.2 | 191.0 |
-| removal | RESET_B | rise | -253.1 | -178.3 |
-| pulse width | CLK | high | 465.6 | 852.1 |
-| pulse width | CLK | low | 448.4 | 852.1 |
-| pulse width | RESET_B | low | 1154.7 | 852.1 |
+| setup | D | rise | 303.1 | 185.9 |
+| setup | D | fall | 318.8 | 170.6 |
+| hold | D | rise | -251.6 | -137.5 |
+| hold | D | fall | -264.1 | -94.2 |
+| recovery | RESET_B | rise | 295.3 | 191.0 |
+| removal | RESET_B | rise | -271.9 | -178.3 |
+| pulse width | CLK | high | 489.1 | 852.1 |
+| pulse width | CLK | low | 478.1 | 852.1 |
+| pulse width | RESET_B | low | 1303.1 | 852.1 |
 
 Over every point of our tables, each a point of the kit's too, a delay is given as ours over the kit's and a constraint, which may cross zero, as ours less the kit's in ps. A point is written as the input slew and the load in ns and pF, or as the constrained and the related pin's slew in ns.
 
 | Figure | Edge | Points no worse than the kit's | Least, at | Greatest, at |
 |---|---|---|---|---|
-| CLK to Q, ratio | rise | 0 of 25 | 1.10, 0.0966 0.3 | 1.56, 2.5074 0.001 |
-| CLK to Q, ratio | fall | 0 of 25 | 1.17, 0.0966 0.3 | 1.79, 2.5074 0.001 |
-| CLK to Q_N, ratio | rise | 0 of 25 | 1.15, 0.0966 0.3 | 2.27, 0.0186 0.001 |
-| CLK to Q_N, ratio | fall | 0 of 25 | 1.13, 0.0966 0.3 | 2.11, 0.0186 0.001 |
-| RESET_B to Q, ratio | fall | 0 of 25 | 1.41, 0.0966 0.3 | 3.17, 2.5074 0.001 |
-| RESET_B to Q_N, ratio | rise | 0 of 25 | 1.37, 0.0966 0.3 | 3.34, 2.5074 0.001 |
-| setup of D, ps more | rise | 2 of 9 | -63.1, 0.0186 2.5074 | 171.4, 2.5074 0.0186 |
-| setup of D, ps more | fall | 0 of 9 | 99.1, 0.0186 0.0186 | 126.5, 2.5074 0.0186 |
-| hold of D, ps more | rise | 7 of 9 | -303.0, 2.5074 0.0186 | 50.1, 0.0186 2.5074 |
-| hold of D, ps more | fall | 9 of 9 | -246.2, 2.5074 0.0186 | -124.5, 0.0186 0.0186 |
-| recovery of RESET_B, ps more | rise | 3 of 9 | -74.3, 0.0186 2.5074 | 142.7, 0.0186 0.0186 |
-| removal of RESET_B, ps more | rise | 6 of 9 | -137.2, 0.51636 0.0186 | 75.1, 0.0186 2.5074 |
-| capturing CLK edge, energy ratio | both | 20 of 25 | 0.17, 0.0966 0.3 | 1.38, 0.0966 0.001 |
+| CLK to Q, ratio | rise | 0 of 25 | 1.20, 0.0966 0.3 | 2.01, 0.0186 0.001 |
+| CLK to Q, ratio | fall | 0 of 25 | 1.31, 0.0966 0.3 | 2.42, 0.0186 0.001 |
+| CLK to Q_N, ratio | rise | 0 of 25 | 1.23, 0.0966 0.3 | 2.80, 0.0186 0.001 |
+| CLK to Q_N, ratio | fall | 0 of 25 | 1.27, 0.0966 0.3 | 2.89, 0.0186 0.001 |
+| RESET_B to Q, ratio | fall | 0 of 25 | 1.58, 0.3294 0.3 | 3.33, 2.5074 0.001 |
+| RESET_B to Q_N, ratio | rise | 0 of 25 | 1.56, 0.3294 0.3 | 4.07, 0.0186 0.001 |
+| setup of D, ps more | rise | 2 of 9 | -42.7, 0.0186 2.5074 | 207.3, 2.5074 0.0186 |
+| setup of D, ps more | fall | 0 of 9 | 134.8, 0.0186 2.5074 | 170.3, 2.5074 0.0186 |
+| hold of D, ps more | rise | 7 of 9 | -303.0, 2.5074 0.0186 | 39.2, 0.0186 2.5074 |
+| hold of D, ps more | fall | 9 of 9 | -265.0, 2.5074 0.0186 | -137.0, 0.0186 0.0186 |
+| recovery of RESET_B, ps more | rise | 3 of 9 | -49.3, 0.0186 2.5074 | 177.1, 0.0186 0.0186 |
+| removal of RESET_B, ps more | rise | 6 of 9 | -159.1, 0.51636 0.0186 | 54.8, 0.0186 2.5074 |
+| capturing CLK edge, energy ratio | both | 20 of 25 | 0.19, 0.3294 0.3 | 1.53, 0.0966 0.001 |
 
 | Input | Capacitance | Kit capacitance |
 |---|---|---|
 | CLK | 3.29 | 2.80 |
 | D | 2.51 | 1.55 |
-| RESET_B | 11.42 | 5.13 |
+| RESET_B | 12.51 | 5.13 |
 
 A clock that captures a new value costs the mean of its rising edge's energy on Q and Q_N with Q rising and with Q falling, and its falling edge's energy. A clock that holds the value, with D equal to Q, costs its rising and falling edge's energy on CLK alone. The kit's cell has that on CLK for each state, and the state with D and Q low is taken, as in our run.
 
 | Energy per clock (fJ) | Ours | Kit | Ratio |
 |---|---|---|---|
-| capturing a new value | 119.00 | 164.71 | 0.72 |
-| holding its value | 62.10 | 21.44 | 2.90 |
+| capturing a new value | 129.19 | 164.71 | 0.78 |
+| holding its value | 65.96 | 21.44 | 3.08 |
 
 ## newt_and2_1 at tt
 
@@ -195,63 +195,63 @@ Beside sg13g2_dfrbp_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 119.75 | 52.62 | 2.28 |
+| um2 | 130.64 | 52.62 | 2.48 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| CLK to Q | rise | 892.7 | 696.7 | 1.28 | 419.4 | 418.2 |
-| CLK to Q | fall | 894.4 | 638.3 | 1.40 | 339.6 | 334.1 |
-| CLK to Q_N | rise | 929.2 | 654.9 | 1.42 | 419.2 | 420.7 |
-| CLK to Q_N | fall | 897.7 | 667.0 | 1.35 | 339.2 | 351.6 |
-| RESET_B to Q | fall | 1334.7 | 780.1 | 1.71 | 335.7 | 335.1 |
-| RESET_B to Q_N | rise | 1374.6 | 793.5 | 1.73 | 419.0 | 420.0 |
+| CLK to Q | rise | 1065.8 | 696.7 | 1.53 | 421.9 | 418.2 |
+| CLK to Q | fall | 1098.7 | 638.3 | 1.72 | 347.6 | 334.1 |
+| CLK to Q_N | rise | 1077.2 | 654.9 | 1.64 | 422.1 | 420.7 |
+| CLK to Q_N | fall | 1098.7 | 667.0 | 1.65 | 344.5 | 351.6 |
+| RESET_B to Q | fall | 1570.8 | 780.1 | 2.01 | 339.7 | 335.1 |
+| RESET_B to Q_N | rise | 1684.7 | 793.5 | 2.12 | 419.4 | 420.0 |
 
-The arc furthest behind the kit is RESET_B to Q_N rise, 1374.6 ps against 793.5 ps (1.73 times).
+The arc furthest behind the kit is RESET_B to Q_N rise, 1684.7 ps against 793.5 ps (2.12 times).
 
 Constraints are read at 0.51636 ns on both pins, in ps.
 
 | Constraint | Pin | Edge | Ours | Kit |
 |---|---|---|---|---|
-| setup | D | rise | 428.1 | 285.2 |
-| setup | D | fall | 428.1 | 236.8 |
-| hold | D | rise | -367.2 | -191.0 |
-| hold | D | fall | -337.5 | -101.9 |
-| recovery | RESET_B | rise | 423.4 | 292.8 |
-| removal | RESET_B | rise | -390.6 | -267.4 |
-| pulse width | CLK | high | 621.9 | 852.1 |
-| pulse width | CLK | low | 607.8 | 852.1 |
-| pulse width | RESET_B | low | 1354.7 | 852.1 |
+| setup | D | rise | 475.0 | 285.2 |
+| setup | D | fall | 478.1 | 236.8 |
+| hold | D | rise | -362.5 | -191.0 |
+| hold | D | fall | -357.8 | -101.9 |
+| recovery | RESET_B | rise | 468.8 | 292.8 |
+| removal | RESET_B | rise | -421.9 | -267.4 |
+| pulse width | CLK | high | 650.0 | 852.1 |
+| pulse width | CLK | low | 650.0 | 852.1 |
+| pulse width | RESET_B | low | 1581.2 | 852.1 |
 
 Over every point of our tables, each a point of the kit's too, a delay is given as ours over the kit's and a constraint, which may cross zero, as ours less the kit's in ps. A point is written as the input slew and the load in ns and pF, or as the constrained and the related pin's slew in ns.
 
 | Figure | Edge | Points no worse than the kit's | Least, at | Greatest, at |
 |---|---|---|---|---|
-| CLK to Q, ratio | rise | 0 of 25 | 1.11, 0.0966 0.3 | 1.56, 0.0186 0.001 |
-| CLK to Q, ratio | fall | 0 of 25 | 1.16, 0.0966 0.3 | 1.79, 0.0186 0.001 |
-| CLK to Q_N, ratio | rise | 0 of 25 | 1.16, 0.0966 0.3 | 2.34, 0.0186 0.001 |
-| CLK to Q_N, ratio | fall | 0 of 25 | 1.14, 0.0966 0.3 | 2.18, 0.0186 0.001 |
-| RESET_B to Q, ratio | fall | 0 of 25 | 1.34, 0.3294 0.3 | 2.46, 2.5074 0.001 |
-| RESET_B to Q_N, ratio | rise | 0 of 25 | 1.32, 0.3294 0.3 | 2.75, 0.0186 0.001 |
-| setup of D, ps more | rise | 3 of 9 | -73.7, 0.0186 2.5074 | 246.6, 2.5074 0.0186 |
-| setup of D, ps more | fall | 0 of 9 | 157.5, 0.51636 0.0186 | 212.6, 2.5074 0.51636 |
-| hold of D, ps more | rise | 7 of 9 | -404.3, 2.5074 0.0186 | 27.8, 0.0186 2.5074 |
-| hold of D, ps more | fall | 9 of 9 | -357.2, 2.5074 0.0186 | -195.7, 0.0186 0.0186 |
-| recovery of RESET_B, ps more | rise | 3 of 9 | -87.1, 0.51636 2.5074 | 224.5, 0.0186 0.0186 |
-| removal of RESET_B, ps more | rise | 6 of 9 | -219.0, 2.5074 0.0186 | 81.7, 0.0186 2.5074 |
-| capturing CLK edge, energy ratio | both | 20 of 25 | 0.17, 0.3294 0.3 | 1.39, 0.3294 0.001 |
+| CLK to Q, ratio | rise | 0 of 25 | 1.21, 0.3294 0.3 | 2.09, 0.0186 0.001 |
+| CLK to Q, ratio | fall | 0 of 25 | 1.30, 0.3294 0.3 | 2.47, 0.0186 0.001 |
+| CLK to Q_N, ratio | rise | 0 of 25 | 1.25, 0.3294 0.3 | 2.89, 0.0186 0.001 |
+| CLK to Q_N, ratio | fall | 0 of 25 | 1.28, 0.3294 0.3 | 2.99, 0.0186 0.001 |
+| RESET_B to Q, ratio | fall | 0 of 25 | 1.48, 0.3294 0.3 | 2.91, 0.0186 0.001 |
+| RESET_B to Q_N, ratio | rise | 0 of 25 | 1.49, 0.3294 0.3 | 3.77, 0.0186 0.001 |
+| setup of D, ps more | rise | 2 of 9 | -40.9, 0.0186 2.5074 | 304.4, 2.5074 0.0186 |
+| setup of D, ps more | fall | 0 of 9 | 210.7, 0.51636 2.5074 | 271.0, 2.5074 0.0186 |
+| hold of D, ps more | rise | 8 of 9 | -398.1, 2.5074 0.0186 | 20.0, 0.0186 2.5074 |
+| hold of D, ps more | fall | 9 of 9 | -380.6, 2.5074 0.0186 | -212.9, 0.0186 0.0186 |
+| recovery of RESET_B, ps more | rise | 3 of 9 | -52.7, 0.51636 2.5074 | 280.7, 0.0186 0.0186 |
+| removal of RESET_B, ps more | rise | 6 of 9 | -248.7, 2.5074 0.0186 | 52.0, 0.0186 2.5074 |
+| capturing CLK edge, energy ratio | both | 20 of 25 | 0.19, 0.3294 0.3 | 1.53, 0.3294 0.001 |
 
 | Input | Capacitance | Kit capacitance |
 |---|---|---|
 | CLK | 3.17 | 2.61 |
 | D | 2.43 | 1.46 |
-| RESET_B | 11.22 | 4.78 |
+| RESET_B | 12.31 | 4.78 |
 
 A clock that captures a new value costs the mean of its rising edge's energy on Q and Q_N with Q rising and with Q falling, and its falling edge's energy. A clock that holds the value, with D equal to Q, costs its rising and falling edge's energy on CLK alone. The kit's cell has that on CLK for each state, and the state with D and Q low is taken, as in our run.
 
 | Energy per clock (fJ) | Ours | Kit | Ratio |
 |---|---|---|---|
-| capturing a new value | 94.60 | 131.71 | 0.72 |
-| holding its value | 49.83 | 16.68 | 2.99 |
+| capturing a new value | 102.57 | 131.71 | 0.78 |
+| holding its value | 53.04 | 16.68 | 3.18 |
 
 ## newt_and2_1 at ss
 
