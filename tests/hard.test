@@ -252,6 +252,6 @@ test hard-6.1 "newt_dfrbp_1 keeps every pair of both latches 2.08 um apart or mo
         lappend pairs [dict get $pair nodes] [um [expr {[dict get $pair distance] * [dict get $result unit]}]]
     }
     list [dict get $result devices] [um [dict get $result tap_um]] $pairs
-} -result {66 1.4500 {{m1 m2} 4.5400 {m1 m3} 2.0800 {m1 m4} 8.2300 {m2 m3} 2.0800 {m2 m4} 2.3100 {m3 m4} 5.7700 {s1 s2} 2.0800 {s1 s3} 5.7700 {s1 s4} 8.2300 {s2 s3} 2.3100 {s2 s4} 4.7700 {s3 s4} 2.0800}}
+} -result {74 1.4500 {{m1 m2} 4.5400 {m1 m3} 2.0800 {m1 m4} 8.2300 {m2 m3} 2.0800 {m2 m4} 2.3100 {m3 m4} 5.7700 {s1 s2} 10.1000 {s1 s3} 2.9000 {s1 s4} 6.0000 {s2 s3} 6.8200 {s2 s4} 2.7200 {s3 s4} 2.7200}}
 
 cleanupTests

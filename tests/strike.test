@@ -320,13 +320,16 @@ test strike-5.2 "a netlist without the cell or without a storage net fails" -bod
         [newt::strike::netlist_ports $good_netlist newt_dfrbp_1 $labels]
 } -match glob -result {1 {netlist */other.spice holds no subcircuit newt_dfrbp_1} 1 {netlist */unlabelled.spice has no net m3, so its storage labels did not survive extraction} {CLK D RESET_B Q Q_N VDD VSS}}
 
-test strike-5.3 "the setup time is read at the middle table point, the longer of rise and fall" -body {
-    format %.4f [expr {[newt::strike::setup_time [file join $::root lib newt_tt_1p20V_25C.lib] newt_dfrbp_1] * 1e9}]
-} -result 0.2906
+test strike-5.3 "the setup time is read at the middle table point, the longer of rise and fall in either order" -body {
+    set library [file join $::root tests cases strike_setup.lib]
+    lmap cell {rise_longer fall_longer} {
+        format %.4f [expr {[newt::strike::setup_time $library $cell] * 1e9}]
+    }
+} -result {0.3300 0.3300}
 
 test strike-5.4 "a Liberty without the setup constraint fails" -body {
-    newt::strike::setup_time [file join $::root lib newt_tt_1p20V_25C.lib] newt_and2_1
-} -returnCodes error -match glob -result {*newt_and2_1*}
+    newt::strike::setup_time [file join $::root tests cases strike_setup.lib] no_setup
+} -returnCodes error -match glob -result {*no_setup*}
 
 test strike-5.5 "a garbled waveform line fails the deck" -body {
     set folder [file join $work garbled]

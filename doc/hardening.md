@@ -51,9 +51,9 @@ The setup time is the Liberty's for D to the rising CLK at the middle table poin
 
 A strike flips the bit when the cell holds a wrong bit once the strike has passed. After the next clock edge both latches hold the master's bit, so Q, Q_N and all eight storage nodes are read there. Strikes in the middle of the phase and at the plan's edge time leave the node its recovery time before the phase ends, so Q, Q_N and the four nodes of the struck latch are also read at the end of that phase. A reading on the far side of VDD/2 from its written level is wrong. A struck node more than 2 V outside the rails is an error, not a figure, because it means the junctions that clamp a real node are missing from the netlist (design review R3-1).
 
-The bench puts 12 strikes into one transient, 26 decks a corner, which ngspice runs one per core. A deck of 12 strikes took about 0.7 s of processor time a strike, against 1.25 s for a deck of one. Every strike prints a line with its peak and recovery time or the readings that failed, and the bench then prints `flips`.
+The bench puts 12 strikes into one transient, 26 decks a corner, which ngspice runs one per core, and it stops past that count. Twelve strikes in one transient cost about 0.7 s of processor time a strike, against 1.25 s for a deck of one strike, on the first twelve mid-phase strikes of the first design at tt. Every strike prints a line with its peak and recovery time or the readings that failed, and the bench then prints `flips`.
 
-{{STRIKE_RESULTS}}
+On newt_dfrbp_1 the bench counts no flip at tt or ss. The cell note of newt_dfrbp_1, section Single-node strikes, gives its figures, and how the first design failed the bench and was changed. In the clean-clone CI run given in the README the bench took {{CI: strike seconds}}.
 
 ## Planted faults
 
@@ -61,11 +61,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | What the patch does | Caught by | Figure under the fault |
 |---|---|---|---|
-| `node_spacing` | the layout generator of newt_dfrbp_1 places the m4 column as if the spacing rule were 0, with the same nets | `spec:node_spacing` | 1.490 um, m2 to m4 |
+| `node_spacing` | the layout generator of newt_dfrbp_1 places the m4 column as if the spacing rule were 1.9 um, with the same nets and two more routing grid columns after m4 | `spec:node_spacing` | 1.900 um, m2 to m4 |
 | `tap_distance` | the ntap strip of newt_xor2_1 ends at x = 3.84 um, and Metal1 fills the rail where its contacts were | `spec:tap_distance` | 2.860 um, the PMOS of the B inverter |
-| `feedback_cut` | the NMOS keeper that pulls s2 down is gated by VSS in place of s3, in the schematic and in the layout generator together | `spec:dice_upsets` | {{CUT_FLIPS}} |
+| `feedback_cut` | the NMOS keeper that pulls s2 down is gated by VSS in place of s3, in the schematic and in the layout generator together | `spec:dice_upsets` | 9 flips at tt and 8 at ss |
 
-The faulted layouts still match their schematics, since signoff extracts them for the spec rows. The two faults of newt_dfrbp_1 are written by `tests/faults/layout_fault.sh` from a patch of the cell's sources, `tests/faults/NAME.source`. It runs the patched generator and adds the layout that it writes to the fault's patch, so that signoff does not route the cell again in each run. Routing the spacing fault took 8 min 40 s against 150 s for the cell. Their LEF is left as committed, because only the spec row judges the faults.
+The faulted layouts still match their schematics, since signoff extracts them for the spec rows. The two faults of newt_dfrbp_1 are written by `tests/faults/layout_fault.sh` from a patch of the cell's sources, `tests/faults/NAME.source`. It runs the patched generator and adds the layout that it writes to the fault's patch, so that signoff does not route the cell again in each run. The router left nets open with m4 any closer to m2, at the strip spacing and with the rule at 1.6 um and 1.8 um, and the extra grid columns let it finish at 1.9 um. Their LEF is left as committed, because only the spec row judges the faults.
 
 ## Tests
 
