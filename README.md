@@ -34,32 +34,32 @@ Batches of decks, such as the sweep's, run one ngspice per core, or as many at o
 
 ## CI
 
-`.ci/run` runs the stages below in this order and prints each one's wall time, the processor time of its finished children in core-minutes, and its ngspice run count. The figures are from a clean-clone run of commit 5c98e9b on this machine's 8 cores, with an empty HOME. Signoff's own ngspice runs are not counted, and the signoff row gives only ours, the 20, 22 and 20 runs of the three sizing studies that `make` writes reports from.
+`.ci/run` runs the stages below in this order and prints each one's wall time, the processor time of its finished children in core-minutes, and its ngspice run count. The figures are from a clean-clone run of commit c600b38 on this machine's 8 cores, with an empty HOME. Signoff's own ngspice runs are not counted. The signoff row gives only ours, the 20, 22 and 20 runs of the three sizing studies that `make` writes reports from, and the 104 runs of the strike bench, 26 a corner in the run itself and again in the copy of the `feedback_cut` fault.
 
 | Stage | Command | ngspice runs | Wall on 8 cores | Core-minutes |
 |---|---|---|---|---|
-| install | checks and apt-get | none | 0.4 s | 0.00 |
-| views | `make views-build` | 0 | 37.0 s | 0.66 |
-| char | `make lib` | 741, of a stated 741 | 449.8 s | 41.16 |
-| test | `make test` | 60 | 83.6 s | 2.01 |
-| signoff | `make` | 62 of ours | 94.9 s | 7.60 |
-| total | | | 665.9 s | 51.44 |
+| install | checks and apt-get | none | 0.2 s | 0.00 |
+| views | `make views-build` | 0 | 151.0 s | 2.56 |
+| char | `make lib` | 746, of a stated 746 | 476.0 s | 45.11 |
+| test | `make test` | 60 | 99.8 s | 2.33 |
+| signoff | `make` | 166 of ours | 591.1 s | 25.57 |
+| total | | | 1318.3 s | 75.58 |
 
-On 2 cores the run would take at least half of its 51.44 core-minutes, 25.7 minutes, and a little more where a stage runs on one core, such as the Magic runs of the views. We estimate about 30 minutes, within the hour that CI is allowed, but have not run it on 2 cores.
+The views stage is mostly the layout generator of newt_dfrbp_1, which runs on one core. signoff gives each of its benches one core, so the strike bench runs its decks of one corner one after another, about 250 s a corner, and does so again for the `feedback_cut` fault. On 2 cores the run would take at least half of its 75.58 core-minutes, 37.8 minutes, and more where a stage runs on one core. We estimate about 45 minutes, within the hour that CI is allowed, but have not run it on 2 cores.
 
-Characterisation runs one batch for each cell and corner, and then the constraint searches of newt_dfrbp_1 at both corners, and prints the processor time that the ngspice runs of each took. In the same run they took 40.27 core-minutes in all, 92 % of it for newt_dfrbp_1.
+Characterisation runs one batch for each cell and corner, and then the constraint searches of newt_dfrbp_1 at both corners, and prints the processor time that the ngspice runs of each took. In the same run they took 44.30 core-minutes in all, 94 % of it for newt_dfrbp_1.
 
 | Cell | Corner | ngspice runs | Core-minutes |
 |---|---|---|---|
-| newt_and2_1 | tt | 13 | 0.27 |
-| newt_xor2_1 | tt | 21 | 0.59 |
-| newt_mux2_1 | tt | 37 | 0.87 |
-| newt_dfrbp_1 | tt | 15 | 5.94 |
-| newt_and2_1 | ss | 13 | 0.28 |
-| newt_xor2_1 | ss | 21 | 0.58 |
-| newt_mux2_1 | ss | 37 | 0.81 |
-| newt_dfrbp_1 | ss | 15 | 4.99 |
-| newt_dfrbp_1 constraints | tt and ss | 569 | 25.95 |
+| newt_and2_1 | tt | 13 | 0.21 |
+| newt_xor2_1 | tt | 21 | 0.45 |
+| newt_mux2_1 | tt | 37 | 0.59 |
+| newt_dfrbp_1 | tt | 15 | 4.35 |
+| newt_and2_1 | ss | 13 | 0.25 |
+| newt_xor2_1 | ss | 21 | 0.51 |
+| newt_mux2_1 | ss | 37 | 0.65 |
+| newt_dfrbp_1 | ss | 15 | 4.93 |
+| newt_dfrbp_1 constraints | tt and ss | 574 | 32.36 |
 
 ## Tools
 

@@ -142,16 +142,16 @@ The state reads the delayed copies of CLK, D and RESET_B that `$setuphold` and `
 
 ## Results
 
-In a clean-clone CI run of commit 5c98e9b on 8 cores, the characterisation stage ran 741 ngspice runs of a stated 741 in 449.8 s, which includes reading the kit's Liberty of each corner.
+In a clean-clone CI run of commit c600b38 on 8 cores, the characterisation stage ran 746 ngspice runs of a stated 746 in 476.0 s, which includes reading the kit's Liberty of each corner.
 
 | Cell | Core-seconds at tt | Core-seconds at ss |
 |---|---|---|
-| newt_and2_1 | 16.3 | 16.7 |
-| newt_xor2_1 | 35.6 | 34.7 |
-| newt_mux2_1 | 52.0 | 48.4 |
-| newt_dfrbp_1, fixed decks | 356.4 | 299.3 |
+| newt_and2_1 | 12.6 | 15.0 |
+| newt_xor2_1 | 26.8 | 30.6 |
+| newt_mux2_1 | 35.4 | 39.0 |
+| newt_dfrbp_1, fixed decks | 261.0 | 295.9 |
 
-The constraint searches of newt_dfrbp_1 took 569 decks over both corners in 37 rounds, 1557.0 core-seconds and 275.0 s of wall time.
+The constraint searches of newt_dfrbp_1 took 574 decks over both corners in 37 rounds, 1941.5 core-seconds and 335.9 s of wall time.
 
 In the same run signoff passed logic (29 items), liberty (52) and arcs (838) for the four cells at both corners, and rebuilt found the committed Liberty and Verilog equal to the ones just built. Each cell note, section Timing and power against the kit, sets the cell's arcs beside the kit's.
 

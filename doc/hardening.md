@@ -35,7 +35,7 @@ From the `signoff run` of the clean-clone CI run given in the README, at both co
 | newt_mux2_1 | 1.570 | PMOS with gate A0, to the ntap strip | none | no storage nodes |
 | newt_dfrbp_1 | 1.450 | PMOS with gate CLK, to the ntap strip | 2.080 | m1 to m3 |
 
-The library's figures are therefore 1.570 um against at most 2.0 um and 2.080 um against at least 2.0 um. In newt_dfrbp_1 the pairs m2 to m3, s1 to s2 and s3 to s4 also sit at 2.080 um and m2 to m4 and s2 to s3 at 2.310 um. As the design review's finding 3 notes, the tap rule does not tell a hardened cell from the kit's, which keeps its devices within about 1.6 um of a tap. It is there to catch a missing or shortened tap strip.
+The library's figures are therefore 1.570 um against at most 2.0 um and 2.080 um against at least 2.0 um. In newt_dfrbp_1 the pair m2 to m3 also sits at 2.080 um and m2 to m4 at 2.310 um, and the closest slave pairs, s2 to s4 and s3 to s4, at 2.720 um. As the design review's finding 3 notes, the tap rule does not tell a hardened cell from the kit's, which keeps its devices within about 1.6 um of a tap. It is there to catch a missing or shortened tap strip.
 
 ## The strike bench
 
@@ -51,9 +51,9 @@ The setup time is the Liberty's for D to the rising CLK at the middle table poin
 
 A strike flips the bit when the cell holds a wrong bit once the strike has passed. After the next clock edge both latches hold the master's bit, so Q, Q_N and all eight storage nodes are read there. Strikes in the middle of the phase and at the plan's edge time leave the node its recovery time before the phase ends, so Q, Q_N and the four nodes of the struck latch are also read at the end of that phase. A reading on the far side of VDD/2 from its written level is wrong. A struck node more than 2 V outside the rails is an error, not a figure, because it means the junctions that clamp a real node are missing from the netlist (design review R3-1).
 
-The bench puts 12 strikes into one transient, 26 decks a corner, which ngspice runs one per core, and it stops past that count. Twelve strikes in one transient cost about 0.7 s of processor time a strike, against 1.25 s for a deck of one strike, on the first twelve mid-phase strikes of the first design at tt. Every strike prints a line with its peak and recovery time or the readings that failed, and the bench then prints `flips`.
+The bench puts 12 strikes into one transient, 26 decks a corner, which it runs one per core that it is given, and it stops past that count. signoff gives each bench one core, so the decks of a corner run one after another. Twelve strikes in one transient cost about 0.7 s of processor time a strike, against 1.25 s for a deck of one strike, on the first twelve mid-phase strikes of the first design at tt. Every strike prints a line with its peak and recovery time or the readings that failed, and the bench then prints `flips`.
 
-On newt_dfrbp_1 the bench counts no flip at tt or ss. The cell note of newt_dfrbp_1, section Single-node strikes, gives its figures, and how the first design failed the bench and was changed. In the clean-clone CI run given in the README the bench took {{CI: strike seconds}}.
+On newt_dfrbp_1 the bench counts no flip at tt or ss. The cell note of newt_dfrbp_1, section Single-node strikes, gives its figures, and how the first design failed the bench and was changed. In the clean-clone CI run given in the README it took 263.0 s of wall time and 251.7 s of processor time at tt, and 255.1 s and 242.8 s at ss.
 
 ## Planted faults
 
@@ -83,6 +83,6 @@ The faulted layouts still match their schematics, since signoff extracts them fo
 | m1 placed next to m4 | 1.900 um, m1 to m4 |
 | storage labels on Metal1 over diffusion contacts | 1.995 um, as without the contacts |
 | no tap, a garbled rect, a missing file, a missing storage label | an error |
-| newt_dfrbp_1 | all twelve pairs of both latches and 66 devices |
+| newt_dfrbp_1 | all twelve pairs of both latches and 74 devices |
 
 The bench's own inputs have tests too: the cell list from a configuration, the netlist check with a device too many and a storage net missing, and a library without storage nodes, which prints no spacing figure.

@@ -132,12 +132,12 @@ Hold is longer than the kit's in the sense that helps, more negative at every po
 
 ## Characterisation
 
-The cell's Liberty groups, runs and the two pass criteria of its constraints are described in the note "Characterisation". In the clean-clone CI run of {{CI: commit}} on {{CI: cores}} cores, the cell took 15 fixed decks a corner, {{CI: core-seconds at tt}} core-seconds at tt and {{CI: core-seconds at ss}} at ss, and its constraint searches took 574 decks over both corners in {{CI: search rounds}} rounds, {{CI: search core-seconds}} core-seconds and {{CI: search wall time}} s of wall time. The searches judge 1,806 probes, and `build/char/CORNER/newt_dfrbp_1/constraints/searches.txt` keeps each verdict.
+The cell's Liberty groups, runs and the two pass criteria of its constraints are described in the note "Characterisation". In the clean-clone CI run of commit c600b38 on 8 cores, the cell took 15 fixed decks a corner, 261.0 core-seconds at tt and 295.9 at ss, and its constraint searches took 574 decks over both corners in 37 rounds, 1941.5 core-seconds and 335.9 s of wall time. The searches judge 1,806 probes, and `build/char/CORNER/newt_dfrbp_1/constraints/searches.txt` keeps each verdict.
 
 | Check | What it shows for this cell |
 |---|---|
 | `tests/flop.test` | both pass criteria on made-up waveforms, the searches on a made-up threshold, the input edges of each constraint kind, the storage levels of each leakage state and a made-up clock edge worked by hand |
-| `tests/char_check.test` | a hand-written deck, `tests/cases/dff_setup_deck.sp`, finds the setup of D rising at tt with D's slew 2.5074 ns and CLK's 0.0186 ns by its own bisection, {{CI: hand deck's setup of D rising}} ps against the Liberty's 721.9 ps in the CI run, within the test's 10 ps |
+| `tests/char_check.test` | a hand-written deck, `tests/cases/dff_setup_deck.sp`, finds the setup of D rising at tt with D's slew 2.5074 ns and CLK's 0.0186 ns by its own bisection, and agrees with the Liberty's 721.9 ps within the test's 10 ps in the CI run |
 | `tests/dice.test` | RESET_B settles all eight storage nodes of the extracted cell, and Q and Q_N, to a stored 0 from either stored value and either clock level, at tt and at ss, and the slave keeps it after the release |
 | `tests/cell.test` | the gate-level description, its 74 devices and its checks |
 | signoff `logic`, `liberty`, `arcs` | 8 logic, 11 Liberty and 64 arc items of this cell over both corners, every constraint among them worked at its table value and disturbed 30 % short of it |
