@@ -22,7 +22,7 @@ Node spacing is the least edge-to-edge distance between the diffusions of two st
 
 signoff runs `benches/hardening.tcl` once for each corner. It measures the layout of every cell in the `[library]` list of `signoff/newt.toml` and prints `tap_distance_max_um`, the greatest over the cells, and `node_spacing_min_um`, the least over the cells that have storage nodes. With no storage node in the library it prints no spacing figure at all, so the row fails for want of a value and never reads 0.
 
-signoff hands a command bench the extracted netlist of one cell and refuses figures from a bench that does not read it. The bench names newt_dfrbp_1 and uses its netlist as a check of the layout it measured: the netlist must hold as many MOS devices as Magic extracted from that layout, and every storage node must be a net of it.
+signoff hands a command bench the extracted netlist of one cell and refuses figures from a bench that does not read it. The bench names newt_dfrbp_1 and uses its netlist as a check of the layout it measured. The netlist must hold as many MOS devices as Magic extracted from that layout, and every storage node must be a net of it.
 
 ## Results
 
