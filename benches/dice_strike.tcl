@@ -116,8 +116,7 @@ proc newt::strike::netlist_ports {file cell labels} {
 # Where the rising and falling constraints differ we take the longer. The
 # Liberty holds no constraint at the falling edge, where the slave closes,
 # so strikes before either edge take this one.
-proc newt::strike::setup_time {file cell} {
-    set library [newt::liberty::read $file]
+proc newt::strike::setup_time {library cell} {
     set pin [newt::liberty::pin [newt::liberty::cell $library $cell] D]
     set found {}
     foreach timing [newt::liberty::timings $pin CLK] {
@@ -131,7 +130,7 @@ proc newt::strike::setup_time {file cell} {
         }
     }
     if {[llength $found] == 0} {
-        error "Liberty $file gives $cell no setup_rising constraint of D to CLK"
+        error "the Liberty gives $cell no setup_rising constraint of D to CLK"
     }
     return [expr {[tcl::mathfunc::max {*}$found] * 1e-9}]
 }
@@ -139,8 +138,7 @@ proc newt::strike::setup_time {file cell} {
 # Full input ramp of the first constraint slew, between the Liberty's slew
 # thresholds. A fast clock ends each phase sharply, so that the latch that
 # holds is read before the other one starts to write it.
-proc newt::strike::input_ramp {file} {
-    set library [newt::liberty::read $file]
+proc newt::strike::input_ramp {library} {
     set lower [newt::liberty::attribute $library slew_lower_threshold_pct_rise]
     set upper [newt::liberty::attribute $library slew_upper_threshold_pct_rise]
     set slew [lindex $newt::char::constraint_slews 0]
@@ -186,10 +184,15 @@ proc newt::strike::latch {node} {
     return [expr {[string index $node 0] eq "m" ? "master" : "slave"}]
 }
 
-# Written level of a storage node, 0 or 1: nodes 1 and 3 hold the latch's bit
-proc newt::strike::written {node case} {
-    set bit [dict get $case [latch $node]]
+# Level of a storage node, 0 or 1, in a latch that holds bit: nodes 1 and 3
+# hold the bit itself
+proc newt::strike::node_level {node bit} {
     return [expr {[string index $node end] % 2 ? $bit : !$bit}]
+}
+
+# Written level of a storage node in the case's state
+proc newt::strike::written {node case} {
+    return [node_level $node [dict get $case [latch $node]]]
 }
 
 # Cases in groups of one clock phase, the order in which decks hold them
@@ -377,8 +380,7 @@ proc newt::strike::wrong_side {value level vdd} {
 
 # Level of a storage node once both latches hold the master's bit
 proc newt::strike::settled {node case} {
-    set bit [dict get $case master]
-    return [expr {[string index $node end] % 2 ? $bit : !$bit}]
+    return [node_level $node [dict get $case master]]
 }
 
 proc newt::strike::checks {case window} {
@@ -638,8 +640,11 @@ proc newt::strike::main {} {
         error "SIGNOFF_VDD is $vdd V, but the Liberty of corner [dict get $corner name] is characterised at [dict get $corner vdd] V"
     }
     set liberty [file join $root [lindex [dict get $corner lib] 0]]
-    set setup [setup_time $liberty $cell]
-    set ramp [input_ramp $liberty]
+    set library [newt::liberty::read $liberty]
+    if {[catch {setup_time $library $cell} setup]} {
+        error "$liberty: $setup"
+    }
+    set ramp [input_ramp $library]
     puts [format "setup time %.1f ps from %s, input ramp %.1f ps" [expr {$setup * 1e12}] \
         [file tail $liberty] [expr {$ramp * 1e12}]]
 

@@ -321,14 +321,14 @@ test strike-5.2 "a netlist without the cell or without a storage net fails" -bod
 } -match glob -result {1 {netlist */other.spice holds no subcircuit newt_dfrbp_1} 1 {netlist */unlabelled.spice has no net m3, so its storage labels did not survive extraction} {CLK D RESET_B Q Q_N VDD VSS}}
 
 test strike-5.3 "the setup time is read at the middle table point, the longer of rise and fall in either order" -body {
-    set library [file join $::root tests cases strike_setup.lib]
+    set library [newt::liberty::read [file join $::root tests cases strike_setup.lib]]
     lmap cell {rise_longer fall_longer} {
         format %.4f [expr {[newt::strike::setup_time $library $cell] * 1e9}]
     }
 } -result {0.3300 0.3300}
 
 test strike-5.4 "a Liberty without the setup constraint fails" -body {
-    newt::strike::setup_time [file join $::root tests cases strike_setup.lib] no_setup
+    newt::strike::setup_time [newt::liberty::read [file join $::root tests cases strike_setup.lib]] no_setup
 } -returnCodes error -match glob -result {*no_setup*}
 
 test strike-5.5 "a garbled waveform line fails the deck" -body {
