@@ -65,7 +65,7 @@ views-start: kit
 $(SCHEMATICS): build/schematic/%.spice: cells/$$*/cell.tcl cells/make_schematic.tcl $(SYNTH_SOURCES) | views-start
 	$(call stage,views) tclsh cells/make_schematic.tcl $*
 
-$(LAYOUTS): build/layout/%.mag: cells/$$*/draw_layout.tcl | views-start
+$(LAYOUTS): build/layout/%.mag: cells/$$*/draw_layout.tcl tech/draw.tcl | views-start
 	mkdir -p $(@D)
 	tclsh cells/$*/draw_layout.tcl $@
 

@@ -21,6 +21,8 @@ for side in a b; do
     for file in draw_layout.tcl newt_dfrbp_1.spice newt_dfrbp_1.mag; do
         git -C "$root" show "HEAD:$folder/$file" > "$work/$side/$folder/$file"
     done
+    mkdir -p "$work/$side/tech"
+    git -C "$root" show HEAD:tech/draw.tcl > "$work/$side/tech/draw.tcl"
 done
 patch -s -p1 -d "$work/b" < "$source"
 tclsh "$work/b/$folder/draw_layout.tcl" "$work/b/$folder/newt_dfrbp_1.mag"
