@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table keeps the findings of "Design review of the architecture" and of "Cases from a second review of the plan" (issue 5, whose cases were found by reading the plan and have not been simulated), and findings R3-1 and R3-2 of the review of the plan for the remaining cells, which the strike bench covers, with the test or run that covers each. The fix column names the section of the plan, "newt-tally architecture", that the fix belongs to, and a test or run of a part not built yet is named with its key in ``signoff/pending``.
+This table keeps the findings of "Design review of the architecture" and of "Cases from a second review of the plan" (issue 5, whose cases were found by reading the plan and have not been simulated), findings R3-1 and R3-2 of the review of the plan for the remaining cells, which the strike bench covers, and finding I27 of issue 27, with the test or run that covers each. The fix column names the section of the plan, "newt-tally architecture", that the fix belongs to, and a test or run of a part not built yet is named with its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,8 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - high
      - Every sequential cell is struck mid-phase and at the closing edge less the master's setup time and the node's recovery time (Hardening analysis).
      - The ``dice_strike`` bench strikes at both times and also at the edge less the setup time alone, because the plan's time leaves the node recovered when the setup window opens. That third time found the first design of newt_dfrbp_1 losing its bit when a master node was struck before CLK fell. Its slave is now written through clocked C-elements of two master nodes, and no strike flips it (see the cell note, section Single-node strikes). ``tests/strike.test`` checks the three strike times.
+   * - I27
+     - Shared pass sources let one output's load move the other's delay, up to 91 % off the Liberty.
+     - high
+     - No output passes from another output's path (Cells). newt_xor2_1 is still open.
+     - ``tests/loads.test``, ``tests/cell.test`` cell-7.1, cell-7.3.

@@ -25,21 +25,19 @@ set work [file join $root build and2_sizing]
 # Each is a name, the stage overrides and the reason it was tried. Devices
 # not named keep the cell's widths.
 set sizings {
-    {single fingers} {} {Every NMOS 0.74 um and every PMOS 1.12 um, the sizing of the first layout.}
+    {single fingers} {} {Every NMOS 0.74 um and every PMOS 1.12 um, the smallest cell that holds the fourteen devices.}
     {pull-up pair} {A_BUF {pmos_w 2.24} X {pmos_w 2.24}}
-        {X rises through XP1 and the pass PMOS XP3 in series, so both are doubled to give the pair the drive of the kit's single 1.12 um output PMOS.}
-    {both pairs} {A_N {nmos_w 1.48} A_BUF {pmos_w 2.24} X {pmos_w 2.24} X_N {nmos_w 1.48}}
-        {X_N falls through XN0 and the pass NMOS XN5 in series, so that pair is doubled as well.}
-    {A_N pull-down} {A_N {nmos_w 1.48} A_BUF {pmos_w 2.24} X {pmos_w 2.24}}
-        {With B high, XN5 hangs the X_N load on A_N, and XN0 must pull both down before XP1 turns fully on. XN0 is doubled and XN5 is left single so that it couples less.}
-    {A inverter} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {pmos_w 2.24} X {pmos_w 2.24}}
-        {XN0 is tripled for the same reason, and XP0 is doubled because X falls only once XP0 has lifted A_N and its larger gate load.}
-    {A_BUF pull-down} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {nmos_w 1.48 pmos_w 2.24} X {pmos_w 2.24}}
-        {X also falls through XP3 into A_BUF until A_N turns XN3 on, so XN1 is doubled to speed that path.}
-    {narrow pass NMOS} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {pmos_w 2.24} X {pmos_w 2.24} X_N {nmos_w 0.6}}
-        {Instead of widening XN1, the A inverter sizing has its pass NMOS XN5 narrowed to 0.60 um. Both arcs to X_N falling are well ahead of the kit there, and a narrower XN5 hangs less of the X_N load on A_N.}
-    {X pull-downs} {A_N {nmos_w 2.22 pmos_w 2.24} A_BUF {nmos_w 1.48 pmos_w 2.24} X {nmos_w 1.48 pmos_w 2.24}}
-        {For more margin on A to X falling, the X stage's NMOS of the A_BUF pull-down sizing are doubled, XN4 with XN3, as an override covers its whole stage.}
+        {X rises through XP1 and the pass PMOS XP4 in series, so both are doubled to give the pair the drive of the kit's single 1.12 um output PMOS.}
+    {narrow copy PMOS} {A_BUF {pmos_w 2.24} A_N_X_N {pmos_w 0.74} X {pmos_w 2.24}}
+        {XN6 passes only a low from A_N_X_N while XP5 and XP6 pull X_N up, so XP3 is narrowed to 0.74 um, which takes gate width off A and leaves XN3 less to fight when A rises.}
+    {A_N pull-down} {A_N {nmos_w 1.48} A_BUF {pmos_w 2.24} A_N_X_N {pmos_w 0.74} X {pmos_w 2.24}}
+        {A_N gates XN1, the doubled XP1 and XN4, and X rises only once XN0 has pulled it down, so XN0 is doubled.}
+    {A_N pull-down tripled} {A_N {nmos_w 2.22} A_BUF {pmos_w 2.24} A_N_X_N {pmos_w 0.74} X {pmos_w 2.24}}
+        {The A_N pull-down sizing with XN0 in three fingers, for more margin on A to X rising.}
+    {NAND source pull-down} {A_N {nmos_w 1.48} A_BUF {pmos_w 2.24} A_N_X_N {nmos_w 1.48 pmos_w 0.74} X {pmos_w 2.24}}
+        {With B high X_N falls through XN3 and XN6 in series, as the kit's NAND falls through two 0.74 um NMOS, so the A_N pull-down sizing has XN3 doubled for margin on the falling arcs of X_N.}
+    {NAND pass NMOS} {A_N {nmos_w 1.48} A_BUF {pmos_w 2.24} A_N_X_N {pmos_w 0.74} X {pmos_w 2.24} X_N {nmos_w 1.48}}
+        {The same pair is widened at XN6 instead of XN3, which puts the extra gate width on B, the lighter pin.}
 }
 
 # Conditions
@@ -60,8 +58,11 @@ set review_figures {
 }
 
 # Area estimate
-# The first layout held the twelve single-finger devices in nine sites.
-set single_sites 9
+# The first layout of the shared-source circuit held its twelve single-finger
+# devices in nine sites. The A_N_X_N inverter adds an NMOS and a PMOS on A,
+# which share one more poly column.
+set first_layout_sites 9
+set single_sites [expr {$first_layout_sites + 1}]
 set template [source [file join $root tech template.tcl]]
 set site_width [dict get $template site_width]
 set row_height [dict get $template cell_height]
@@ -112,8 +113,8 @@ foreach {name outputs} $kit_cells {
 
 # Runs
 # Decks go in circuit order, then condition order, and come back in that order.
-# Ten circuits at two points make the stated count of the study's stage.
-set stated_runs 20
+# Nine circuits at two points make the stated count of the study's stage.
+set stated_runs 18
 newt::bench::default_log $root and2-sizing
 set runs {}
 set keys {}
@@ -188,9 +189,11 @@ foreach arc $arc_keys {
 lappend lines ""
 
 lappend lines {*}[newt::report::sizing_list $cell $rows]
-lappend lines "The area estimate counts sites. The first layout held the six NMOS and six PMOS\
-    of the single-finger sizing in $single_sites sites\
-    ([format %.2f [expr {$single_sites * $site_width * $row_height}]] um2), and each finger beyond one per device needs one more poly column of about\
+lappend lines "The area estimate counts sites. The first layout of the earlier circuit, in which\
+    X_N passed the shared A_N, held its six NMOS and six PMOS, all single fingers, in\
+    $first_layout_sites sites. The A_N_X_N inverter adds one NMOS and one PMOS on A, which share\
+    one more poly column, so the single-finger sizing is estimated at $single_sites sites\
+    ([format %.2f [expr {$single_sites * $site_width * $row_height}]] um2). Each finger beyond one per device needs one more poly column of about\
     a site, which an NMOS and a PMOS finger can share, so a sizing is estimated at $single_sites sites\
     plus the extra fingers of its busier row. The drawn sizing also gives its real area from\
     \`lef/newt_and2_1.lef\`." ""
@@ -228,8 +231,8 @@ lappend lines ""
 
 lappend lines "## Review point" ""
 lappend lines "The same decks with a 60 ps ramp from 0 to 100 % and 10 fF on every output. The review\
-    deck's rows are its figures on the extracted netlist as they were given to us, not run\
-    here, and it gave only the three arcs that were behind the kit." ""
+    deck's rows are its figures on the extracted netlist of the earlier circuit's first layout\
+    as they were given to us, not run here, and it gave only the three arcs that were behind the kit." ""
 lappend lines {*}[newt::report::table_head {Circuit} $arc_keys]
 set line "| kit schematic |"
 foreach arc $arc_keys {

@@ -1,6 +1,8 @@
 namespace eval newt::synth {
     variable cell_keys {name ports networks sizes}
     variable network_keys {style table inputs}
+    variable network_options {sources}
+    variable source_kinds {own}
     variable size_keys {nmos_w pmos_w l}
     variable stage_size_keys {nmos_w pmos_w}
     variable cell_styles {dvl dpl}
@@ -62,6 +64,8 @@ proc newt::synth::validate_cell {cell where} {
     variable size_keys
     variable stage_size_keys
     variable cell_styles
+    variable network_options
+    variable source_kinds
 
     if {[catch {dict size $cell}] || [dict size $cell] == 0} {
         error "cell description $where is not a dict of [join $cell_keys {, }]"
@@ -89,7 +93,10 @@ proc newt::synth::validate_cell {cell where} {
         if {[catch {dict size $network}]} {
             error "$context is not a dict of [join $network_keys {, }]"
         }
-        exact_keys $network $network_keys $context
+        exact_keys $network $network_keys $context key $network_options
+        if {[dict exists $network sources] && [dict get $network sources] ni $source_kinds} {
+            error "$context has sources \"[dict get $network sources]\"; a network passes the shared nets or its [join $source_kinds {, }]"
+        }
         set style [dict get $network style]
         if {$style ni $cell_styles} {
             error "$context has style \"$style\"; cell networks are built in [join $cell_styles {, }] only"
@@ -272,6 +279,23 @@ proc newt::synth::build_devices {cell} {
         }
     }
 
+    # Pass sources of their own
+    # A pass source meets its output's load. Where another output's path also
+    # uses that net, an output with sources own takes its own copy,
+    # SOURCE_OUTPUT, so that the other output's delay does not depend on its
+    # load.
+    set asking [dict keys [dict filter [dict get $cell networks] script {output network} {
+        dict exists $network sources
+    }]]
+    set sources [own_sources $networks $asking]
+    dict for {output copies} $sources {
+        dict for {net copy} $copies {
+            lassign [source_net $net] pin inverted
+            lappend devices {*}[inverter [expr {$inverted ? $pin : "${pin}_N"}] $copy]
+            lappend inner $copy
+        }
+    }
+
     # Branches
     # A gate takes the pin or its inverter output. A source takes the buffered
     # net, so that no pin reaches a source or drain.
@@ -280,8 +304,10 @@ proc newt::synth::build_devices {cell} {
         foreach branch $branches {
             set source [dict get $branch source]
             if {$source ni {VDD VSS}} {
-                lassign $source pin inverted
-                set source [expr {$inverted ? "${pin}_N" : "${pin}_BUF"}]
+                set source [literal_net $source]
+                if {[dict exists $sources $output $source]} {
+                    set source [dict get $sources $output $source]
+                }
             }
             set gates [lmap stage [dict get $branch gates] {
                 lmap gate $stage {
@@ -295,9 +321,9 @@ proc newt::synth::build_devices {cell} {
             }]
             foreach device $stack_devices {
                 foreach terminal {drain source} {
-                    set node [dict get $device $terminal]
-                    if {$node ni [list $output $source] && $node ni $inner} {
-                        lappend inner $node
+                    set net [dict get $device $terminal]
+                    if {$net ni [list $output $source] && $net ni $inner} {
+                        lappend inner $net
                     }
                 }
             }
@@ -429,6 +455,62 @@ proc newt::synth::inverter_needs {networks} {
         }
     }
     return [list $pass $complement]
+}
+
+# Net of a source literal {pin inverted}, and the literal of a net
+proc newt::synth::literal_net {literal} {
+    lassign $literal pin inverted
+    return [expr {$inverted ? "${pin}_N" : "${pin}_BUF"}]
+}
+
+proc newt::synth::source_net {net} {
+    if {[regexp {^(.+)_N$} $net -> pin]} {
+        return [list $pin 1]
+    }
+    regexp {^(.+)_BUF$} $net -> pin
+    return [list $pin 0]
+}
+
+# Copies of pass sources that each asking output needs, as output to {net copy}.
+# An output's path holds the nets that its devices gate or pass, and the
+# inverter that makes each of those from another. A source is copied where
+# another output's path holds it.
+proc newt::synth::own_sources {networks asking} {
+    set paths {}
+    set passed {}
+    dict for {output branches} $networks {
+        set path [list $output]
+        foreach branch $branches {
+            foreach gate [concat {*}[dict get $branch gates]] {
+                lassign $gate pin inverted
+                lappend path [expr {$inverted ? "${pin}_N" : $pin}]
+            }
+            set source [dict get $branch source]
+            if {$source ni {VDD VSS}} {
+                set net [literal_net $source]
+                lappend path $net
+                if {![lindex $source 1]} {
+                    lappend path [lindex $source 0]_N
+                }
+                dict set passed $output $net 1
+            }
+        }
+        dict set paths $output [lsort -unique $path]
+    }
+    set copies {}
+    dict for {output nets} $passed {
+        if {$output ni $asking} {
+            continue
+        }
+        foreach net [dict keys $nets] {
+            dict for {other path} $paths {
+                if {$other ne $output && $net in $path} {
+                    dict set copies $output $net ${net}_$output
+                }
+            }
+        }
+    }
+    return $copies
 }
 
 proc newt::synth::inverter {in out} {

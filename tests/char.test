@@ -230,7 +230,7 @@ test char-7.5 "the header keeps the kit's quotes on units and none on words and 
 test char-7.6 "the cell's area comes from its LEF, and a LEF without the cell fails" -body {
     set lef [file join $::root lef newt_and2_1.lef]
     list [format %.4f [newt::char::lef_area $lef newt_and2_1]] [catch {newt::char::lef_area $lef newt_xor2_1} message] [file tail $message]
-} -result {19.9584 1 {newt_and2_1.lef has no MACRO newt_xor2_1}}
+} -result {21.7728 1 {newt_and2_1.lef has no MACRO newt_xor2_1}}
 
 # One measured point
 #

@@ -112,12 +112,12 @@ test sizing-1.7 "a when condition picks its own timing group, and one that the k
 } -match glob -result {0.541445 0.550393 1 {Liberty */sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_xor2_1, pin X has no timing from A when "C"}}
 
 # Report helpers shared by the studies
-test sizing-1.8 "an arc reads as a label, and only widened devices are listed, with their fingers" -body {
-    set cell [newt::synth::read_cell [file join $::root cells newt_xor2_1 cell.tcl]]
+test sizing-1.8 "an arc reads as a label, and only devices off the cell's widths are listed, the wide ones with their fingers" -body {
+    set cell [newt::synth::read_cell [file join $::root cells newt_and2_1 cell.tcl]]
     set plain $cell
     dict set plain sizes stages {}
     list [newt::report::arc_label {A X_N fall}] [newt::report::widths $cell] [newt::report::widths $plain]
-} -result {{A to X_N fall} {XN0 1.48 (2 fingers), XP0 2.24 (2 fingers), XN2 1.48 (2 fingers), XP2 2.24 (2 fingers)} none}
+} -result {{A to X_N fall} {XN0 1.48 (2 fingers), XP1 2.24 (2 fingers), XP3 0.74, XP4 2.24 (2 fingers)} none}
 
 test sizing-1.10 "a table head has one column per arc, and the sizings are numbered with their reasons" -body {
     set cell [newt::synth::read_cell [file join $::root cells newt_xor2_1 cell.tcl]]

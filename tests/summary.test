@@ -30,15 +30,16 @@ test summary-1.1 "size, devices and wiring of a case cell" -body {
     dict set row wiring_fF [format %.3f [dict get $row wiring_fF]]
 } -result {cell newt_case_1 width 0.960 height 3.780 area 3.6288 nmos 1 pmos 1 wiring_fF 0.400}
 
-# 5.28 um by 3.78 um is eleven sites of the kit's row. The twelve devices are
-# three inverters and the six of the DVL AND/NAND network, and the wide ones
-# are drawn as fingers, 8 NMOS and 9 PMOS in all.
-test summary-1.2 "newt_and2_1 by hand: 19.96 um2 from its LEF, 8 NMOS and 9 PMOS fingers in its schematic" -body {
+# 5.76 um by 3.78 um is twelve sites of the kit's row. The fourteen devices
+# are the inverters of A, A_N and B, the copy of A_N for X_N, and the six of
+# the DVL AND/NAND network, and the wide ones are drawn as fingers, 8 NMOS and
+# 9 PMOS in all.
+test summary-1.2 "newt_and2_1 by hand: 21.77 um2 from its LEF, 8 NMOS and 9 PMOS fingers in its schematic" -body {
     lassign [newt::summary::size [file join $::root lef newt_and2_1.lef] newt_and2_1] width height
     set schematic [newt::summary::netlist [file join $::root cells newt_and2_1 newt_and2_1.spice] newt_and2_1]
-    list [format %.2f [expr {$width * $height}]] [format %.2f [expr {11 * 0.48 * 3.78}]] \
+    list [format %.2f [expr {$width * $height}]] [format %.2f [expr {12 * 0.48 * 3.78}]] \
         [dict get $schematic nmos] [dict get $schematic pmos]
-} -result {19.96 19.96 8 9}
+} -result {21.77 21.77 8 9}
 
 test summary-2.1 "a missing extracted netlist fails and names it" -body {
     set folder [make_root missing]

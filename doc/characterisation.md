@@ -17,7 +17,7 @@ The header copies the units, the delay and slew thresholds, `default_max_transit
 
 Every delay, slew and energy table is 5 by 5. The input slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each point must be one of the kit's own index points, so that every one of our entries has a kit value beside it, and a point outside the kit's range is refused.
 
-The input is a straight ramp whose time between the slew thresholds is the table's slew, so it runs from rail to rail in the slew divided by 0.6. Every output of the cell carries the point's load at the same time.
+The input is a straight ramp whose time between the slew thresholds is the table's slew, so it runs from rail to rail in the slew divided by 0.6. Every output of the cell carries the point's load at the same time. The tables hold for another load on the other output only where no output's delay depends on it. newt_and2_1 and newt_dfrbp_1 keep their outputs apart in this way, and newt_xor2_1 does not yet, as `signoff/pending` lists. `tests/loads.test` checks each of them.
 
 ## Arcs and side states
 

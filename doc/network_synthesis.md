@@ -29,6 +29,12 @@ DPL chooses its NMOS and its PMOS cover among the cheapest covers of pass cubes,
 
 A cell with DPL outputs weighs every pair of cheapest covers of each output together, up to 4,096 combinations, and keeps the one whose pass gates spread most evenly over its input pins. NMOS and PMOS gates are counted apart, and each pin's own inverter counts as one of each, since a pin's load is what its driver sees. Ties keep the most even literal load. The two networks of newt_xor2_1 come out so that A and B each drive one NMOS and one PMOS pass gate besides their inverter, where the lone DPL XOR2 and XNOR2 would give A two PMOS gates and B two NMOS gates.
 
+## Cells
+
+A cell description, `cells/CELL/cell.tcl`, gives the cell's ports and, for each output, the style, truth table and inputs of its network. An input that a network passes is buffered by two inverters, PIN to PIN_N to PIN_BUF, so that the pin drives gates only, and an input whose complement only gates a device gets the first inverter alone.
+
+An output's load reaches every net that its network passes from. A network may set `sources own`. Where the path of another output then uses one of its sources, as a gate, as a source or as the input of a buffer, the output passes its own copy, SOURCE_OUTPUT, which an inverter of its own makes, and the other output's delay no longer depends on this output's load. The NAND of newt_and2_1 passes A_N_X_N in this way. The two DPL networks of newt_xor2_1 pass the same four nets and set no such option, so its outputs still share their sources, as `signoff/pending` lists. `tests/cell.test` checks both cells for a shared source.
+
 ## Complementarity and duality
 
 `complement NET` gives the network of the complementary function and `dual NET` that of the dual function. Complementarity inverts the pass signals, and a rail counts as one. Duality inverts the gate signals, and in DVL and static CMOS it also swaps the rails. Those two styles drive each level through the device that passes it strongly, so there both operations also exchange NMOS and PMOS devices. A PMOS with inverted gates conducts on the same vectors as the NMOS it replaces, so each branch conducts where it did and drives its new level strongly. The complement of the DVL AND2 is then exactly the DVL NAND2 that synthesis builds, and its dual is exactly the DVL OR2. DPL and CPL keep their device types, as in the paper.

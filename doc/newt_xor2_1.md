@@ -108,6 +108,8 @@ Our figures come from the Liberty that `char/characterise.tcl` writes from the e
 
 Every arc is ahead of the kit's cells at both corners. The closest is A to X falling, at 0.88 of sg13g2_xor2_1 at tt and 0.90 at ss. X is set beside sg13g2_xor2_1 and X_N beside sg13g2_xnor2_1.
 
+The tables hold only while X and X_N carry similar loads. Both networks pass from A_N, A_BUF, B_N and B_BUF, so each output's load also slows the drivers of the other output. With one output at 0.001 pF and the other at 0.3 pF, `tests/loads.test` finds 26 of the cell's 64 cases at tt and ss off the table by more than 5 % and 2 ps, the worst B to X_N falling with A high at 250.6 ps against 131.3 ps at tt. `signoff/pending` keeps the case until the outputs are kept apart.
+
 Over every point of the 5 by 5 tables, which the report gives for each arc and edge, five of the eight arcs at tt are ahead of the kit at all 25 points. The other three fall behind at two or three points each, furthest at the slowest input slew, 2.5074 ns, with the lightest load, where the greatest ratio is 1.19 on B to X_N rising at tt and 1.16 at ss. The energy of A is 1.36 to 1.71 times the kit's over every point at tt, and that of B 1.29 to 1.63 times.
 
 | Figure | newt_xor2_1 at tt | Kit at tt | newt_xor2_1 at ss | Kit at ss |

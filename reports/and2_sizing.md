@@ -4,7 +4,7 @@
 
 Each sizing of newt_and2_1 below is its schematic, written by `newt::synth::cell_netlist` from `cells/newt_and2_1/cell.tcl` with the sizing's stage overrides, and is simulated beside the kit's schematics of sg13g2_and2_1 and sg13g2_nand2_1, so that pre-layout is set beside pre-layout. The goal is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the kit's tables at tt.
 
-Every deck reads `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` at mos_tt, 1.2 V and 25 C, with `.option method=gear reltol=1e-3 trtol=0.15` and a transient step of at most 1 ps. One copy of the circuit per input is driven by a straight ramp, with the other input held high, and every output carries the load. Delays run from the input's crossing of 50 % to the output's. The middle point is an input slew of 0.3294 ns from 20 % to 80 %, a ramp of 0.549 ns from 0 to 100 %, and 64.8 fF. 20 ngspice runs made the figures.
+Every deck reads `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` at mos_tt, 1.2 V and 25 C, with `.option method=gear reltol=1e-3 trtol=0.15` and a transient step of at most 1 ps. One copy of the circuit per input is driven by a straight ramp, with the other input held high, and every output carries the load. Delays run from the input's crossing of 50 % to the output's. The middle point is an input slew of 0.3294 ns from 20 % to 80 %, a ramp of 0.549 ns from 0 to 100 %, and 64.8 fF. 18 ngspice runs made the figures.
 
 ## Kit at the middle point
 
@@ -23,16 +23,15 @@ Every deck reads `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`
 
 Widths are in um and list only the devices that differ from the cell's 0.74 um NMOS and 1.12 um PMOS. A device wider than the row's finger (0.74 um NMOS, 1.12 um PMOS) is split into equal fingers.
 
-1. single fingers: Every NMOS 0.74 um and every PMOS 1.12 um, the sizing of the first layout.
-2. pull-up pair: X rises through XP1 and the pass PMOS XP3 in series, so both are doubled to give the pair the drive of the kit's single 1.12 um output PMOS.
-3. both pairs: X_N falls through XN0 and the pass NMOS XN5 in series, so that pair is doubled as well.
-4. A_N pull-down: With B high, XN5 hangs the X_N load on A_N, and XN0 must pull both down before XP1 turns fully on. XN0 is doubled and XN5 is left single so that it couples less.
-5. A inverter: XN0 is tripled for the same reason, and XP0 is doubled because X falls only once XP0 has lifted A_N and its larger gate load.
-6. A_BUF pull-down: X also falls through XP3 into A_BUF until A_N turns XN3 on, so XN1 is doubled to speed that path.
-7. narrow pass NMOS: Instead of widening XN1, the A inverter sizing has its pass NMOS XN5 narrowed to 0.60 um. Both arcs to X_N falling are well ahead of the kit there, and a narrower XN5 hangs less of the X_N load on A_N.
-8. X pull-downs: For more margin on A to X falling, the X stage's NMOS of the A_BUF pull-down sizing are doubled, XN4 with XN3, as an override covers its whole stage.
+1. single fingers: Every NMOS 0.74 um and every PMOS 1.12 um, the smallest cell that holds the fourteen devices.
+2. pull-up pair: X rises through XP1 and the pass PMOS XP4 in series, so both are doubled to give the pair the drive of the kit's single 1.12 um output PMOS.
+3. narrow copy PMOS: XN6 passes only a low from A_N_X_N while XP5 and XP6 pull X_N up, so XP3 is narrowed to 0.74 um, which takes gate width off A and leaves XN3 less to fight when A rises.
+4. A_N pull-down: A_N gates XN1, the doubled XP1 and XN4, and X rises only once XN0 has pulled it down, so XN0 is doubled.
+5. A_N pull-down tripled: The A_N pull-down sizing with XN0 in three fingers, for more margin on A to X rising.
+6. NAND source pull-down: With B high X_N falls through XN3 and XN6 in series, as the kit's NAND falls through two 0.74 um NMOS, so the A_N pull-down sizing has XN3 doubled for margin on the falling arcs of X_N.
+7. NAND pass NMOS: The same pair is widened at XN6 instead of XN3, which puts the extra gate width on B, the lighter pin.
 
-The area estimate counts sites. The first layout held the six NMOS and six PMOS of the single-finger sizing in 9 sites (16.33 um2), and each finger beyond one per device needs one more poly column of about a site, which an NMOS and a PMOS finger can share, so a sizing is estimated at 9 sites plus the extra fingers of its busier row. The drawn sizing also gives its real area from `lef/newt_and2_1.lef`.
+The area estimate counts sites. The first layout of the earlier circuit, in which X_N passed the shared A_N, held its six NMOS and six PMOS, all single fingers, in 9 sites. The A_N_X_N inverter adds one NMOS and one PMOS on A, which share one more poly column, so the single-finger sizing is estimated at 10 sites (18.14 um2). Each finger beyond one per device needs one more poly column of about a site, which an NMOS and a PMOS finger can share, so a sizing is estimated at 10 sites plus the extra fingers of its busier row. The drawn sizing also gives its real area from `lef/newt_and2_1.lef`.
 
 Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps.
 
@@ -40,29 +39,27 @@ Ratios divide our delay by the kit's schematic delay of the same arc. Delays are
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | kit schematic | | | | | | 338.2 | 294.8 | 334.5 | 414.1 | 343.0 | 309.7 | 339.0 | 410.8 |
 | kit Liberty | | | | | | 338.0 | 295.7 | 365.4 | 455.5 | 342.0 | 309.9 | 369.8 | 438.2 |
-| 1. single fingers | none | 9 | 16.33 | A to X rise | 1.89 | 639.5 | 349.0 | 281.8 | 447.6 | 559.9 | 271.9 | 334.4 | 412.3 |
-| 2. pull-up pair | XP1 2.24 (2 fingers), XP3 2.24 (2 fingers) | 11 | 19.96 | A to X rise | 1.23 | 417.0 | 348.4 | 283.7 | 456.6 | 344.6 | 294.1 | 334.4 | 412.0 |
-| 3. both pairs | XN0 1.48 (2 fingers), XP1 2.24 (2 fingers), XP3 2.24 (2 fingers), XN5 1.48 (2 fingers) | 11 | 19.96 | A to X fall | 1.25 | 384.9 | 367.4 | 277.2 | 294.6 | 342.4 | 294.1 | 336.7 | 274.5 |
-| 4. A_N pull-down | XN0 1.48 (2 fingers), XP1 2.24 (2 fingers), XP3 2.24 (2 fingers) | 11 | 19.96 | A to X fall | 1.19 | 352.4 | 351.1 | 284.9 | 349.7 | 331.7 | 294.1 | 334.2 | 353.8 |
-| 5. A inverter | XN0 2.22 (3 fingers), XP0 2.24 (2 fingers), XP1 2.24 (2 fingers), XP3 2.24 (2 fingers) | 12 | 21.77 | A to X fall | 1.01 | 329.5 | 296.4 | 268.3 | 311.7 | 327.6 | 294.1 | 334.1 | 336.0 |
-| 6. A_BUF pull-down | XN0 2.22 (3 fingers), XP0 2.24 (2 fingers), XN1 1.48 (2 fingers), XP1 2.24 (2 fingers), XP3 2.24 (2 fingers) | 12 | 21.77 | A to X rise | 0.99 | 335.7 | 290.4 | 269.0 | 315.4 | 327.4 | 294.1 | 334.1 | 336.0 |
-| 7. narrow pass NMOS | XN0 2.22 (3 fingers), XP0 2.24 (2 fingers), XP1 2.24 (2 fingers), XP3 2.24 (2 fingers), XN5 0.6 | 12 | 21.77, drawn 19.96 | A to X fall | 0.99 | 323.8 | 290.5 | 273.6 | 344.7 | 326.0 | 294.1 | 333.3 | 374.9 |
-| 8. X pull-downs | XN0 2.22 (3 fingers), XP0 2.24 (2 fingers), XN1 1.48 (2 fingers), XP1 2.24 (2 fingers), XN3 1.48 (2 fingers), XN4 1.48 (2 fingers), XP3 2.24 (2 fingers) | 14 | 25.40 | A to X rise | 1.01 | 343.2 | 254.9 | 269.6 | 318.4 | 341.6 | 227.1 | 334.1 | 336.1 |
+| 1. single fingers | none | 10 | 18.14 | A to X rise | 1.59 | 538.4 | 256.3 | 276.7 | 421.2 | 501.7 | 271.9 | 334.5 | 413.8 |
+| 2. pull-up pair | XP1 2.24 (2 fingers), XP4 2.24 (2 fingers) | 12 | 21.77 | A to X rise | 1.05 | 354.2 | 264.0 | 276.7 | 421.2 | 319.4 | 294.1 | 334.5 | 413.8 |
+| 3. narrow copy PMOS | XP1 2.24 (2 fingers), XP3 0.74, XP4 2.24 (2 fingers) | 12 | 21.77 | A to X rise | 1.05 | 354.2 | 264.0 | 287.1 | 418.2 | 319.4 | 294.1 | 334.5 | 413.9 |
+| 4. A_N pull-down | XN0 1.48 (2 fingers), XP1 2.24 (2 fingers), XP3 0.74, XP4 2.24 (2 fingers) | 12 | 21.77, drawn 21.77 | A to X_N fall | 1.01 | 312.9 | 271.2 | 287.1 | 418.2 | 319.4 | 294.1 | 334.5 | 413.9 |
+| 5. A_N pull-down tripled | XN0 2.22 (3 fingers), XP1 2.24 (2 fingers), XP3 0.74, XP4 2.24 (2 fingers) | 12 | 21.77 | A to X_N fall | 1.01 | 294.3 | 279.4 | 287.1 | 418.2 | 319.4 | 294.1 | 334.5 | 413.9 |
+| 6. NAND source pull-down | XN0 1.48 (2 fingers), XP1 2.24 (2 fingers), XN3 1.48 (2 fingers), XP3 0.74, XP4 2.24 (2 fingers) | 12 | 21.77 | B to X_N rise | 0.99 | 312.9 | 271.2 | 288.6 | 321.7 | 319.4 | 294.1 | 334.2 | 354.3 |
+| 7. NAND pass NMOS | XN0 1.48 (2 fingers), XP1 2.24 (2 fingers), XP3 0.74, XP4 2.24 (2 fingers), XN6 1.48 (2 fingers) | 12 | 21.77 | B to X_N rise | 0.99 | 312.9 | 271.2 | 282.0 | 371.6 | 319.4 | 294.1 | 337.2 | 337.0 |
 
 ## Review point
 
-The same decks with a 60 ps ramp from 0 to 100 % and 10 fF on every output. The review deck's rows are its figures on the extracted netlist as they were given to us, not run here, and it gave only the three arcs that were behind the kit.
+The same decks with a 60 ps ramp from 0 to 100 % and 10 fF on every output. The review deck's rows are its figures on the extracted netlist of the earlier circuit's first layout as they were given to us, not run here, and it gave only the three arcs that were behind the kit.
 
 | Circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
 |---|---|---|---|---|---|---|---|---|
 | kit schematic | 100.2 | 86.2 | 55.4 | 73.7 | 106.5 | 92.7 | 59.4 | 79.6 |
 | review deck, extracted first layout | 157 | | | 103 | 136 | | | |
 | review deck, kit cells | 95 | | | 73 | 100 | | | |
-| 1. single fingers | 161.4 | 87.2 | 50.0 | 105.0 | 130.9 | 77.6 | 55.3 | 70.9 |
-| 2. pull-up pair | 118.9 | 94.1 | 51.2 | 111.8 | 91.8 | 88.6 | 55.3 | 69.8 |
-| 3. both pairs | 103.7 | 100.1 | 53.0 | 67.5 | 90.0 | 88.6 | 57.4 | 44.3 |
-| 4. A_N pull-down | 97.6 | 95.8 | 51.9 | 80.3 | 88.1 | 88.6 | 55.1 | 58.9 |
-| 5. A inverter | 91.5 | 76.3 | 48.0 | 71.2 | 87.0 | 88.6 | 55.0 | 55.4 |
-| 6. A_BUF pull-down | 94.3 | 74.7 | 48.3 | 72.9 | 86.9 | 88.6 | 55.0 | 55.3 |
-| 7. narrow pass NMOS | 90.5 | 75.4 | 48.3 | 78.3 | 86.6 | 88.6 | 54.3 | 62.7 |
-| 8. X pull-downs | 99.5 | 68.0 | 48.6 | 74.4 | 93.8 | 75.8 | 55.0 | 55.3 |
+| 1. single fingers | 139.6 | 78.7 | 47.1 | 85.4 | 118.1 | 77.6 | 55.4 | 73.4 |
+| 2. pull-up pair | 104.9 | 86.8 | 47.1 | 85.4 | 84.6 | 88.6 | 55.4 | 73.4 |
+| 3. narrow copy PMOS | 104.9 | 86.8 | 48.9 | 83.8 | 84.6 | 88.6 | 55.4 | 73.5 |
+| 4. A_N pull-down | 90.5 | 89.2 | 48.9 | 83.8 | 84.7 | 88.6 | 55.4 | 73.5 |
+| 5. A_N pull-down tripled | 85.7 | 92.6 | 48.9 | 83.8 | 84.7 | 88.6 | 55.4 | 73.5 |
+| 6. NAND source pull-down | 90.5 | 89.2 | 49.8 | 65.1 | 84.7 | 88.6 | 55.1 | 60.1 |
+| 7. NAND pass NMOS | 90.5 | 89.2 | 49.9 | 74.4 | 84.7 | 88.6 | 58.0 | 61.1 |

@@ -74,40 +74,40 @@ Beside sg13g2_and2_1 and sg13g2_nand2_1 from sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 19.96 | 16.33 | 1.22 |
+| um2 | 21.77 | 16.33 | 1.33 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A to X | rise | 322.7 | 338.0 | 0.95 | 288.3 | 272.6 |
-| A to X | fall | 290.1 | 295.7 | 0.98 | 186.0 | 205.7 |
-| B to X | rise | 325.2 | 342.0 | 0.95 | 286.3 | 272.0 |
-| B to X | fall | 289.6 | 309.9 | 0.93 | 206.1 | 205.8 |
-| A to X_N | rise | 272.9 | 365.4 | 0.75 | 285.2 | 311.9 |
-| A to X_N | fall | 344.2 | 455.5 | 0.76 | 304.7 | 399.1 |
-| B to X_N | rise | 333.0 | 369.8 | 0.90 | 279.4 | 315.5 |
-| B to X_N | fall | 374.1 | 438.2 | 0.85 | 306.5 | 387.7 |
+| A to X | rise | 309.1 | 338.0 | 0.91 | 276.5 | 272.6 |
+| A to X | fall | 265.9 | 295.7 | 0.90 | 188.6 | 205.7 |
+| B to X | rise | 317.6 | 342.0 | 0.93 | 276.4 | 272.0 |
+| B to X | fall | 288.4 | 309.9 | 0.93 | 207.3 | 205.8 |
+| A to X_N | rise | 285.7 | 365.4 | 0.78 | 274.6 | 311.9 |
+| A to X_N | fall | 415.4 | 455.5 | 0.91 | 367.3 | 399.1 |
+| B to X_N | rise | 334.1 | 369.8 | 0.90 | 279.9 | 315.5 |
+| B to X_N | fall | 413.1 | 438.2 | 0.94 | 368.0 | 387.7 |
 
-The arc furthest behind the kit is A to X fall, 290.1 ps against 295.7 ps (0.98 times).
+The arc furthest behind the kit is B to X_N fall, 413.1 ps against 438.2 ps (0.94 times).
 
 Over every point of our tables, each a point of the kit's too, each figure is given as ours over the kit's, and a point is written as the input slew and the load in ns and pF. An input's energy adds its outputs as above.
 
 | Figure | Edge | Points no worse than the kit's | Least ratio, at | Greatest ratio, at |
 |---|---|---|---|---|
-| A to X | rise | 15 of 25 | 0.70, 2.5074 0.001 | 1.09, 2.5074 0.3 |
-| A to X | fall | 17 of 25 | 0.80, 0.0186 0.3 | 1.31, 2.5074 0.18 |
-| B to X | rise | 18 of 25 | 0.69, 0.0186 0.001 | 1.05, 0.0186 0.3 |
+| A to X | rise | 23 of 25 | 0.62, 2.5074 0.001 | 1.01, 0.0186 0.3 |
+| A to X | fall | 16 of 25 | 0.72, 0.0186 0.3 | 1.37, 2.5074 0.001 |
+| B to X | rise | 23 of 25 | 0.69, 0.0186 0.001 | 1.00, 0.0186 0.3 |
 | B to X | fall | 25 of 25 | 0.87, 2.5074 0.001 | 0.98, 0.0186 0.3 |
-| A to X_N | rise | 21 of 25 | 0.70, 2.5074 0.0648 | 1.25, 2.5074 0.001 |
-| A to X_N | fall | 20 of 25 | 0.65, 2.5074 0.18 | 1.40, 1.263 0.001 |
-| B to X_N | rise | 25 of 25 | 0.56, 2.5074 0.001 | 0.99, 0.0186 0.3 |
-| B to X_N | fall | 19 of 25 | 0.68, 0.0186 0.001 | 1.16, 2.5074 0.001 |
-| energy of A | both | 0 of 25 | 1.88, 2.5074 0.001 | 2.37, 1.263 0.3 |
-| energy of B | both | 0 of 25 | 1.03, 0.0186 0.001 | 1.30, 2.5074 0.3 |
+| A to X_N | rise | 24 of 25 | 0.57, 2.5074 0.001 | 1.00, 0.3294 0.001 |
+| A to X_N | fall | 14 of 25 | 0.89, 2.5074 0.3 | 1.60, 2.5074 0.001 |
+| B to X_N | rise | 25 of 25 | 0.74, 2.5074 0.001 | 0.99, 0.0186 0.3 |
+| B to X_N | fall | 18 of 25 | 0.80, 0.0186 0.001 | 1.05, 2.5074 0.001 |
+| energy of A | both | 0 of 25 | 1.75, 2.5074 0.001 | 2.33, 1.263 0.3 |
+| energy of B | both | 0 of 25 | 1.07, 0.0966 0.001 | 1.34, 2.5074 0.3 |
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A | 9.24 | 5.43 | 35.21 | 16.97 |
-| B | 6.81 | 5.51 | 22.07 | 20.02 |
+| A | 8.79 | 5.43 | 34.86 | 16.97 |
+| B | 7.02 | 5.51 | 22.93 | 20.02 |
 
 ## newt_xor2_1 at tt
 
@@ -259,40 +259,40 @@ Beside sg13g2_and2_1 and sg13g2_nand2_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 19.96 | 16.33 | 1.22 |
+| um2 | 21.77 | 16.33 | 1.33 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A to X | rise | 486.1 | 505.8 | 0.96 | 446.6 | 420.1 |
-| A to X | fall | 411.5 | 450.8 | 0.91 | 307.1 | 337.5 |
-| B to X | rise | 489.6 | 515.0 | 0.95 | 447.2 | 419.7 |
-| B to X | fall | 439.9 | 468.0 | 0.94 | 340.0 | 337.8 |
-| A to X_N | rise | 368.3 | 491.6 | 0.75 | 405.4 | 438.0 |
-| A to X_N | fall | 525.6 | 650.1 | 0.81 | 501.6 | 616.4 |
-| B to X_N | rise | 447.8 | 497.5 | 0.90 | 416.1 | 443.3 |
-| B to X_N | fall | 531.4 | 643.7 | 0.83 | 501.3 | 611.0 |
+| A to X | rise | 469.0 | 505.8 | 0.93 | 429.2 | 420.1 |
+| A to X | fall | 390.1 | 450.8 | 0.87 | 310.2 | 337.5 |
+| B to X | rise | 474.7 | 515.0 | 0.92 | 428.4 | 419.7 |
+| B to X | fall | 439.0 | 468.0 | 0.94 | 341.9 | 337.8 |
+| A to X_N | rise | 381.8 | 491.6 | 0.78 | 397.9 | 438.0 |
+| A to X_N | fall | 615.0 | 650.1 | 0.95 | 603.6 | 616.4 |
+| B to X_N | rise | 449.7 | 497.5 | 0.90 | 417.3 | 443.3 |
+| B to X_N | fall | 602.0 | 643.7 | 0.94 | 603.4 | 611.0 |
 
-The arc furthest behind the kit is A to X rise, 486.1 ps against 505.8 ps (0.96 times).
+The arc furthest behind the kit is A to X_N fall, 615.0 ps against 650.1 ps (0.95 times).
 
 Over every point of our tables, each a point of the kit's too, each figure is given as ours over the kit's, and a point is written as the input slew and the load in ns and pF. An input's energy adds its outputs as above.
 
 | Figure | Edge | Points no worse than the kit's | Least ratio, at | Greatest ratio, at |
 |---|---|---|---|---|
-| A to X | rise | 15 of 25 | 0.76, 2.5074 0.001 | 1.08, 2.5074 0.3 |
-| A to X | fall | 17 of 25 | 0.80, 0.0186 0.3 | 1.21, 2.5074 0.18 |
-| B to X | rise | 17 of 25 | 0.68, 0.0186 0.001 | 1.06, 0.0186 0.3 |
-| B to X | fall | 25 of 25 | 0.89, 0.0966 0.001 | 0.98, 0.0186 0.3 |
-| A to X_N | rise | 21 of 25 | 0.74, 1.263 0.3 | 1.16, 2.5074 0.001 |
-| A to X_N | fall | 20 of 25 | 0.69, 2.5074 0.18 | 1.41, 2.5074 0.001 |
-| B to X_N | rise | 25 of 25 | 0.70, 2.5074 0.001 | 0.99, 0.0186 0.3 |
-| B to X_N | fall | 22 of 25 | 0.67, 0.0186 0.001 | 1.05, 2.5074 0.001 |
-| energy of A | both | 0 of 25 | 1.90, 2.5074 0.001 | 2.47, 2.5074 0.3 |
-| energy of B | both | 0 of 25 | 1.04, 0.0966 0.001 | 1.32, 2.5074 0.3 |
+| A to X | rise | 21 of 25 | 0.73, 2.5074 0.001 | 1.02, 0.0186 0.3 |
+| A to X | fall | 17 of 25 | 0.72, 0.0186 0.3 | 1.22, 2.5074 0.001 |
+| B to X | rise | 23 of 25 | 0.68, 0.0186 0.001 | 1.01, 0.0186 0.3 |
+| B to X | fall | 25 of 25 | 0.89, 2.5074 0.001 | 0.98, 0.0186 0.3 |
+| A to X_N | rise | 25 of 25 | 0.77, 0.0186 0.3 | 1.00, 0.3294 0.001 |
+| A to X_N | fall | 13 of 25 | 0.90, 2.5074 0.3 | 1.50, 2.5074 0.001 |
+| B to X_N | rise | 25 of 25 | 0.81, 2.5074 0.001 | 0.99, 0.0186 0.3 |
+| B to X_N | fall | 23 of 25 | 0.82, 0.0186 0.001 | 1.01, 2.5074 0.0234 |
+| energy of A | both | 0 of 25 | 1.81, 2.5074 0.001 | 2.43, 2.5074 0.3 |
+| energy of B | both | 0 of 25 | 1.07, 0.0966 0.001 | 1.35, 2.5074 0.3 |
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A | 8.89 | 5.11 | 26.99 | 13.49 |
-| B | 6.61 | 5.15 | 17.24 | 16.04 |
+| A | 8.46 | 5.11 | 26.86 | 13.49 |
+| B | 6.81 | 5.15 | 17.92 | 16.04 |
 
 ## newt_xor2_1 at ss
 
