@@ -290,9 +290,9 @@ proc newt::synth::build_devices {cell} {
     set sources [own_sources $networks $asking]
     dict for {output copies} $sources {
         dict for {net copy} $copies {
-            lassign [source_net $net] pin inverted
-            lappend devices {*}[inverter [expr {$inverted ? $pin : "${pin}_N"}] $copy]
-            lappend inner $copy
+            lassign $copy name driver
+            lappend devices {*}[inverter $driver $name]
+            lappend inner $name
         }
     }
 
@@ -306,7 +306,7 @@ proc newt::synth::build_devices {cell} {
             if {$source ni {VDD VSS}} {
                 set source [literal_net $source]
                 if {[dict exists $sources $output $source]} {
-                    set source [dict get $sources $output $source]
+                    set source [lindex [dict get $sources $output $source] 0]
                 }
             }
             set gates [lmap stage [dict get $branch gates] {
@@ -457,21 +457,14 @@ proc newt::synth::inverter_needs {networks} {
     return [list $pass $complement]
 }
 
-# Net of a source literal {pin inverted}, and the literal of a net
+# Net of a source literal {pin inverted}
 proc newt::synth::literal_net {literal} {
     lassign $literal pin inverted
     return [expr {$inverted ? "${pin}_N" : "${pin}_BUF"}]
 }
 
-proc newt::synth::source_net {net} {
-    if {[regexp {^(.+)_N$} $net -> pin]} {
-        return [list $pin 1]
-    }
-    regexp {^(.+)_BUF$} $net -> pin
-    return [list $pin 0]
-}
-
-# Copies of pass sources that each asking output needs, as output to {net copy}.
+# Copies of pass sources that each asking output needs, as output to
+# {net {copy driver}}, where the copy's inverter reads the driver.
 # An output's path holds the nets that its devices gate or pass, and the
 # inverter that makes each of those from another. A source is copied where
 # another output's path holds it.
@@ -487,12 +480,14 @@ proc newt::synth::own_sources {networks asking} {
             }
             set source [dict get $branch source]
             if {$source ni {VDD VSS}} {
+                lassign $source pin inverted
                 set net [literal_net $source]
+                set driver [expr {$inverted ? $pin : "${pin}_N"}]
                 lappend path $net
-                if {![lindex $source 1]} {
-                    lappend path [lindex $source 0]_N
+                if {!$inverted} {
+                    lappend path $driver
                 }
-                dict set passed $output $net 1
+                dict set passed $output $net $driver
             }
         }
         dict set paths $output [lsort -unique $path]
@@ -502,10 +497,10 @@ proc newt::synth::own_sources {networks asking} {
         if {$output ni $asking} {
             continue
         }
-        foreach net [dict keys $nets] {
+        dict for {net driver} $nets {
             dict for {other path} $paths {
                 if {$other ne $output && $net in $path} {
-                    dict set copies $output $net ${net}_$output
+                    dict set copies $output $net [list ${net}_$output $driver]
                 }
             }
         }

@@ -81,11 +81,15 @@ proc liberty_delay {library cell output input when edge slew load} {
     if {[llength $found] != 1} {
         error "$cell $output has [llength $found] timing groups from $input for \"$when\""
     }
-    set table [newt::liberty::table [lindex $found 0] cell_$edge]
+    return [table_point [lindex $found 0] $edge $slew $load "$cell $output from $input"]
+}
+
+proc table_point {timing edge slew load what} {
+    set table [newt::liberty::table $timing cell_$edge]
     set row [lsearch -exact -real [dict get $table index_1] $slew]
     set column [lsearch -exact -real [dict get $table index_2] $load]
     if {$row < 0 || $column < 0} {
-        error "$cell $output from $input has no table point at $slew ns and $load pF"
+        error "$what has no table point at $slew ns and $load pF"
     }
     return [lindex [dict get $table values] $row $column]
 }
@@ -271,13 +275,7 @@ proc flop_liberty_delay {library output edge slew load} {
     if {[llength $found] != 1} {
         error "newt_dfrbp_1 $output has [llength $found] rising_edge groups from CLK"
     }
-    set table [newt::liberty::table [lindex $found 0] cell_$edge]
-    set row [lsearch -exact -real [dict get $table index_1] $slew]
-    set column [lsearch -exact -real [dict get $table index_2] $load]
-    if {$row < 0 || $column < 0} {
-        error "newt_dfrbp_1 $output from CLK has no table point at $slew ns and $load pF"
-    }
-    return [lindex [dict get $table values] $row $column]
+    return [table_point [lindex $found 0] $edge $slew $load "newt_dfrbp_1 $output from CLK"]
 }
 
 # The rising CLK that clocks in 1 raises Q and lowers Q_N, and the one that
