@@ -19,7 +19,7 @@ The NAND has a source of its own so that the X_N load stays off A_N, which gates
 
 The committed schematic `newt_and2_1.spice` is written by `cells/make_schematic.tcl` from `cell.tcl`, and LVS compares the layout with it. `cell.tcl` gives 0.74 um and 1.12 um for the cell and overrides them per stage, where a stage is named by the net it drives.
 
-The widths come from the sizing study "Sizing newt_and2_1". Its aim is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the tables at tt, an input slew of 0.3294 ns and a load of 0.0648 pF on each output. It sets the schematic of each sizing beside the kit's schematics, and the ratio below divides our delay by the kit's schematic delay of the same arc. The figures come from the section Sizings of the committed report, which the study wrote on commit 128d213 and built again on that commit with the same bytes.
+The widths come from the sizing study "Sizing newt_and2_1". Its aim is that no arc of X is slower than sg13g2_and2_1 and no arc of X_N slower than sg13g2_nand2_1 at the middle point of the tables at tt, an input slew of 0.3294 ns and a load of 0.0648 pF on each output. It sets the schematic of each sizing beside the kit's schematics, and the ratio below divides our delay by the kit's schematic delay of the same arc. The figures come from the section Sizings of the committed report, which every CI run writes again and signoff's rebuilt check compares byte for byte.
 
 X rises through XP1 and the pass PMOS XP4 in series, so both take two fingers. A_N gates XN1, the wide XP1 and XN4, and X rises only once XN0 has pulled it down, so XN0 takes two fingers as well. XN6 passes only a low from A_N_X_N while XP5 and XP6 pull X_N up, so XP3 is narrowed to 0.74 um, which takes gate width off A.
 
