@@ -1,7 +1,7 @@
 CELLS = newt_and2_1 newt_xor2_1 newt_mux2_1 newt_dfrbp_1
 
 # Cells whose layout a script writes beside the .mag
-SCRIPTED = newt_and2_1 newt_dfrbp_1
+SCRIPTED = newt_and2_1 newt_xor2_1 newt_dfrbp_1
 
 CONFIG = signoff/newt.toml
 RUNS = build/runs

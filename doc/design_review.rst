@@ -100,5 +100,5 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
    * - I27
      - Shared pass sources let one output's load move the other's delay, up to 91 % off the Liberty.
      - high
-     - No output passes from another output's path (Cells). newt_xor2_1 is still open.
-     - ``tests/loads.test``, ``tests/cell.test`` cell-7.1, cell-7.3.
+     - No output passes from another output's path (Cells).
+     - ``tests/loads.test``, ``tests/cell.test`` cell-7.1, cell-7.3, cell-7.6.

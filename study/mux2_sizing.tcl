@@ -63,47 +63,15 @@ set condition [dict create corner tt ramp [newt::bench::ramp_from_slew $slew] lo
 
 # Area estimate
 #
-# A contacted poly column takes 0.51 um: the 0.13 um gate and a 0.16 um
-# contact with 0.11 um on either side (Cnt.f). A row of N columns is
-# N + 1 such pitches wide with its end contacts and half the diffusion space
-# to the cell edge. A row is one diffusion strip where its devices form a
-# single path, and each further strip costs one column's pitch, so a row
-# needs one strip for each pair of nets that end an odd number of fingers.
-# The estimate takes the busier row and assumes that the gates of the two
-# rows can be lined up, so it is a lower bound.
+# A contacted poly column takes 0.51 um, the 0.13 um gate and a 0.16 um
+# contact with 0.11 um on either side (Cnt.f).
 set column_pitch 0.51
 set template [source [file join $root tech template.tcl]]
 set site_width [dict get $template site_width]
 set row_height [dict get $template cell_height]
 
-proc estimated_columns {cell} {
-    set columns 0
-    foreach type {nmos pmos} {
-        set fingers 0
-        set degree {}
-        foreach device [newt::synth::cell_devices $cell] {
-            if {[dict get $device type] ne $type} {
-                continue
-            }
-            set count [newt::synth::fingers $type [newt::synth::device_width [dict get $cell sizes] $device]]
-            incr fingers $count
-            foreach net [list [dict get $device drain] [dict get $device source]] {
-                dict incr degree $net $count
-            }
-        }
-        set odd 0
-        dict for {net count} $degree {
-            incr odd [expr {$count % 2}]
-        }
-        set strips [expr {max(1, $odd / 2)}]
-        set columns [expr {max($columns, $fingers + $strips - 1)}]
-    }
-    return $columns
-}
-
 proc estimated_sites {cell} {
-    set width [expr {$::column_pitch * ([estimated_columns $cell] + 1)}]
-    return [expr {int(ceil($width / $::site_width - 1e-9))}]
+    return [dict get [newt::report::row_estimate $cell $::column_pitch $::site_width] sites]
 }
 
 # Circuits

@@ -104,3 +104,42 @@ proc newt::report::worst_ratio {arcs reference keys} {
     return [list $worst $worst_ratio]
 }
 
+
+# Area estimate of a cell's rows
+#
+# A contacted poly column is column_pitch wide, the gate and a contact with
+# its spacing to either side, and a row of N columns takes N + 1 pitches with
+# its end contacts. A row stays one diffusion strip only where its fingers
+# form one path, so it needs a strip for each pair of nets that end an odd
+# number of its fingers, and each strip past the first costs a column. The
+# busier row sets the width. The gates of the two rows are taken to line up,
+# so the estimate is a lower bound. Returns columns, strips and sites.
+proc newt::report::row_estimate {cell column_pitch site_width} {
+    set busiest {columns 0 strips 0}
+    foreach type {nmos pmos} {
+        set fingers 0
+        set ends {}
+        foreach device [newt::synth::cell_devices $cell] {
+            if {[dict get $device type] ne $type} {
+                continue
+            }
+            set count [newt::synth::fingers $type [newt::synth::device_width [dict get $cell sizes] $device]]
+            incr fingers $count
+            foreach net [list [dict get $device drain] [dict get $device source]] {
+                dict incr ends $net $count
+            }
+        }
+        set odd 0
+        dict for {net count} $ends {
+            incr odd [expr {$count % 2}]
+        }
+        set strips [expr {max(1, $odd / 2)}]
+        set columns [expr {$fingers + $strips - 1}]
+        if {$columns > [dict get $busiest columns]} {
+            set busiest [dict create columns $columns strips $strips]
+        }
+    }
+    set width [expr {$column_pitch * ([dict get $busiest columns] + 1)}]
+    dict set busiest sites [expr {int(ceil($width / $site_width - 1e-9))}]
+    return $busiest
+}

@@ -25,21 +25,18 @@ set work [file join $root build xor2_sizing]
 # not named keep the cell's widths. Every sizing keeps the A chain like the
 # B chain and the X stage like the X_N stage, so that the pins stay balanced.
 set sizings {
-    {single fingers} {} {Every NMOS 0.74 um and every PMOS 1.12 um, in eight poly columns.}
-    {buffers doubled} {A_BUF {nmos_w 1.48 pmos_w 2.24} B_BUF {nmos_w 1.48 pmos_w 2.24}}
-        {Half of the strong output paths start at A_BUF or B_BUF, and the buffers load only pass sources, so both buffers are doubled first.}
-    {pass doubled} {X {nmos_w 1.48 pmos_w 2.24} X_N {nmos_w 1.48 pmos_w 2.24}}
-        {Every output edge also runs through one pass device in series with its source, so the four pass NMOS and four pass PMOS are doubled instead.}
-    {inverters doubled} {A_N {nmos_w 1.48 pmos_w 2.24} B_N {nmos_w 1.48 pmos_w 2.24}}
-        {A_N and B_N each drive a pass source, their buffer and two pass gates, the heaviest nodes of the cell, so both devices of the A and B inverters are doubled.}
-    {inverter NMOS doubled} {A_N {nmos_w 1.48} B_N {nmos_w 1.48}}
-        {Sizing 4 with the inverters' PMOS single again, which would lighten the pins.}
-    {inverter PMOS doubled} {A_N {pmos_w 2.24} B_N {pmos_w 2.24}}
-        {Sizing 4 with the inverters' NMOS single again, for the same reason.}
-    {inverters and buffers doubled} {A_N {nmos_w 1.48 pmos_w 2.24} B_N {nmos_w 1.48 pmos_w 2.24} A_BUF {nmos_w 1.48 pmos_w 2.24} B_BUF {nmos_w 1.48 pmos_w 2.24}}
-        {Sizing 4 with the buffers of sizing 2, for more margin.}
-    {inverter NMOS tripled} {A_N {nmos_w 2.22 pmos_w 2.24} B_N {nmos_w 2.22 pmos_w 2.24}}
-        {Sizing 4 with three NMOS fingers in each inverter, for more margin on the falling arcs.}
+    {base widths} {}
+        {Every NMOS 0.74 um and every PMOS 1.12 um, the eight pass devices included, in twenty single fingers.}
+    {narrow pass} {X_PASS {nmos_w 0.5 pmos_w 0.74} X_N_PASS {nmos_w 0.5 pmos_w 0.74}}
+        {A pass network drives only the gate of its output inverter, so its devices are narrowed to 0.50 um NMOS and 0.74 um PMOS. That takes gate width off A, A_N, B and B_N and diffusion off the four pass sources, which every input edge has to move.}
+    {narrow pass, outputs doubled} {X_PASS {nmos_w 0.5 pmos_w 0.74} X_N_PASS {nmos_w 0.5 pmos_w 0.74} X {nmos_w 1.48 pmos_w 2.24} X_N {nmos_w 1.48 pmos_w 2.24}}
+        {The output inverters alone carry the load, so sizing 2 has both devices of X and X_N doubled, at the cost of a heavier pass node.}
+    {narrow pass, inverters doubled} {X_PASS {nmos_w 0.5 pmos_w 0.74} X_N_PASS {nmos_w 0.5 pmos_w 0.74} A_N {nmos_w 1.48 pmos_w 2.24} B_N {nmos_w 1.48 pmos_w 2.24}}
+        {A_N and B_N each drive their buffer, two pass gates and two pass sources, the busiest nets of the cell, so sizing 2 has both devices of the A and B inverters doubled.}
+    {narrow pass, buffers doubled} {X_PASS {nmos_w 0.5 pmos_w 0.74} X_N_PASS {nmos_w 0.5 pmos_w 0.74} A_BUF {nmos_w 1.48 pmos_w 2.24} B_BUF {nmos_w 1.48 pmos_w 2.24}}
+        {A_BUF and B_BUF drive only pass sources, half of the paths to the pass nodes, so sizing 2 has both buffers doubled instead, which leaves the pins' load as it is.}
+    {narrower pass} {X_PASS {nmos_w 0.36 pmos_w 0.5} X_N_PASS {nmos_w 0.36 pmos_w 0.5}}
+        {Sizing 2 with the pass devices narrowed again, to 0.36 um NMOS and 0.50 um PMOS, to see whether the lighter input nets still make up for the weaker pass node.}
 }
 
 # Conditions
@@ -70,28 +67,17 @@ proc outputs {side pins} {
 }
 
 # Area estimate
-# A gate net's NMOS and PMOS fingers share poly columns, so a net takes as
-# many columns as its busier row has fingers. newt_and2_1 was drawn with
-# nine columns in eleven sites, and every estimate adds the same two sites.
-set edge_sites 2
+#
+# A contacted poly column takes 0.51 um, the 0.13 um gate and a 0.16 um
+# contact with 0.11 um on either side (Cnt.f).
+set column_pitch 0.51
+set kit_sites 16
 set template [source [file join $root tech template.tcl]]
 set site_width [dict get $template site_width]
 set row_height [dict get $template cell_height]
 
-proc poly_columns {cell} {
-    set fingers {}
-    foreach device [newt::synth::cell_devices $cell] {
-        set type [dict get $device type]
-        set width [newt::synth::device_width [dict get $cell sizes] $device]
-        dict incr fingers "[dict get $device gate] $type" [newt::synth::fingers $type $width]
-    }
-    set columns 0
-    foreach net [lsort -unique [lmap key [dict keys $fingers] {lindex $key 0}]] {
-        set nmos [expr {[dict exists $fingers "$net nmos"] ? [dict get $fingers "$net nmos"] : 0}]
-        set pmos [expr {[dict exists $fingers "$net pmos"] ? [dict get $fingers "$net pmos"] : 0}]
-        incr columns [expr {max($nmos, $pmos)}]
-    }
-    return $columns
+proc row_estimate {cell} {
+    return [newt::report::row_estimate $cell $::column_pitch $::site_width]
 }
 
 # Gate terminals and gate width on each input pin, the pin's own inverter included
@@ -174,9 +160,9 @@ foreach {name pins} $kit_cells {
 }
 
 # Runs
-# Two side states for each sizing, for the DVL form and for each kit cell
+# Six sizings, the DVL form and the two kit cells, each in two side states,
 # make the stated count of the study's stage.
-set stated_runs [expr {2 * [llength $rows] + 2 + 4}]
+set stated_runs 18
 if {[llength $circuits] != $stated_runs} {
     fail "[llength $circuits] bench circuits against the stated count of $stated_runs runs"
 }
@@ -272,6 +258,33 @@ lappend lines "Every deck reads \`\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
     $slew ns from 20 % to 80 %, a ramp of [format %.3f [dict get $middle ramp]] ns from 0 to 100 %,\
     and [expr {$load * 1000}] fF. [llength $circuits] ngspice runs made the figures." ""
 
+lappend lines "## Circuit" ""
+set devices [newt::synth::cell_devices $cell]
+lappend lines "Each output has a DPL network of its own, which builds the complement of the output on a\
+    pass node, X_PASS or X_N_PASS, and an inverter drives the output from that node. Both networks\
+    pass from A_N, A_BUF, B_N and B_BUF, and an output's load reaches only its own inverter, so it\
+    stays off every net on the other output's path. The [llength $devices] devices of the sizing in cell.tcl form the\
+    stages below, with their widths in um." ""
+lappend lines "| Stage | Kind | Devices | Gates | Pass sources |" "|---|---|---|---|---|"
+foreach stage [newt::synth::stage_nets $devices] {
+    set members [lmap device $devices {
+        if {[dict get $device stage] ne $stage} continue
+        set device
+    }]
+    set gates [lsort -unique [lmap device $members {dict get $device gate}]]
+    set sources [lsort -unique [lmap device $members {
+        set source [dict get $device source]
+        if {$source in {VDD VSS}} continue
+        set source
+    }]]
+    set kind [expr {[llength $sources] ? "pass network" : "inverter"}]
+    set names [lmap device $members {
+        format "%s %.2f" [dict get $device name] [newt::synth::device_width [dict get $cell sizes] $device]
+    }]
+    lappend lines "| $stage | $kind | [join $names {, }] | [join $gates {, }] | [join $sources {, }] |"
+}
+lappend lines ""
+
 lappend lines "## Kit at the middle point" ""
 lappend lines "The kit's Liberty has an arc for each side state, and the slower is given." ""
 lappend lines "| Arc | Kit cell | Liberty (ps) | Kit schematic (ps) |" "|---|---|---|---|"
@@ -283,39 +296,57 @@ foreach arc $arc_keys {
 }
 lappend lines ""
 
+set kit_area [format %.2f [expr {$kit_sites * $site_width * $row_height}]]
 lappend lines {*}[newt::report::sizing_list $cell $rows "Every sizing keeps the A chain like the B chain and the X stage like the X_N stage."]
-lappend lines "The area estimate counts poly columns. An NMOS and a PMOS finger on the same gate net\
-    share a column, so a gate net takes as many columns as its busier row has fingers, and\
-    the estimate adds $edge_sites sites to the columns, as newt_and2_1 was drawn with nine columns in\
-    eleven sites. The kit's two cells together take\
-    [format %.2f [expr {16 * $site_width * $row_height}]] um2 in 16 sites. The sizing that\
-    \`cells/newt_xor2_1/cell.tcl\` holds is marked, and the cell note gives its drawn area once it is drawn." ""
+lappend lines "The area estimate counts contacted poly columns of $column_pitch um, the gate, one contact\
+    and the space on either side of it, with one more pitch for the ends of the row, and rounds\
+    up to whole sites of $site_width um. A row is one diffusion strip only where its fingers form a\
+    single path, so it takes one strip for each pair of nets that end an odd number of its fingers,\
+    and each strip past the first costs a column. The busier row sets the width. The estimate\
+    assumes that the gates of both rows line up, so it is a lower bound. The kit's two cells\
+    together take $kit_area um2 in $kit_sites sites. The sizing that\
+    \`cells/newt_xor2_1/cell.tcl\` holds is marked, and the cell note gives its drawn area once\
+    the layout is drawn." ""
 lappend lines "Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps." ""
 
-lappend lines {*}[newt::report::table_head {Sizing Widths Columns Sites {Area (um2)} {Worst arc} Ratio} $arc_keys]
-lappend lines "| kit schematic | | | 16 | [format %.2f [expr {16 * $site_width * $row_height}]] | | |[arc_cells $kit_schematic]"
+lappend lines {*}[newt::report::table_head {Sizing Widths Columns Strips Sites {Area (um2)} {Worst arc} Ratio} $arc_keys]
+lappend lines "| kit schematic | | | | $kit_sites | $kit_area | | |[arc_cells $kit_schematic]"
 set number 0
 set chosen_row ""
+set ahead {}
 foreach row $rows {
     set arcs [slower "newt_xor2_1, [dict get $row name]"]
-    set columns [poly_columns [dict get $row cell]]
-    set sites [expr {$columns + $edge_sites}]
+    set estimate [row_estimate [dict get $row cell]]
+    set sites [dict get $estimate sites]
     set area [format %.2f [expr {$sites * $site_width * $row_height}]]
     incr number
     if {[dict get $row netlist] eq $chosen_netlist} {
         set chosen_row $number
     }
     lassign [worst $arcs] arc ratio
+    if {$ratio < 1.0} {
+        lappend ahead $number
+    }
     set name [dict get $row name]
     if {$number == $chosen_row} {
         append name ", in cell.tcl"
     }
-    lappend lines "| $number. $name | [newt::report::widths [dict get $row cell]] | $columns | $sites | $area |\
-        [newt::report::arc_label $arc] | [format %.2f $ratio] |[arc_cells $arcs]"
+    lappend lines "| $number. $name | [newt::report::widths [dict get $row cell]] | [dict get $estimate columns] |\
+        [dict get $estimate strips] | $sites | $area | [newt::report::arc_label $arc] | [format %.2f $ratio] |[arc_cells $arcs]"
 }
 lappend lines ""
 if {$chosen_row eq ""} {
     fail "no sizing of the study has the widths of $description"
+}
+if {[llength $ahead] == 0} {
+    lappend lines "No sizing is ahead of the kit's schematics on every arc." ""
+} elseif {[llength $ahead] == [llength $rows]} {
+    lappend lines "Every sizing is ahead of the kit's schematics on every arc." ""
+} elseif {[llength $ahead] == 1} {
+    lappend lines "Only sizing [lindex $ahead 0] is ahead of the kit's schematics on every arc." ""
+} else {
+    lappend lines "Sizings [join [lrange $ahead 0 end-1] {, }] and [lindex $ahead end] are ahead of the\
+        kit's schematics on every arc." ""
 }
 
 lappend lines "## Side states" ""
@@ -331,28 +362,60 @@ foreach side [dict keys $sides] {
 lappend lines ""
 
 lappend lines "## DVL form" ""
-lappend lines "The same description with both networks in \`style dvl\` and the widths of sizing $chosen_row\
-    on every stage that it still has. \`synth/\` builds it as the transmission-gate XOR, in which\
-    A is the pass variable and only feeds its inverter, and B with B_N gate all eight pass devices.\
+lappend lines "The same description with both networks in \`style dvl\`, each still driving its output\
+    through an inverter from its pass node, and the widths of sizing $chosen_row on every stage that\
+    it still has. \`synth/\` builds it as the transmission-gate XOR, in which A is the pass variable\
+    and only feeds its inverter, and B with B_N gate all eight pass devices. It needs no B_BUF.\
     Gates count the devices whose gate is the pin, the pin's own inverter included, and the\
     gate width adds their widths in um." ""
-lappend lines "| Form | Columns | Worst arc | Ratio | A gates (NMOS, PMOS) | A gate width | B gates (NMOS, PMOS) | B gate width | B over A |"
-lappend lines "|---|---|---|---|---|---|---|---|---|"
+lappend lines "| Form | Devices | Columns | Sites | Worst arc | Ratio | A gates (NMOS, PMOS) | A gate width | B gates (NMOS, PMOS) | B gate width | B over A |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+set forms {}
 foreach {form form_cell title} [list "DPL, sizing $chosen_row" $cell $chosen_title DVL $dvl "newt_xor2_1, DVL form"] {
     lassign [worst [slower $title]] arc ratio
     set gates [pin_gates $form_cell]
-    set line "| $form | [poly_columns $form_cell] | [newt::report::arc_label $arc] | [format %.2f $ratio] |"
+    set estimate [row_estimate $form_cell]
+    set count [llength [newt::synth::cell_devices $form_cell]]
+    set line "| $form | $count | [dict get $estimate columns] | [dict get $estimate sites] |\
+        [newt::report::arc_label $arc] | [format %.2f $ratio] |"
     foreach pin {A B} {
         append line " [dict get $gates $pin nmos], [dict get $gates $pin pmos] | [format %.2f [dict get $gates $pin width]] |"
     }
-    append line " [format %.2f [expr {[dict get $gates B width] / [dict get $gates A width]}]] |"
+    set balance [expr {[dict get $gates B width] / [dict get $gates A width]}]
+    append line " [format %.2f $balance] |"
     lappend lines $line
+    dict set forms $form [dict create count $count sites [dict get $estimate sites] arc $arc ratio $ratio balance $balance]
 }
 lappend lines ""
 lappend lines {*}[newt::report::table_head {Form} $arc_keys]
 lappend lines "| kit schematic |[arc_cells $kit_schematic]"
 lappend lines "| DPL, sizing $chosen_row |[arc_cells [slower $chosen_title]]"
 lappend lines "| DVL |[arc_cells [slower "newt_xor2_1, DVL form"]]"
+lappend lines ""
+
+set dpl_form [dict get $forms "DPL, sizing $chosen_row"]
+set dvl_form [dict get $forms DVL]
+set site_text [expr {[dict get $dvl_form sites] == [dict get $dpl_form sites] ? "the same [dict get $dpl_form sites] sites"
+    : "[dict get $dvl_form sites] sites against [dict get $dpl_form sites]"}]
+lappend lines "The DVL form has [dict get $dvl_form count] devices against [dict get $dpl_form count] and\
+    takes $site_text by the estimate. Its worst arc, [newt::report::arc_label [dict get $dvl_form arc]],\
+    is [format %.2f [dict get $dvl_form ratio]] of the kit's, against [format %.2f [dict get $dpl_form ratio]]\
+    for sizing $chosen_row on [newt::report::arc_label [dict get $dpl_form arc]], and B carries\
+    [format %.2f [dict get $dvl_form balance]] times the gate width of A, where the DPL form\
+    loads the two pins [expr {abs([dict get $dpl_form balance] - 1.0) < 0.005 ? "alike" : "[format %.2f [dict get $dpl_form balance]] to 1"}]."
+set dvl_arcs [slower "newt_xor2_1, DVL form"]
+set slowest_b [tcl::mathfunc::max {*}[lmap arc $arc_keys {
+    if {[lindex $arc 0] ne "B"} continue
+    dict get $dvl_arcs $arc
+}]]
+set fastest_a [tcl::mathfunc::min {*}[lmap arc $arc_keys {
+    if {[lindex $arc 0] ne "A"} continue
+    dict get $dvl_arcs $arc
+}]]
+if {$fastest_a > $slowest_b} {
+    lappend lines "" "Every A arc of the DVL form is slower than every B arc, since A reaches\
+        the pass nodes only as a source, through A_N and A_BUF, while B and B_N switch the pass gates."
+}
 
 if {[catch {newt::report::write $outdir xor2_sizing.md $lines} target]} {
     fail $target

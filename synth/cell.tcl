@@ -1,8 +1,9 @@
 namespace eval newt::synth {
     variable cell_keys {name ports networks sizes}
     variable network_keys {style table inputs}
-    variable network_options {sources}
+    variable network_options {sources drive}
     variable source_kinds {own}
+    variable drive_kinds {inverter}
     variable size_keys {nmos_w pmos_w l}
     variable stage_size_keys {nmos_w pmos_w}
     variable cell_styles {dvl dpl}
@@ -66,6 +67,7 @@ proc newt::synth::validate_cell {cell where} {
     variable cell_styles
     variable network_options
     variable source_kinds
+    variable drive_kinds
 
     if {[catch {dict size $cell}] || [dict size $cell] == 0} {
         error "cell description $where is not a dict of [join $cell_keys {, }]"
@@ -96,6 +98,9 @@ proc newt::synth::validate_cell {cell where} {
         exact_keys $network $network_keys $context key $network_options
         if {[dict exists $network sources] && [dict get $network sources] ni $source_kinds} {
             error "$context has sources \"[dict get $network sources]\"; a network passes the shared nets or its [join $source_kinds {, }]"
+        }
+        if {[dict exists $network drive] && [dict get $network drive] ni $drive_kinds} {
+            error "$context has drive \"[dict get $network drive]\"; a network drives its output itself or through an [join $drive_kinds {, }]"
         }
         set style [dict get $network style]
         if {$style ni $cell_styles} {
@@ -247,9 +252,18 @@ proc newt::synth::build_devices {cell} {
     set ports [dict get $cell ports]
 
     # Networks over the cell's pins, each literal as {pin inverted}
+    # A network with drive inverter builds the complement of its table on the
+    # pass node OUTPUT_PASS, and an inverter drives the output from it, so the
+    # output's load stays off every pass source.
     set choices {}
+    set nodes {}
     dict for {output network} [dict get $cell networks] {
         set table [dict get $network table]
+        dict set nodes $output $output
+        if {[dict exists $network drive]} {
+            set table [string map {0 1 1 0} $table]
+            dict set nodes $output ${output}_PASS
+        }
         if {[dict get $network style] eq "dpl"} {
             set nets [dpl_options $table]
         } else {
@@ -300,6 +314,11 @@ proc newt::synth::build_devices {cell} {
     # A gate takes the pin or its inverter output. A source takes the buffered
     # net, so that no pin reaches a source or drain.
     dict for {output branches} $networks {
+        set node [dict get $nodes $output]
+        if {$node ne $output} {
+            lappend devices {*}[inverter $node $output]
+            lappend inner $node
+        }
         set stack 0
         foreach branch $branches {
             set source [dict get $branch source]
@@ -316,13 +335,13 @@ proc newt::synth::build_devices {cell} {
                 }
             }]
             set stack_devices [lmap device [branch_devices [dict create type [dict get $branch type] \
-                gates $gates source $source] $output stack] {
-                dict set device stage $output
+                gates $gates source $source] $node stack] {
+                dict set device stage $node
             }]
             foreach device $stack_devices {
                 foreach terminal {drain source} {
                     set net [dict get $device $terminal]
-                    if {$net ni [list $output $source] && $net ni $inner} {
+                    if {$net ni [list $node $source] && $net ni $inner} {
                         lappend inner $net
                     }
                 }

@@ -232,6 +232,47 @@ proc shared_gate {lane wn wp} {
     poly_line $lane $p2 $lane [expr {$p2 + $::endcap}]
 }
 
+# Column grid
+#
+# A generator on the contacted column grid defines lane and pitch, and rows
+# as a dict of its Metal1 levels. Contact column k lies between gate columns
+# k - 1 and k.
+proc contact_x {k} {
+    return [expr {[lane $k] - $::pitch / 2}]
+}
+
+proc strip_start {k} {
+    return [expr {[contact_x $k] - $::contact / 2 - $::diff_enclosure}]
+}
+
+proc row {name} {
+    return [dict get $::rows $name]
+}
+
+proc diffusion_contact {row_kind k y} {
+    set layer [expr {$row_kind eq "n" ? "ndiffc" : "pdiffc"}]
+    centred $layer [contact_x $k] $y $::contact $::contact
+}
+
+# Vertical Metal1 from one contact to another, 50 nm past each
+proc riser {x y1 y2} {
+    box metal1 [expr {$x - 80}] [expr {$y1 - 130}] [expr {$x + 80}] [expr {$y2 + 130}]
+}
+
+# A pin is one Metal1 bar, tall enough for a Via1 with its enclosure
+proc pin {name kind x1 x2 y} {
+    box metal1 $x1 [expr {$y - 105}] $x2 [expr {$y + 105}]
+    label $name $x1 [expr {$y - 105}] [list "signal $kind" $x1 [expr {$y - 105}] $x2 [expr {$y + 105}]]
+}
+
+# Via1 whose Metal1 pad is 220 nm tall instead of 290 nm, so that it keeps
+# 180 nm from a Metal1 track 400 nm away
+proc flat_via {x y metal1_width} {
+    centred via1 $x $y $::via $::via
+    centred metal1 $x $y $metal1_width 220
+    centred metal2 $x $y $::m2_width 290
+}
+
 # Layout writer
 
 proc write_layout {file width} {

@@ -373,6 +373,13 @@ proc report_misses {cases} {
         }
     }
     puts "report: [llength $missed] of [llength $cases] cases miss the rule"
+    set cells {}
+    foreach case $cases {
+        dict lappend cells [dict get $case cell] $case
+    }
+    dict for {cell own} $cells {
+        puts "report: nearest the rule [case_text [worst $own]]"
+    }
     if {[llength $missed]} {
         puts "report: worst [case_text [worst $missed]]"
     }

@@ -166,6 +166,28 @@ test sizing-2.2 "the XOR study refuses extra arguments before it runs anything" 
     list $status [regsub {\nchild process exited abnormally$} $output ""]
 } -result {1 {xor2_sizing: usage: tclsh study/xor2_sizing.tcl ?OUTDIR?}}
 
+# The committed XOR report against the cell as described
+#
+# Each sizing, the DVL form and the two kit cells run once in each side
+# state, so the sizing rows set the run count.
+test sizing-2.4 "the committed XOR report marks the widths of cell.tcl, lists its devices and counts its runs" -body {
+    set cell [newt::synth::read_cell [file join $::root cells newt_xor2_1 cell.tcl]]
+    set text [read_file [file join $::root reports xor2_sizing.md]]
+    set sizings [regexp -all -line {^\| [0-9]+\. [^|]+ \| [^|]+ \| [0-9]+ \| [0-9]+ \| [0-9]+ \|} $text]
+    regexp {([0-9]+) ngspice runs made the figures} $text -> runs
+    set marked [regexp -all -inline -line {^\| [0-9]+\. [^|]+, in cell\.tcl \| ([^|]+) \|} $text]
+    set listed {}
+    foreach {line devices} [regexp -all -inline -line {^\| [A-Z_]+ \| (?:inverter|pass network) \| ([^|]+) \|} $text] {
+        foreach device [split $devices ,] {
+            lappend listed [lindex $device 0]
+        }
+    }
+    set devices [lmap device [newt::synth::cell_devices $cell] {dict get $device name}]
+    list [expr {$runs == 2 * $sizings + 6}] [llength $marked] \
+        [expr {[string trim [lindex $marked 1]] eq [newt::report::widths $cell]}] \
+        [expr {[lsort $listed] eq [lsort $devices]}] [llength $devices]
+} -result {1 2 1 1 20}
+
 test sizing-2.3 "the multiplexer study refuses extra arguments before it runs anything" -body {
     set status [catch {exec [info nameofexecutable] [file join $::root study mux2_sizing.tcl] a b 2>@1} output]
     list $status [regsub {\nchild process exited abnormally$} $output ""]

@@ -25,22 +25,10 @@ proc lane {column} {
     return [expr {$::first_lane + $column * $::pitch}]
 }
 
-# Contact column k lies between gate columns k - 1 and k
-proc contact_x {k} {
-    return [expr {[lane $k] - $::pitch / 2}]
-}
-
-proc strip_start {k} {
-    return [expr {[contact_x $k] - $::contact / 2 - $::diff_enclosure}]
-}
-
 # Metal1 rows
 set rows {
     n_contact 630 n_track 1050 low_pad 1440 high_pad 1925
     p_low 2330 p_track 2745 p_contact 3150
-}
-proc row {name} {
-    return [dict get $::rows $name]
 }
 
 set nw 740
@@ -57,10 +45,6 @@ strip p [strip_start 6] [list {340 A_N 0} $pw {380 VDD 1} $pw {380 X_N 0} $pw {3
     $pw_small {340 A_N_X_N 0}]
 
 # Signal contacts
-proc diffusion_contact {row_kind k y} {
-    set layer [expr {$row_kind eq "n" ? "ndiffc" : "pdiffc"}]
-    centred $layer [contact_x $k] $y $::contact $::contact
-}
 diffusion_contact n 0 [row n_contact]
 diffusion_contact p 0 [row p_low]
 diffusion_contact n 2 [row n_track]
@@ -92,25 +76,6 @@ poly_line [lane 5] [row low_pad] [lane 7] [row low_pad]
 # Pads sit 115 nm off their lane where a neighbour needs the room, which is
 # as far as the poly pad may go before it comes within 180 nm of the next lane.
 set offset 115
-
-# Vertical Metal1 from one contact to another, 50 nm past each
-proc riser {x y1 y2} {
-    box metal1 [expr {$x - 80}] [expr {$y1 - 130}] [expr {$x + 80}] [expr {$y2 + 130}]
-}
-
-# A pin is one Metal1 bar, tall enough for a Via1 with its enclosure
-proc pin {name kind x1 x2 y} {
-    box metal1 $x1 [expr {$y - 105}] $x2 [expr {$y + 105}]
-    label $name $x1 [expr {$y - 105}] [list "signal $kind" $x1 [expr {$y - 105}] $x2 [expr {$y + 105}]]
-}
-
-# Via1 whose Metal1 pad is 220 nm tall instead of 290 nm, for the PMOS row,
-# where a taller pad would come within 180 nm of the B wire
-proc flat_via {x y metal1_width} {
-    centred via1 $x $y $::via $::via
-    centred metal1 $x $y $metal1_width 220
-    centred metal2 $x $y $::m2_width 290
-}
 
 # B_N
 riser [contact_x 0] [row n_contact] [row p_low]

@@ -81,7 +81,7 @@ Every tool that the plan names is available on the build machine, so no substitu
 
 ## Updating the committed views
 
-Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two Liberty files in `lib/`, the Verilog models `verilog/newt.v` and the six reports in `reports/`. The layout of newt_dfrbp_1 is written by `cells/newt_dfrbp_1/draw_layout.tcl`, and its `.mag` file is committed beside the script as a view of it. `signoff` checks that each equals the one just built, with Liberty figures allowed to differ by 1 % or 0.5 ps. After a change to a cell description, the synthesis scripts, a layout or the characteriser, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
+Each cell's schematic (`cells/CELL/CELL.spice`) and LEF (`lef/CELL.lef`) are committed, and so are the two Liberty files in `lib/`, the Verilog models `verilog/newt.v` and the six reports in `reports/`. The layouts of newt_and2_1, newt_xor2_1 and newt_dfrbp_1 are written by `cells/CELL/draw_layout.tcl`, and each `.mag` file is committed beside its script as a view of it. The `.mag` file of newt_mux2_1 is itself the source of its layout. `signoff` checks that each equals the one just built, with Liberty figures allowed to differ by 1 % or 0.5 ps. After a change to a cell description, the synthesis scripts, a layout or the characteriser, run `make test` and `make views`, look at the difference and commit it with the change. A view or report that was not updated fails the `rebuilt` check.
 
 ## Repository layout
 

@@ -17,7 +17,7 @@ The header copies the units, the delay and slew thresholds, `default_max_transit
 
 Every delay, slew and energy table is 5 by 5. The input slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each point must be one of the kit's own index points, so that every one of our entries has a kit value beside it, and a point outside the kit's range is refused.
 
-The input is a straight ramp whose time between the slew thresholds is the table's slew, so it runs from rail to rail in the slew divided by 0.6. Every output of the cell carries the point's load at the same time. The tables hold for another load on the other output only where no output's delay depends on it. newt_and2_1 and newt_dfrbp_1 keep their outputs apart in this way, and newt_xor2_1 does not yet, as `signoff/pending` lists. `tests/loads.test` checks each of them.
+The input is a straight ramp whose time between the slew thresholds is the table's slew, so it runs from rail to rail in the slew divided by 0.6. Every output of the cell carries the point's load at the same time. The tables hold for another load on the other output only where no output's delay depends on it. All three two-output cells keep their outputs apart in this way (see the note "Network synthesis", section Cells), and `tests/loads.test` checks each of them.
 
 ## Arcs and side states
 
@@ -135,7 +135,7 @@ The state reads the delayed copies of CLK, D and RESET_B that `$setuphold` and `
 | `tests/char.test` | crossings and 20 to 80 % slews on hand-made waveforms, the slowest side state in both orders, table points just past the kit's first and last, missing, truncated and garbled waveforms and ngspice output, a run with no crossing or too short a window, a made-up run's delay, slew, energy and charge worked by hand, and the stated run count stopping the stage |
 | `tests/char_check.test` | three hand-written decks that ngspice measures itself, each within 2 % of the Liberty: A to X rising, A to X_N falling and A's rising capacitance of newt_and2_1 (`tests/cases/and2_second_deck.sp`), S to X of newt_mux2_1 on both edges with A0 low and A1 high (`tests/cases/mux2_select_deck.sp`), and the rising capacitance of A and of B of newt_xor2_1 (`tests/cases/xor2_capacitance_deck.sp`). A fourth deck searches the setup of D rising of newt_dfrbp_1 by its own bisection in ngspice's control language, with D's slew 2.5074 ns and CLK's 0.0186 ns, and must agree with the Liberty within 10 ps (`tests/cases/dff_setup_deck.sp`) |
 | `tests/flop.test` | the must-switch criterion with a push-out just past and just inside its limit, an output that falls back, Q_N left between the rails and an output that never moves; the must-not-switch criterion with glitches of 0.121 V and 0.119 V on Q and on Q_N; searches on a made-up threshold in both directions, toward a floor of zero and with a pass below a failure; a bracket that never changes sign failing both ways; the input edges of every constraint kind; the leakage states and their checks; a made-up clock edge worked by hand and a supply that is not quiet |
-| `tests/loads.test` | each output of newt_and2_1 and newt_xor2_1, and CLK to Q and Q_N of newt_dfrbp_1, against its Liberty table at its own load, with that output at the table's first load and the other at its last and the other way round, at the middle input slew, for every input and side state that moves it, at tt and ss, under the rule of 5 % or 2 ps. Its own cases put delays just inside and just past both limits, pick the worst in either order, and fail on a missing crossing, an output off its rail and a cell that the Liberty lacks |
+| `tests/loads.test` | each output of newt_and2_1 and newt_xor2_1, and CLK to Q and Q_N of newt_dfrbp_1, against its Liberty table at its own load, with that output at the table's first load and the other at its last and the other way round, at the middle input slew, for every input and side state that moves it, at tt and ss, under the rule of 5 % or 2 ps, and prints each cell's case nearest the rule. Its own cases put delays just inside and just past both limits, pick the worst in either order, and fail on a missing crossing, an output off its rail and a cell that the Liberty lacks |
 | `tests/dice.test` | the reset of newt_dfrbp_1 from either stored value and either clock level, read on all eight storage nodes of the extracted netlist at tt and ss |
 | `tests/liberty.test` | the Liberty reader on the kit's own file and on broken cases |
 | `tests/verilog.test` | the Verilog written from case Liberty files, its delays and limits against their tables, every refusal, and Icarus runs of the functions and of the flip-flop, which clocks in 1 and 0, clears at once with CLK high and low, and goes unknown when its notifier moves (`tests/cases/verilog_flop_bench.v`) |

@@ -26,12 +26,12 @@ signoff hands a command bench the extracted netlist of one cell and refuses figu
 
 ## Results
 
-From the `signoff run` of the clean-clone CI run given in the README, at both corners.
+From the `signoff run` of the clean-clone CI run given in the README, at both corners, except the row of newt_xor2_1, which comes from the `signoff run` of the change that brought in its present layout.
 
 | Cell | Tap distance (um) | Set by | Node spacing (um) | Set by |
 |---|---|---|---|---|
 | newt_and2_1 | 1.450 | PMOS with gate B, to the ntap strip | none | no storage nodes |
-| newt_xor2_1 | 1.570 | PMOS with gate A, to the ntap strip | none | no storage nodes |
+| newt_xor2_1 | 1.450 | PMOS with gate X_PASS, to the ntap strip | none | no storage nodes |
 | newt_mux2_1 | 1.570 | PMOS with gate A0, to the ntap strip | none | no storage nodes |
 | newt_dfrbp_1 | 1.450 | PMOS with gate CLK, to the ntap strip | 2.080 | m1 to m3 |
 
@@ -57,15 +57,15 @@ On newt_dfrbp_1 the bench counts no flip at tt or ss. The cell note of newt_dfrb
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing spec row into a failing one. The figures below are from the `signoff run` of the clean-clone CI run given in the README.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing spec row into a failing one. The figures below are from the `signoff run` of the clean-clone CI run given in the README, except that of `tap_distance`, which comes from the `signoff run` of the change that brought in the present layout of newt_xor2_1.
 
 | Fault | What the patch does | Caught by | Figure under the fault |
 |---|---|---|---|
 | `node_spacing` | the layout generator of newt_dfrbp_1 places the m4 column as if the spacing rule were 1.9 um, with the same nets and two more routing grid columns after m4 | `spec:node_spacing` | 1.900 um, m2 to m4 |
-| `tap_distance` | the ntap strip of newt_xor2_1 ends at x = 3.84 um, and Metal1 fills the rail where its contacts were | `spec:tap_distance` | 2.860 um, the PMOS of the B inverter |
+| `tap_distance` | the layout generator of newt_xor2_1 ends the ntap strip at x = 3.84 um and leaves out its contacts to the right | `spec:tap_distance` | 3.2155 um, the PMOS of the X_N inverter |
 | `feedback_cut` | the NMOS keeper that pulls s2 down is gated by VSS in place of s3, in the schematic and in the layout generator together | `spec:dice_upsets` | 9 flips at tt and 8 at ss |
 
-The faulted layouts still match their schematics, since signoff extracts them for the spec rows. The two faults of newt_dfrbp_1 are written by `tests/faults/layout_fault.sh` from a patch of the cell's sources, `tests/faults/NAME.source`. It runs the patched generator and adds the layout that it writes to the fault's patch, so that signoff does not route the cell again in each run. The router left nets open with m4 any closer to m2, at the strip spacing and with the rule at 1.6 um and 1.8 um, and the extra grid columns let it finish at 1.9 um. Their LEF is left as committed, because only the spec row judges the faults.
+The faulted layouts still match their schematics, since signoff extracts them for the spec rows. All three are written by `tests/faults/layout_fault.sh` from a patch of the cell's sources, `tests/faults/NAME.source`. It runs the patched generator and adds the layout that it writes to the fault's patch, so that signoff does not run the generator, which for newt_dfrbp_1 routes the cell again. The router left nets open with m4 any closer to m2, at the strip spacing and with the rule at 1.6 um and 1.8 um, and the extra grid columns let it finish at 1.9 um. Their LEF is left as committed, because only the spec row judges the faults.
 
 ## Tests
 

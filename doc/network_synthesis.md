@@ -33,7 +33,14 @@ A cell with DPL outputs weighs every pair of cheapest covers of each output toge
 
 A cell description, `cells/CELL/cell.tcl`, gives the cell's ports and, for each output, the style, truth table and inputs of its network. An input that a network passes is buffered by two inverters, PIN to PIN_N to PIN_BUF, so that the pin drives gates only, and an input whose complement only gates a device gets the first inverter alone.
 
-An output's load reaches every net that its network passes from. A network may set `sources own`. Where the path of another output then uses one of its sources, as a gate, as a source or as the input of a buffer, the output passes its own copy, SOURCE_OUTPUT, which an inverter of its own makes, and the other output's delay no longer depends on this output's load. The NAND of newt_and2_1 passes A_N_X_N in this way. The two DPL networks of newt_xor2_1 pass the same four nets and set no such option, so its outputs still share their sources, as `signoff/pending` lists. `tests/cell.test` checks both cells for a shared source.
+An output's load reaches every net that its network passes from. Two network options keep that load off another output's path, and `tests/cell.test` checks both two-output cells for a shared source.
+
+| Option | Circuit | Used by |
+|---|---|---|
+| `sources own` | Where the path of another output uses one of the network's sources, as a gate, as a source or as the input of a buffer, the output passes its own copy, SOURCE_OUTPUT, made by an inverter of its own. | the NAND of newt_and2_1, which passes A_N_X_N |
+| `drive inverter` | The network builds the complement of its table on the pass node OUTPUT_PASS, and an inverter drives the output from that node. The output's load then meets only that inverter. | both networks of newt_xor2_1 |
+
+The second option suits networks that pass the same sources, such as the two DPL networks of newt_xor2_1. Copies of all four of their sources would take eight more inverters, where the output inverters take two.
 
 ## Complementarity and duality
 

@@ -114,4 +114,4 @@ Each output's delay keeps to its own table whatever the other output carries. `t
 
 ## Figures
 
-In the clean-clone CI run of the commit that brought in this layout, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_and2_1 at tt and ss. It gave an area of 21.77 um2, 5.44 um2 more than sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and `cells/summary.tcl` gave 6.18 fF of wiring capacitance in the extracted netlist. Routed waits for the central block, as `signoff/pending` lists.
+In the clean-clone CI run of commit 401895f, `signoff run signoff/newt.toml` passed drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty and arcs for newt_and2_1 at tt and ss. It gave an area of 21.77 um2, 5.44 um2 more than sg13g2_and2_1 and sg13g2_nand2_1 together (9.07 + 7.26 um2), and `cells/summary.tcl` gave 6.18 fF of wiring capacitance in the extracted netlist. Routed waits for the central block, as `signoff/pending` lists.

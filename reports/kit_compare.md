@@ -115,40 +115,40 @@ Beside sg13g2_xor2_1 and sg13g2_xnor2_1 from sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 25.40 | 29.03 | 0.87 |
+| um2 | 27.22 | 29.03 | 0.94 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A to X | rise | 407.9 | 550.4 | 0.74 | 519.2 | 562.6 |
-| A to X | fall | 395.2 | 450.6 | 0.88 | 373.6 | 396.8 |
-| B to X | rise | 391.1 | 540.9 | 0.72 | 535.6 | 553.8 |
-| B to X | fall | 372.6 | 467.3 | 0.80 | 389.4 | 408.3 |
-| A to X_N | rise | 426.1 | 544.3 | 0.78 | 510.5 | 562.3 |
-| A to X_N | fall | 372.3 | 455.5 | 0.82 | 389.6 | 400.1 |
-| B to X_N | rise | 414.1 | 563.2 | 0.74 | 523.0 | 568.4 |
-| B to X_N | fall | 363.0 | 447.0 | 0.81 | 401.2 | 390.3 |
+| A to X | rise | 409.4 | 550.4 | 0.74 | 272.7 | 562.6 |
+| A to X | fall | 408.5 | 450.6 | 0.91 | 208.5 | 396.8 |
+| B to X | rise | 422.9 | 540.9 | 0.78 | 272.1 | 553.8 |
+| B to X | fall | 377.0 | 467.3 | 0.81 | 209.9 | 408.3 |
+| A to X_N | rise | 419.8 | 544.3 | 0.77 | 270.8 | 562.3 |
+| A to X_N | fall | 368.7 | 455.5 | 0.81 | 208.7 | 400.1 |
+| B to X_N | rise | 402.7 | 563.2 | 0.72 | 272.1 | 568.4 |
+| B to X_N | fall | 413.6 | 447.0 | 0.93 | 207.3 | 390.3 |
 
-The arc furthest behind the kit is A to X fall, 395.2 ps against 450.6 ps (0.88 times).
+The arc furthest behind the kit is B to X_N fall, 413.6 ps against 447.0 ps (0.93 times).
 
 Over every point of our tables, each a point of the kit's too, each figure is given as ours over the kit's, and a point is written as the input slew and the load in ns and pF. An input's energy adds its outputs as above.
 
 | Figure | Edge | Points no worse than the kit's | Least ratio, at | Greatest ratio, at |
 |---|---|---|---|---|
-| A to X | rise | 25 of 25 | 0.60, 0.0186 0.18 | 0.99, 0.3294 0.001 |
-| A to X | fall | 25 of 25 | 0.66, 2.5074 0.0648 | 0.96, 0.0966 0.0234 |
-| B to X | rise | 25 of 25 | 0.60, 0.0186 0.18 | 0.84, 0.3294 0.001 |
-| B to X | fall | 23 of 25 | 0.71, 2.5074 0.18 | 1.17, 2.5074 0.001 |
-| A to X_N | rise | 25 of 25 | 0.66, 0.0186 0.3 | 0.95, 0.3294 0.001 |
-| A to X_N | fall | 22 of 25 | 0.73, 0.0186 0.0648 | 1.09, 2.5074 0.001 |
-| B to X_N | rise | 22 of 25 | 0.64, 0.0186 0.3 | 1.19, 2.5074 0.001 |
-| B to X_N | fall | 25 of 25 | 0.69, 2.5074 0.0648 | 0.88, 0.3294 0.0234 |
-| energy of A | both | 0 of 25 | 1.36, 0.0186 0.0234 | 1.71, 2.5074 0.001 |
-| energy of B | both | 0 of 25 | 1.29, 0.0186 0.001 | 1.63, 2.5074 0.001 |
+| A to X | rise | 20 of 25 | 0.46, 2.5074 0.3 | 1.69, 0.0186 0.001 |
+| A to X | fall | 15 of 25 | 0.55, 2.5074 0.3 | 1.84, 2.5074 0.001 |
+| B to X | rise | 17 of 25 | 0.53, 0.0186 0.3 | 1.71, 2.5074 0.001 |
+| B to X | fall | 17 of 25 | 0.45, 2.5074 0.3 | 1.45, 0.0186 0.001 |
+| A to X_N | rise | 16 of 25 | 0.53, 0.0186 0.3 | 1.78, 2.5074 0.001 |
+| A to X_N | fall | 17 of 25 | 0.47, 2.5074 0.3 | 1.55, 0.0186 0.001 |
+| B to X_N | rise | 18 of 25 | 0.43, 2.5074 0.3 | 1.72, 0.0186 0.001 |
+| B to X_N | fall | 15 of 25 | 0.55, 2.5074 0.3 | 1.86, 0.0186 0.001 |
+| energy of A | both | 0 of 25 | 1.47, 2.5074 0.001 | 1.86, 0.0966 0.3 |
+| energy of B | both | 0 of 25 | 1.40, 2.5074 0.001 | 2.10, 0.0966 0.3 |
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A | 8.55 | 11.37 | 43.75 | 31.06 |
-| B | 8.71 | 10.22 | 39.93 | 28.82 |
+| A | 5.34 | 11.37 | 52.63 | 31.06 |
+| B | 4.83 | 10.22 | 51.34 | 28.82 |
 
 ## newt_mux2_1 at tt
 
@@ -300,40 +300,40 @@ Beside sg13g2_xor2_1 and sg13g2_xnor2_1 from sg13g2_stdcell_slow_1p08V_125C.lib.
 
 | Area | Ours | Kit | Ratio |
 |---|---|---|---|
-| um2 | 25.40 | 29.03 | 0.87 |
+| um2 | 27.22 | 29.03 | 0.94 |
 
 | Arc | Edge | Delay | Kit delay | Ratio | Slew | Kit slew |
 |---|---|---|---|---|---|---|
-| A to X | rise | 583.8 | 823.9 | 0.71 | 809.4 | 857.2 |
-| A to X | fall | 593.7 | 662.8 | 0.90 | 623.8 | 627.1 |
-| B to X | rise | 572.8 | 807.9 | 0.71 | 825.1 | 856.5 |
-| B to X | fall | 546.7 | 668.7 | 0.82 | 639.3 | 631.1 |
-| A to X_N | rise | 640.0 | 797.9 | 0.80 | 806.1 | 857.8 |
-| A to X_N | fall | 544.5 | 673.5 | 0.81 | 639.6 | 630.5 |
-| B to X_N | rise | 595.8 | 804.6 | 0.74 | 817.3 | 858.9 |
-| B to X_N | fall | 529.5 | 658.1 | 0.80 | 647.3 | 622.8 |
+| A to X | rise | 611.0 | 823.9 | 0.74 | 421.8 | 857.2 |
+| A to X | fall | 606.4 | 662.8 | 0.91 | 343.9 | 627.1 |
+| B to X | rise | 622.4 | 807.9 | 0.77 | 421.2 | 856.5 |
+| B to X | fall | 574.9 | 668.7 | 0.86 | 344.8 | 631.1 |
+| A to X_N | rise | 612.9 | 797.9 | 0.77 | 419.4 | 857.8 |
+| A to X_N | fall | 562.2 | 673.5 | 0.83 | 342.8 | 630.5 |
+| B to X_N | rise | 601.3 | 804.6 | 0.75 | 420.5 | 858.9 |
+| B to X_N | fall | 609.8 | 658.1 | 0.93 | 341.8 | 622.8 |
 
-The arc furthest behind the kit is A to X fall, 593.7 ps against 662.8 ps (0.90 times).
+The arc furthest behind the kit is B to X_N fall, 609.8 ps against 658.1 ps (0.93 times).
 
 Over every point of our tables, each a point of the kit's too, each figure is given as ours over the kit's, and a point is written as the input slew and the load in ns and pF. An input's energy adds its outputs as above.
 
 | Figure | Edge | Points no worse than the kit's | Least ratio, at | Greatest ratio, at |
 |---|---|---|---|---|
-| A to X | rise | 25 of 25 | 0.63, 0.0186 0.18 | 1.00, 1.263 0.001 |
-| A to X | fall | 25 of 25 | 0.70, 0.0186 0.001 | 0.97, 0.0966 0.0234 |
-| B to X | rise | 25 of 25 | 0.63, 0.0186 0.0648 | 0.84, 1.263 0.001 |
-| B to X | fall | 23 of 25 | 0.76, 2.5074 0.0648 | 1.11, 2.5074 0.001 |
-| A to X_N | rise | 25 of 25 | 0.68, 0.0186 0.3 | 0.94, 1.263 0.001 |
-| A to X_N | fall | 22 of 25 | 0.74, 0.0186 0.0648 | 1.07, 2.5074 0.001 |
-| B to X_N | rise | 22 of 25 | 0.67, 0.0186 0.3 | 1.16, 2.5074 0.001 |
-| B to X_N | fall | 25 of 25 | 0.72, 0.0186 0.0648 | 0.85, 0.3294 0.001 |
-| energy of A | both | 0 of 25 | 1.39, 0.0186 0.0234 | 1.63, 2.5074 0.001 |
-| energy of B | both | 0 of 25 | 1.30, 0.0186 0.001 | 1.56, 0.0966 0.3 |
+| A to X | rise | 20 of 25 | 0.51, 2.5074 0.3 | 1.77, 0.0186 0.001 |
+| A to X | fall | 15 of 25 | 0.59, 2.5074 0.3 | 1.70, 2.5074 0.001 |
+| B to X | rise | 17 of 25 | 0.53, 0.0186 0.3 | 1.67, 0.0186 0.001 |
+| B to X | fall | 17 of 25 | 0.52, 2.5074 0.3 | 1.51, 0.0186 0.001 |
+| A to X_N | rise | 15 of 25 | 0.53, 0.0186 0.3 | 1.63, 2.5074 0.001 |
+| A to X_N | fall | 17 of 25 | 0.53, 2.5074 0.3 | 1.65, 0.0186 0.001 |
+| B to X_N | rise | 18 of 25 | 0.49, 2.5074 0.3 | 1.77, 0.0186 0.001 |
+| B to X_N | fall | 15 of 25 | 0.60, 2.5074 0.3 | 1.93, 0.0186 0.001 |
+| energy of A | both | 0 of 25 | 1.59, 2.5074 0.001 | 1.86, 0.0966 0.3 |
+| energy of B | both | 0 of 25 | 1.53, 2.5074 0.001 | 2.12, 0.0966 0.3 |
 
 | Input | Capacitance | Kit capacitance | Energy | Kit energy |
 |---|---|---|---|---|
-| A | 8.25 | 10.51 | 34.43 | 24.36 |
-| B | 8.40 | 9.63 | 31.21 | 22.33 |
+| A | 5.18 | 10.51 | 41.76 | 24.36 |
+| B | 4.66 | 9.63 | 40.69 | 22.33 |
 
 ## newt_mux2_1 at ss
 

@@ -4,7 +4,22 @@
 
 Each sizing of newt_xor2_1 below is its schematic, written by `newt::synth::cell_netlist` from `cells/newt_xor2_1/cell.tcl` with the sizing's stage overrides, and is simulated beside the kit's schematics of sg13g2_xor2_1 and sg13g2_xnor2_1, so that pre-layout is set beside pre-layout. The goal is that no arc of X is slower than sg13g2_xor2_1 and no arc of X_N slower than sg13g2_xnor2_1 at the middle point of the kit's tables at tt, in an area no larger than the two kit cells together.
 
-Every deck reads `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` at mos_tt, 1.2 V and 25 C, with `.option method=gear reltol=1e-3 trtol=0.15` and a transient step of at most 1 ps. One copy of the circuit per input is driven by a straight ramp, and every output carries the load. Each circuit runs twice, once with the other input held low and once with it held high. The two side states turn the sense of every arc over and reach the output by different paths, so each arc and edge keeps the slower of the two. Delays run from the input's crossing of 50 % to the output's. The middle point is an input slew of 0.3294 ns from 20 % to 80 %, a ramp of 0.549 ns from 0 to 100 %, and 64.8 fF. 22 ngspice runs made the figures.
+Every deck reads `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib` at mos_tt, 1.2 V and 25 C, with `.option method=gear reltol=1e-3 trtol=0.15` and a transient step of at most 1 ps. One copy of the circuit per input is driven by a straight ramp, and every output carries the load. Each circuit runs twice, once with the other input held low and once with it held high. The two side states turn the sense of every arc over and reach the output by different paths, so each arc and edge keeps the slower of the two. Delays run from the input's crossing of 50 % to the output's. The middle point is an input slew of 0.3294 ns from 20 % to 80 %, a ramp of 0.549 ns from 0 to 100 %, and 64.8 fF. 18 ngspice runs made the figures.
+
+## Circuit
+
+Each output has a DPL network of its own, which builds the complement of the output on a pass node, X_PASS or X_N_PASS, and an inverter drives the output from that node. Both networks pass from A_N, A_BUF, B_N and B_BUF, and an output's load reaches only its own inverter, so it stays off every net on the other output's path. The 20 devices of the sizing in cell.tcl form the stages below, with their widths in um.
+
+| Stage | Kind | Devices | Gates | Pass sources |
+|---|---|---|---|---|
+| A_N | inverter | XN0 0.74, XP0 1.12 | A |  |
+| A_BUF | inverter | XN1 0.74, XP1 1.12 | A_N |  |
+| B_N | inverter | XN2 0.74, XP2 1.12 | B |  |
+| B_BUF | inverter | XN3 0.74, XP3 1.12 | B_N |  |
+| X | inverter | XN4 0.74, XP4 1.12 | X_PASS |  |
+| X_PASS | pass network | XN5 0.50, XN6 0.50, XP5 0.74, XP6 0.74 | A, A_N, B, B_N | A_BUF, A_N, B_BUF, B_N |
+| X_N | inverter | XN7 0.74, XP7 1.12 | X_N_PASS |  |
+| X_N_PASS | pass network | XN8 0.50, XN9 0.50, XP8 0.74, XP9 0.74 | A, A_N, B, B_N | A_BUF, A_N, B_BUF, B_N |
 
 ## Kit at the middle point
 
@@ -25,55 +40,57 @@ The kit's Liberty has an arc for each side state, and the slower is given.
 
 Widths are in um and list only the devices that differ from the cell's 0.74 um NMOS and 1.12 um PMOS. A device wider than the row's finger (0.74 um NMOS, 1.12 um PMOS) is split into equal fingers. Every sizing keeps the A chain like the B chain and the X stage like the X_N stage.
 
-1. single fingers: Every NMOS 0.74 um and every PMOS 1.12 um, in eight poly columns.
-2. buffers doubled: Half of the strong output paths start at A_BUF or B_BUF, and the buffers load only pass sources, so both buffers are doubled first.
-3. pass doubled: Every output edge also runs through one pass device in series with its source, so the four pass NMOS and four pass PMOS are doubled instead.
-4. inverters doubled: A_N and B_N each drive a pass source, their buffer and two pass gates, the heaviest nodes of the cell, so both devices of the A and B inverters are doubled.
-5. inverter NMOS doubled: Sizing 4 with the inverters' PMOS single again, which would lighten the pins.
-6. inverter PMOS doubled: Sizing 4 with the inverters' NMOS single again, for the same reason.
-7. inverters and buffers doubled: Sizing 4 with the buffers of sizing 2, for more margin.
-8. inverter NMOS tripled: Sizing 4 with three NMOS fingers in each inverter, for more margin on the falling arcs.
+1. base widths: Every NMOS 0.74 um and every PMOS 1.12 um, the eight pass devices included, in twenty single fingers.
+2. narrow pass: A pass network drives only the gate of its output inverter, so its devices are narrowed to 0.50 um NMOS and 0.74 um PMOS. That takes gate width off A, A_N, B and B_N and diffusion off the four pass sources, which every input edge has to move.
+3. narrow pass, outputs doubled: The output inverters alone carry the load, so sizing 2 has both devices of X and X_N doubled, at the cost of a heavier pass node.
+4. narrow pass, inverters doubled: A_N and B_N each drive their buffer, two pass gates and two pass sources, the busiest nets of the cell, so sizing 2 has both devices of the A and B inverters doubled.
+5. narrow pass, buffers doubled: A_BUF and B_BUF drive only pass sources, half of the paths to the pass nodes, so sizing 2 has both buffers doubled instead, which leaves the pins' load as it is.
+6. narrower pass: Sizing 2 with the pass devices narrowed again, to 0.36 um NMOS and 0.50 um PMOS, to see whether the lighter input nets still make up for the weaker pass node.
 
-The area estimate counts poly columns. An NMOS and a PMOS finger on the same gate net share a column, so a gate net takes as many columns as its busier row has fingers, and the estimate adds 2 sites to the columns, as newt_and2_1 was drawn with nine columns in eleven sites. The kit's two cells together take 29.03 um2 in 16 sites. The sizing that `cells/newt_xor2_1/cell.tcl` holds is marked, and the cell note gives its drawn area once it is drawn.
+The area estimate counts contacted poly columns of 0.51 um, the gate, one contact and the space on either side of it, with one more pitch for the ends of the row, and rounds up to whole sites of 0.48 um. A row is one diffusion strip only where its fingers form a single path, so it takes one strip for each pair of nets that end an odd number of its fingers, and each strip past the first costs a column. The busier row sets the width. The estimate assumes that the gates of both rows line up, so it is a lower bound. The kit's two cells together take 29.03 um2 in 16 sites. The sizing that `cells/newt_xor2_1/cell.tcl` holds is marked, and the cell note gives its drawn area once the layout is drawn.
 
 Ratios divide our delay by the kit's schematic delay of the same arc. Delays are in ps.
 
-| Sizing | Widths | Columns | Sites | Area (um2) | Worst arc | Ratio | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| kit schematic | | | 16 | 29.03 | | | 540.6 | 422.5 | 525.5 | 433.6 | 525.9 | 425.8 | 532.2 | 417.2 |
-| 1. single fingers | none | 8 | 10 | 18.14 | B to X_N fall | 1.13 | 489.4 | 460.7 | 469.7 | 413.7 | 514.4 | 416.7 | 488.5 | 471.2 |
-| 2. buffers doubled | XN1 1.48 (2 fingers), XP1 2.24 (2 fingers), XN3 1.48 (2 fingers), XP3 2.24 (2 fingers) | 10 | 12 | 21.77 | B to X_N fall | 1.12 | 506.4 | 414.9 | 416.3 | 423.5 | 509.1 | 415.6 | 508.0 | 467.9 |
-| 3. pass doubled | XN4 1.48 (2 fingers), XN5 1.48 (2 fingers), XP4 2.24 (2 fingers), XP5 2.24 (2 fingers), XN6 1.48 (2 fingers), XN7 1.48 (2 fingers), XP6 2.24 (2 fingers), XP7 2.24 (2 fingers) | 12 | 14 | 25.40 | A to X fall | 1.05 | 444.0 | 443.7 | 435.5 | 375.2 | 469.1 | 398.4 | 450.3 | 435.9 |
-| 4. inverters doubled, in cell.tcl | XN0 1.48 (2 fingers), XP0 2.24 (2 fingers), XN2 1.48 (2 fingers), XP2 2.24 (2 fingers) | 10 | 12 | 21.77 | A to X fall | 0.92 | 399.7 | 386.6 | 409.0 | 362.5 | 384.9 | 369.6 | 405.4 | 358.3 |
-| 5. inverter NMOS doubled | XN0 1.48 (2 fingers), XN2 1.48 (2 fingers) | 10 | 12 | 21.77 | A to X fall | 1.10 | 493.5 | 463.5 | 407.5 | 405.8 | 459.1 | 419.4 | 493.1 | 426.5 |
-| 6. inverter PMOS doubled | XP0 2.24 (2 fingers), XP2 2.24 (2 fingers) | 10 | 12 | 21.77 | B to X_N fall | 0.97 | 427.3 | 384.2 | 473.1 | 410.9 | 441.2 | 405.3 | 438.7 | 404.5 |
-| 7. inverters and buffers doubled | XN0 1.48 (2 fingers), XP0 2.24 (2 fingers), XN1 1.48 (2 fingers), XP1 2.24 (2 fingers), XN2 1.48 (2 fingers), XP2 2.24 (2 fingers), XN3 1.48 (2 fingers), XP3 2.24 (2 fingers) | 12 | 14 | 25.40 | B to X_N fall | 0.86 | 378.5 | 348.2 | 359.6 | 327.0 | 383.3 | 326.4 | 377.1 | 359.0 |
-| 8. inverter NMOS tripled | XN0 2.22 (3 fingers), XP0 2.24 (2 fingers), XN2 2.22 (3 fingers), XP2 2.24 (2 fingers) | 12 | 14 | 25.40 | A to X fall | 0.92 | 388.3 | 389.8 | 379.2 | 365.4 | 356.9 | 372.1 | 392.2 | 346.5 |
+| Sizing | Widths | Columns | Strips | Sites | Area (um2) | Worst arc | Ratio | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| kit schematic | | | | 16 | 29.03 | | | 540.6 | 422.5 | 525.5 | 433.6 | 525.9 | 425.8 | 532.2 | 417.2 |
+| 1. base widths | none | 10 | 1 | 12 | 21.77 | B to X_N fall | 0.96 | 385.1 | 400.6 | 423.8 | 359.4 | 420.8 | 362.5 | 388.3 | 401.2 |
+| 2. narrow pass, in cell.tcl | XN5 0.5, XN6 0.5, XP5 0.74, XP6 0.74, XN8 0.5, XN9 0.5, XP8 0.74, XP9 0.74 | 10 | 1 | 12 | 21.77 | B to X_N fall | 0.94 | 382.5 | 389.9 | 404.8 | 356.0 | 402.8 | 357.6 | 384.2 | 390.4 |
+| 3. narrow pass, outputs doubled | XN4 1.48 (2 fingers), XP4 2.24 (2 fingers), XN5 0.5, XN6 0.5, XP5 0.74, XP6 0.74, XN7 1.48 (2 fingers), XP7 2.24 (2 fingers), XN8 0.5, XN9 0.5, XP8 0.74, XP9 0.74 | 12 | 1 | 14 | 25.40 | B to X_N fall | 0.83 | 317.3 | 345.5 | 334.7 | 314.3 | 332.2 | 315.2 | 318.8 | 345.8 |
+| 4. narrow pass, inverters doubled | XN0 1.48 (2 fingers), XP0 2.24 (2 fingers), XN2 1.48 (2 fingers), XP2 2.24 (2 fingers), XN5 0.5, XN6 0.5, XP5 0.74, XP6 0.74, XN8 0.5, XN9 0.5, XP8 0.74, XP9 0.74 | 13 | 2 | 15 | 27.22 | B to X_N fall | 0.83 | 340.7 | 345.8 | 363.3 | 314.0 | 362.4 | 325.8 | 347.3 | 344.8 |
+| 5. narrow pass, buffers doubled | XN1 1.48 (2 fingers), XP1 2.24 (2 fingers), XN3 1.48 (2 fingers), XP3 2.24 (2 fingers), XN5 0.5, XN6 0.5, XP5 0.74, XP6 0.74, XN8 0.5, XN9 0.5, XP8 0.74, XP9 0.74 | 13 | 2 | 15 | 27.22 | B to X_N fall | 1.00 | 401.3 | 414.9 | 415.7 | 371.1 | 416.6 | 363.2 | 398.3 | 415.3 |
+| 6. narrower pass | XN5 0.36, XN6 0.36, XP5 0.5, XP6 0.5, XN8 0.36, XN9 0.36, XP8 0.5, XP9 0.5 | 10 | 1 | 12 | 21.77 | B to X_N fall | 0.93 | 384.0 | 387.9 | 394.9 | 358.5 | 393.3 | 359.3 | 384.8 | 388.2 |
+
+Every sizing is ahead of the kit's schematics on every arc.
 
 ## Side states
 
-The sizing in cell.tcl, 4, and the kit's schematics in each side state. A low side state holds the other input low, so that the input reaches X in phase, and a high one holds it high.
+The sizing in cell.tcl, 2, and the kit's schematics in each side state. A low side state holds the other input low, so that the input reaches X in phase, and a high one holds it high.
 
 | Circuit | Side | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
 |---|---|---|---|---|---|---|---|---|---|
 | kit schematic | low | 540.6 | 322.9 | 525.5 | 425.1 | 525.9 | 320.8 | 532.2 | 417.2 |
 | kit Liberty | low | 541.4 | 326.0 | 544.3 | 455.5 | 528.1 | 324.4 | 563.2 | 447.0 |
-| 4. inverters doubled | low | 399.7 | 386.6 | 320.8 | 319.6 | 384.9 | 369.6 | 364.1 | 317.4 |
+| 2. narrow pass | low | 343.5 | 389.9 | 404.8 | 356.0 | 395.3 | 322.2 | 384.2 | 378.3 |
 | kit schematic | high | 526.3 | 422.5 | 345.3 | 433.6 | 516.3 | 425.8 | 339.3 | 415.3 |
 | kit Liberty | high | 550.4 | 450.6 | 343.4 | 432.7 | 540.9 | 467.3 | 337.8 | 421.8 |
-| 4. inverters doubled | high | 367.8 | 286.8 | 409.0 | 362.5 | 346.9 | 309.8 | 405.4 | 358.3 |
+| 2. narrow pass | high | 382.5 | 380.7 | 394.3 | 325.3 | 402.8 | 357.6 | 340.4 | 390.4 |
 
 ## DVL form
 
-The same description with both networks in `style dvl` and the widths of sizing 4 on every stage that it still has. `synth/` builds it as the transmission-gate XOR, in which A is the pass variable and only feeds its inverter, and B with B_N gate all eight pass devices. Gates count the devices whose gate is the pin, the pin's own inverter included, and the gate width adds their widths in um.
+The same description with both networks in `style dvl`, each still driving its output through an inverter from its pass node, and the widths of sizing 2 on every stage that it still has. `synth/` builds it as the transmission-gate XOR, in which A is the pass variable and only feeds its inverter, and B with B_N gate all eight pass devices. It needs no B_BUF. Gates count the devices whose gate is the pin, the pin's own inverter included, and the gate width adds their widths in um.
 
-| Form | Columns | Worst arc | Ratio | A gates (NMOS, PMOS) | A gate width | B gates (NMOS, PMOS) | B gate width | B over A |
-|---|---|---|---|---|---|---|---|---|
-| DPL, sizing 4 | 10 | A to X fall | 0.92 | 2, 2 | 5.58 | 2, 2 | 5.58 | 1.00 |
-| DVL | 9 | A to X fall | 1.20 | 1, 1 | 3.72 | 3, 3 | 7.44 | 2.00 |
+| Form | Devices | Columns | Sites | Worst arc | Ratio | A gates (NMOS, PMOS) | A gate width | B gates (NMOS, PMOS) | B gate width | B over A |
+|---|---|---|---|---|---|---|---|---|---|---|
+| DPL, sizing 2 | 20 | 10 | 12 | B to X_N fall | 0.94 | 2, 2 | 3.10 | 2, 2 | 3.10 | 1.00 |
+| DVL | 18 | 11 | 13 | A to X fall | 0.96 | 1, 1 | 1.86 | 3, 3 | 4.34 | 2.33 |
 
 | Form | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
 |---|---|---|---|---|---|---|---|---|
 | kit schematic | 540.6 | 422.5 | 525.5 | 433.6 | 525.9 | 425.8 | 532.2 | 417.2 |
-| DPL, sizing 4 | 399.7 | 386.6 | 409.0 | 362.5 | 384.9 | 369.6 | 405.4 | 358.3 |
-| DVL | 536.3 | 508.5 | 537.0 | 507.8 | 422.4 | 376.2 | 435.4 | 377.2 |
+| DPL, sizing 2 | 382.5 | 389.9 | 404.8 | 356.0 | 402.8 | 357.6 | 384.2 | 390.4 |
+| DVL | 431.4 | 406.6 | 432.5 | 405.7 | 348.0 | 329.2 | 349.0 | 328.7 |
+
+The DVL form has 18 devices against 20 and takes 13 sites against 12 by the estimate. Its worst arc, A to X fall, is 0.96 of the kit's, against 0.94 for sizing 2 on B to X_N fall, and B carries 2.33 times the gate width of A, where the DPL form loads the two pins alike.
+
+Every A arc of the DVL form is slower than every B arc, since A reaches the pass nodes only as a source, through A_N and A_BUF, while B and B_N switch the pass gates.
