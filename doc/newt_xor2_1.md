@@ -53,7 +53,7 @@ The cell is fifteen sites wide, 7.20 um by 3.78 um, or 27.22 um2 against 29.03 u
 | second | A_N (pass), A (pass), B_N (the B_N inverter), A_N (the A_N inverter), B_N (pass), B (pass) | B_N, X_PASS, B_BUF, VSS, A_BUF, X_N_PASS, A_N | X_N_PASS and X_PASS swapped, VDD for VSS |
 | third | B (the B inverter), X_N_PASS (the X_N inverter) | B_N, VSS, X_N | VDD for VSS |
 
-The order of the columns came from a search over orders of the devices with breaks, in scratch scripts that are not in the repository. With this order at most four nets, A_N, B_N, X_PASS and X_N_PASS, run side by side anywhere between the rows, where every order in a single strip puts six there. The outputs sit at the two edges, so no wire crosses the X and X_N straps. The supply gap of the first strip is one site wider than it needs to be. That moves the A_N link to the right and leaves the A pin room for a router's Via1, and it is why the cell takes fifteen sites where fourteen would pass every check. The B pass PMOS and the B_N pass PMOS of the second strip sit on the bottom of the PMOS row instead of hanging from its top, which leaves room above them for the B pin's pad. A poly bar joins the B pass gate to the B inverter's gate across the second break.
+The order of the columns came from a search over orders of the devices with breaks, in scratch scripts that are not in the repository. With this order four nets, A_N, B_N, X_PASS and X_N_PASS, cross the middle of the cell between the rows, where every order in a single strip puts six nets side by side at some point. The outputs sit at the two edges, so no wire crosses the X and X_N straps. The supply gap of the first strip is one site wider than it needs to be. That moves the A_N link to the right and leaves the A pin room for a router's Via1, and it is why the cell takes fifteen sites where fourteen would pass every check. The B pass PMOS and the B_N pass PMOS of the second strip sit on the bottom of the PMOS row instead of hanging from its top, which leaves room above them for the B pin's pad. A poly bar joins the B pass gate to the B inverter's gate across the second break.
 
 The wiring runs on seven Metal1 levels at y = 0.63, 1.04, 1.44, 1.925, 2.33, 2.74 and 3.15 um. Gate pads of the full-width columns fit only on the two levels in the middle. A_N runs on the upper gate level from the A inverter to the B pass column's source, B_N on the NMOS track and then the lower gate level from the second strip's left end to the B inverter, X_PASS on the level over the PMOS diffusions from the X inverter to the second strip, and X_N_PASS on the NMOS track from the second strip to the X_N inverter. The two pass nodes cross once, where X_N_PASS takes a Metal2 link down over the X_PASS track at the second strip's supply column.
 
