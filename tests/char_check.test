@@ -7,7 +7,7 @@ file delete -force $work
 file mkdir $work
 set env(NEWT_RUN_LOG) [file join $work runs.txt]
 set env(NEWT_STAGE) char-check
-newt::ngspice::budget 4
+newt::ngspice::budget 8
 
 set liberty [file join $::root build lib newt_tt_1p20V_25C.lib]
 set netlist [file join $::root build extracted newt_and2_1.spice]
@@ -169,5 +169,81 @@ test char-check-4.1 "the setup time of D rising to CLK of newt_dfrbp_1 with a sl
     set measured [expr {[dict get $hand setup_time] * 1e9}]
     expr {abs($table - $measured) <= 0.010 ? "agree" : "table $table ns, hand $measured ns"}
 } -result agree
+
+# Setup of D falling in a flip-flop long out of reset
+#
+# tests/cases/dff_setup_fall_deck.sp holds RESET_B high from the operating
+# point on, as in a cell that has run out of reset for a while, stores a 1
+# with a clock edge and lets D fall the given lead before CLK rises. The
+# note's must-switch criterion judges the run at the Liberty's setup time
+# against the relaxed run beside it.
+proc setup_fall_deck {corner lead} {
+    set netlist [file join $::root build extracted newt_dfrbp_1.spice]
+    set vdd [dict get {tt 1.2 ss 1.08} $corner]
+    set temp [dict get {tt 25 ss 125} $corner]
+    string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$NETLIST} $netlist {$MODELS} mos_$corner \
+        {$TEMP} $temp {$VDD} $vdd {$HALF} [expr {$vdd / 2.0}] {$LEAD} $lead] \
+        [read_file [file join $::root tests cases dff_setup_fall_deck.sp]]
+}
+
+proc setup_fall_verdict {relaxed probe vdd} {
+    foreach {name run} [list relaxed $relaxed probe $probe] {
+        foreach field {delay q_stored q_end q_n_end} {
+            if {![dict exists $run $field] || ![string is double -strict [dict get $run $field]]} {
+                error "the $name run has no $field"
+            }
+        }
+        if {[dict get $run q_stored] < 0.9 * $vdd} {
+            error "the $name run holds Q at [dict get $run q_stored] V before the edge, not the stored 1"
+        }
+    }
+    if {[dict get $relaxed q_end] > 0.1 * $vdd || [dict get $relaxed q_n_end] < 0.9 * $vdd} {
+        error "the relaxed run does not capture 0"
+    }
+    set limit [expr {1.1 * [dict get $relaxed delay]}]
+    if {[dict get $probe delay] > $limit} {
+        return [format "Q falls %.1f ps after CLK, past %.1f ps" [expr {[dict get $probe delay] * 1e12}] [expr {$limit * 1e12}]]
+    }
+    if {[dict get $probe q_end] > 0.1 * $vdd} {
+        return "Q ends at [dict get $probe q_end] V"
+    }
+    if {[dict get $probe q_n_end] < 0.9 * $vdd} {
+        return "Q_N ends at [dict get $probe q_n_end] V"
+    }
+    return passes
+}
+
+proc setup_fall_probe {corner liberty_file} {
+    set cell [newt::liberty::cell [newt::liberty::read $liberty_file] newt_dfrbp_1]
+    set setup [constraint_entry [constraint_table $cell D CLK setup_rising fall] 0.0186 2.5074]
+    set runs {}
+    foreach {name lead} [list relaxed 5.21e-9 probe [expr {$setup * 1e-9}]] {
+        set output [newt::ngspice::run [file join $::work setup_fall_${corner}_$name] [setup_fall_deck $corner $lead]]
+        dict set runs $name [newt::ngspice::print_values $output {delay q_stored q_end q_n_end}]
+    }
+    setup_fall_verdict [dict get $runs relaxed] [dict get $runs probe] [dict get {tt 1.2 ss 1.08} $corner]
+}
+
+test char-check-5.1 "setup of D falling at D slew 0.0186 ns and CLK slew 2.5074 ns holds at tt long out of reset" -body {
+    setup_fall_probe tt $liberty
+} -result passes
+
+test char-check-5.2 "setup of D falling at D slew 0.0186 ns and CLK slew 2.5074 ns holds at ss long out of reset" -body {
+    setup_fall_probe ss [file join $::root build lib newt_ss_1p08V_125C.lib]
+} -result passes
+
+# Verdict cases: a relaxed fall of 1000 ps allows 1100 ps
+test char-check-5.3 "the verdict of the setup probe" -body {
+    set relaxed {delay 1.0e-9 q_stored 1.2 q_end 0.0 q_n_end 1.2}
+    set results {}
+    foreach {delay q_end q_n_end} {1.099e-9 0.0 1.2 1.101e-9 0.0 1.2 1.0e-9 0.13 1.2 1.0e-9 0.11 1.2 1.0e-9 0.0 1.07 1.0e-9 0.0 1.09 1 1.2 0.0} {
+        lappend results [string match passes* [setup_fall_verdict $relaxed [dict create delay $delay q_stored 1.2 q_end $q_end q_n_end $q_n_end] 1.2]]
+    }
+    foreach broken [list {delay 1.0e-9 q_stored 1.2 q_end 0.0} {delay 1.0e-9 q_stored 0.0 q_end 0.0 q_n_end 1.2} \
+            {delay garbled q_stored 1.2 q_end 0.0 q_n_end 1.2}] {
+        lappend results [catch {setup_fall_verdict $relaxed $broken 1.2}]
+    }
+    lappend results [catch {setup_fall_verdict {delay 1 q_stored 1.2 q_end 1.2 q_n_end 0.0} $relaxed 1.2}]
+} -result {1 0 0 1 0 1 0 1 1 1 1}
 
 cleanupTests

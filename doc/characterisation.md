@@ -133,7 +133,7 @@ The state reads the delayed copies of CLK, D and RESET_B that `$setuphold` and `
 | Check | What it shows |
 |---|---|
 | `tests/char.test` | crossings and 20 to 80 % slews on hand-made waveforms, the slowest side state in both orders, table points just past the kit's first and last, missing, truncated and garbled waveforms and ngspice output, a run with no crossing or too short a window, a made-up run's delay, slew, energy and charge worked by hand, and the stated run count stopping the stage |
-| `tests/char_check.test` | three hand-written decks that ngspice measures itself, each within 2 % of the Liberty: A to X rising, A to X_N falling and A's rising capacitance of newt_and2_1 (`tests/cases/and2_second_deck.sp`), S to X of newt_mux2_1 on both edges with A0 low and A1 high (`tests/cases/mux2_select_deck.sp`), and the rising capacitance of A and of B of newt_xor2_1 (`tests/cases/xor2_capacitance_deck.sp`). A fourth deck searches the setup of D rising of newt_dfrbp_1 by its own bisection in ngspice's control language, with D's slew 2.5074 ns and CLK's 0.0186 ns, and must agree with the Liberty within 10 ps (`tests/cases/dff_setup_deck.sp`) |
+| `tests/char_check.test` | three hand-written decks that ngspice measures itself, each within 2 % of the Liberty: A to X rising, A to X_N falling and A's rising capacitance of newt_and2_1 (`tests/cases/and2_second_deck.sp`), S to X of newt_mux2_1 on both edges with A0 low and A1 high (`tests/cases/mux2_select_deck.sp`), and the rising capacitance of A and of B of newt_xor2_1 (`tests/cases/xor2_capacitance_deck.sp`). A fourth deck searches the setup of D rising of newt_dfrbp_1 by its own bisection in ngspice's control language, with D's slew 2.5074 ns and CLK's 0.0186 ns, and must agree with the Liberty within 10 ps (`tests/cases/dff_setup_deck.sp`). A fifth deck runs newt_dfrbp_1 with RESET_B high from the operating point on, as in a cell long out of reset, and judges the setup of D falling at the Liberty's value with the must-switch criterion, at D slew 0.0186 ns and CLK slew 2.5074 ns, at tt and ss (`tests/cases/dff_setup_fall_deck.sp`) |
 | `tests/flop.test` | the must-switch criterion with a push-out just past and just inside its limit, an output that falls back, Q_N left between the rails and an output that never moves; the must-not-switch criterion with glitches of 0.121 V and 0.119 V on Q and on Q_N; searches on a made-up threshold in both directions, toward a floor of zero and with a pass below a failure; a bracket that never changes sign failing both ways; the input edges of every constraint kind; the leakage states and their checks; a made-up clock edge worked by hand and a supply that is not quiet |
 | `tests/loads.test` | each output of newt_and2_1 and newt_xor2_1, and CLK to Q and Q_N of newt_dfrbp_1, against its Liberty table at its own load, with that output at the table's first load and the other at its last and the other way round, at the middle input slew, for every input and side state that moves it, at tt and ss, under the rule of 5 % or 2 ps, and prints each cell's case nearest the rule. Its own cases put delays just inside and just past both limits, pick the worst in either order, and fail on a missing crossing, an output off its rail and a cell that the Liberty lacks |
 | `tests/dice.test` | the reset of newt_dfrbp_1 from either stored value and either clock level, read on all eight storage nodes of the extracted netlist at tt and ss |
