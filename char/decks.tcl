@@ -214,7 +214,9 @@ proc newt::char::circuit_lines {title corner model netlist source} {
 #
 # A run is one transient: the input sources as PWL lists, the output loads
 # in farads, the stop time and the waveform file it writes. All runs of a
-# deck share one circuit, altered between runs.
+# deck share one circuit, altered between runs. A run may also hold initial
+# conditions for its operating point, node by node, and then every run of
+# the deck must hold the same ones, since ngspice keeps one .ic for a deck.
 proc newt::char::deck {title corner model netlist runs {options ""}} {
     variable points_per_window
     if {$options eq ""} {
@@ -226,6 +228,18 @@ proc newt::char::deck {title corner model netlist runs {options ""}} {
     set lines [circuit_lines $title $corner $model $netlist "pwl(0 0 1 0)"]
     foreach output $outputs {
         lappend lines "cload_[string tolower $output] [string tolower $output] 0 1f"
+    }
+
+    # Initial conditions
+    set initial [expr {[llength $runs] && [dict exists [lindex $runs 0] initial] ? [dict get [lindex $runs 0] initial] : {}}]
+    foreach run $runs {
+        set own [expr {[dict exists $run initial] ? [dict get $run initial] : {}}]
+        if {$own ne $initial} {
+            error "$title: the runs of one deck hold different initial conditions"
+        }
+    }
+    if {[llength $initial]} {
+        lappend lines ".ic [join [lmap {node level} $initial {string cat "v(" $node ")=" [number $level]}] { }]"
     }
     lappend lines ".option noinit klu $options"
 

@@ -28,11 +28,24 @@ namespace eval newt::char {
     variable glitch_margin 0.10
 
     # Constraint searches, in seconds
+    # A search closes once its bracket is no wider than the resolution and
+    # no wider than the margin times what the specification's rule of 5 %
+    # or 2 ps allows at its passing end.
     variable search_resolution 5e-12
+    variable search_rule {share 0.05 floor 2e-12}
+    variable search_margin 0.75
     variable search_start {setup 0.15e-9 hold -0.1e-9 recovery 0.15e-9 removal -0.1e-9 width 0.3e-9}
     variable search_probes 3
     variable search_runs_max 8
     variable search_limit 6e-9
+
+    # Starts of a constraint probe, which must pass from both. From "reset"
+    # RESET_B rises just before the run, as in every other flip-flop run.
+    # From "use" RESET_B is high from the operating point on and initial
+    # conditions set the stored state, so that the stack nodes start where
+    # they settle in a cell long out of reset. They take hundreds of ns to
+    # get there after a reset, and a late D is captured later from there.
+    variable constraint_starts {reset use}
 
     # Constraint probes are judged pass or fail with margins of 10 %, so
     # their runs take ngspice's default reltol, which halves their time.
@@ -136,9 +149,12 @@ proc newt::char::final_level {signal} {
 #
 # The inputs that bring the flip-flop to a stored state by the ready time,
 # with the clock and data at the given levels then. With held set, RESET_B
-# stays low and the state is 0. The clock's fall and the data's move come
-# later by the shift, so that an output under a large load has settled.
-proc newt::char::flop_prepare {model vdd thresholds state clock data {held 0} {shift 0.0}} {
+# is low by then and the state is 0. The clock's fall and the data's move
+# come later by the shift, so that an output under a large load has settled.
+# From the reset start RESET_B is low at the operating point and rises at
+# the release time, or stays low where held. From the use start it is high
+# at the operating point, and falls at the release time where held.
+proc newt::char::flop_prepare {model vdd thresholds state clock data {held 0} {shift 0.0} {start reset}} {
     variable flop_times
     variable slews
     set fast [ramp_time [lindex $slews 0] $thresholds]
@@ -146,14 +162,20 @@ proc newt::char::flop_prepare {model vdd thresholds state clock data {held 0} {s
     set signals [dict create]
 
     # Reset
-    if {$held} {
-        if {$state != 0} {
-            error "a flip-flop held in reset stores 0, not $state"
-        }
-        dict set signals [dict get $model clear] [list 0.0 {}]
-    } else {
-        dict set signals [dict get $model clear] [list 0.0 [list [list [dict get $flop_times release] $fast $vdd]]]
+    if {$start ni {reset use}} {
+        error "unknown start \"$start\"; expected reset or use"
     }
+    if {$held && $state != 0} {
+        error "a flip-flop held in reset stores 0, not $state"
+    }
+    set release [dict get $flop_times release]
+    switch -- $start,$held {
+        reset,1 {set clear [list 0.0 {}]}
+        reset,0 {set clear [list 0.0 [list [list $release $fast $vdd]]]}
+        use,1 {set clear [list $vdd [list [list $release $fast 0.0]]]}
+        use,0 {set clear [list $vdd {}]}
+    }
+    dict set signals [dict get $model clear] $clear
 
     # Clock and data
     set clock_edges {}
@@ -171,6 +193,30 @@ proc newt::char::flop_prepare {model vdd thresholds state clock data {held 0} {s
     dict set signals [dict get $model clock] [list 0.0 $clock_edges]
     dict set signals [dict get $model data] [list [dict get $level $data_before] $data_edges]
     return $signals
+}
+
+# Initial conditions of the use start
+#
+# The operating point holds the storage nodes and outputs at the state the
+# cell keeps before its first edge, with CLK low and D at the stored value,
+# and solves every other node. A run that is held in reset stores 1 until
+# RESET_B falls, so that the reset has a bit to clear. The reset start
+# needs none, since RESET_B low sets the state.
+proc newt::char::flop_initial {model vdd state held start} {
+    if {$start eq "reset"} {
+        return {}
+    }
+    if {$start ne "use"} {
+        error "unknown start \"$start\"; expected reset or use"
+    }
+    set stored [expr {$held ? 1 : $state}]
+    set initial {}
+    dict for {node level} [storage_levels [list 0 $state 1 $stored] $vdd] {
+        dict set initial xcell.$node $level
+    }
+    dict set initial [string tolower [dict get $model q]] [expr {$stored ? $vdd : 0.0}]
+    dict set initial [string tolower [dict get $model q_n]] [expr {$stored ? 0.0 : $vdd}]
+    return $initial
 }
 
 proc newt::char::add_edge {signals pin start duration to} {
@@ -213,7 +259,7 @@ proc newt::char::flop_stop {corner last load} {
 # related one, both timed at their 50 % crossings. The reference is the
 # same run with the constraint relaxed, which gives the output's delay
 # that the push-out criterion compares with.
-proc newt::char::constraint_run {model corner thresholds kind constrained related value file} {
+proc newt::char::constraint_run {model corner thresholds kind constrained related value file {start reset}} {
     variable constraint_kinds
     variable flop_times
     variable loads
@@ -244,28 +290,31 @@ proc newt::char::constraint_run {model corner thresholds kind constrained relate
                 set captured $old
                 set stored $new
             }
-            set signals [flop_prepare $model $vdd $thresholds $stored 0 $old 0 $shift]
+            set prepare [list $stored 0 $old 0]
         }
         recovery - removal {
             set captured [expr {$kind eq "recovery" ? 1 : 0}]
-            set signals [flop_prepare $model $vdd $thresholds 0 0 1 1 $shift]
+            set prepare {0 0 1 1}
         }
         width_clock_high {
             set captured 1
-            set signals [flop_prepare $model $vdd $thresholds 0 0 1 0 $shift]
+            set prepare {0 0 1 0}
         }
         width_clock_low {
             set captured 1
-            set signals [flop_prepare $model $vdd $thresholds 0 1 1 0 $shift]
+            set prepare {0 1 1 0}
         }
         width_clear_* {
             set captured 0
-            set signals [flop_prepare $model $vdd $thresholds 1 [dict get $settings clock] 1 0 $shift]
+            set prepare [list 1 [dict get $settings clock] 1 0]
         }
         default {
             error "unknown constraint kind \"$kind\""
         }
     }
+    lassign $prepare state clock_level data_level held
+    set signals [flop_prepare $model $vdd $thresholds $state $clock_level $data_level $held $shift $start]
+    set initial [flop_initial $model $vdd $state $held $start]
 
     if {[string match width_* $kind]} {
         # A pulse of the constrained pin from its resting level
@@ -314,9 +363,9 @@ proc newt::char::constraint_run {model corner thresholds kind constrained relate
 
     set farads [expr {[lindex $loads 0] * 1e-12}]
     set stop [flop_stop $corner $last [lindex $loads 0]]
-    set run [dict create sources $sources loads [same_loads $model $farads] stop $stop file $file]
+    set run [dict create sources $sources loads [same_loads $model $farads] stop $stop file $file initial $initial]
     set check [dict merge $timing [dict create captured $captured watch $watch criterion [dict get $settings criterion] \
-        value $value stop $stop file $file]]
+        value $value stop $stop file $file start $start]]
     return [list $run $check]
 }
 
@@ -462,14 +511,21 @@ proc newt::char::search_new {start half_width {floor ""}} {
 }
 
 proc newt::char::search_done {search} {
-    variable search_resolution
     set fail [dict get $search fail]
     set pass [dict get $search pass]
-    return [expr {$fail ne "" && $pass ne "" && $pass - $fail <= $search_resolution}]
+    return [expr {$fail ne "" && $pass ne "" && $pass - $fail <= [search_width $pass]}]
+}
+
+# Widest bracket that closes a search with this passing end
+proc newt::char::search_width {pass} {
+    variable search_resolution
+    variable search_rule
+    variable search_margin
+    set allowed [expr {max([dict get $search_rule share] * abs($pass), [dict get $search_rule floor])}]
+    return [expr {min($search_resolution, $search_margin * $allowed)}]
 }
 
 proc newt::char::search_update {search results} {
-    variable search_resolution
     variable search_probes
     variable search_runs_max
     variable search_limit
@@ -518,7 +574,7 @@ proc newt::char::search_update {search results} {
     } elseif {$fail eq ""} {
         # Below a floor, such as zero for a pulse width, the reach halves toward it
         set floor [dict get $search floor]
-        if {$pass <= -$search_limit || ($floor ne "" && $pass - $floor <= $search_resolution)} {
+        if {$pass <= -$search_limit || ($floor ne "" && $pass - $floor <= [search_width $pass])} {
             error "the constraint passes at every value tried, down to [number $pass] s, so the bracket never changes sign (values tried: [search_trail_text $search])"
         }
         set share 0.5
@@ -560,6 +616,43 @@ proc newt::char::search_trail_text {search} {
     }] ", "]
 }
 
+# Verdict of each probe of a step
+#
+# Each verdict is a probe's index, its start, whether it passed and why. A
+# probe passes only where it passes from every start, and the reasons of
+# all starts are kept for the log.
+proc newt::char::probe_results {count verdicts} {
+    variable constraint_starts
+    set found {}
+    foreach verdict $verdicts {
+        lassign $verdict index start passed reason
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count || $start ni $constraint_starts} {
+            error "a verdict for probe \"$index\" from start \"$start\" belongs to no probe of the step"
+        }
+        if {[dict exists $found $index $start]} {
+            error "probe $index has two verdicts from the $start start"
+        }
+        dict set found $index $start [list $passed $reason]
+    }
+    set results {}
+    set reasons {}
+    for {set index 0} {$index < $count} {incr index} {
+        set passed 1
+        set words {}
+        foreach start $constraint_starts {
+            if {![dict exists $found $index $start]} {
+                error "probe $index has no verdict from the $start start"
+            }
+            lassign [dict get $found $index $start] one reason
+            set passed [expr {$passed && $one}]
+            lappend words "$start: $reason"
+        }
+        lappend results $passed
+        lappend reasons [join $words "; "]
+    }
+    return [list $results $reasons]
+}
+
 # Table points in search order, each with its seed
 #
 # A seed is a sum of results already found, each with its weight, and the
@@ -597,12 +690,14 @@ proc newt::char::search_order {kind} {
     return $points
 }
 
-# Table points of every constraint kind, the least number of runs the searches take
+# Table points of every constraint kind times the starts, the least number
+# of runs the searches take
 proc newt::char::flop_search_points {} {
     variable constraint_kinds
+    variable constraint_starts
     set points 0
     foreach kind [dict keys $constraint_kinds] {
         incr points [expr {[llength [search_order $kind]] / 2}]
     }
-    return $points
+    return [expr {$points * [llength $constraint_starts]}]
 }

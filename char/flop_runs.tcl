@@ -304,6 +304,7 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
     variable search_start
     variable push_out
     variable constraint_options
+    variable constraint_starts
 
     # Chains
     set chains {}
@@ -355,28 +356,32 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
                 dict set chains $key search $search
             }
 
-            set run_folder [file join [dict get $folders $corner_name] constraints \
-                ${kind}_${i}_${j}_step[dict get $search runs]]
-            set runs {}
+            # One deck for each start
             set checks {}
             set settings_of_kind [dict get $constraint_kinds $kind]
-            if {[dict get $settings_of_kind criterion] eq "switch" && ![dict exists $chain relaxed $point]} {
-                set value [relaxed_value $kind $constrained $related $thresholds]
-                lassign [constraint_run $model $corner $thresholds $kind $constrained $related $value relaxed.txt] run check
-                dict set check file [file join $run_folder relaxed.txt]
-                lappend runs $run
-                lappend checks relaxed $check
+            foreach start $constraint_starts {
+                set run_folder [file join [dict get $folders $corner_name] constraints \
+                    ${kind}_${i}_${j}_step[dict get $search runs]_$start]
+                set runs {}
+                if {[dict get $settings_of_kind criterion] eq "switch" && ![dict exists $chain relaxed $point $start]} {
+                    set value [relaxed_value $kind $constrained $related $thresholds]
+                    lassign [constraint_run $model $corner $thresholds $kind $constrained $related $value relaxed.txt $start] run check
+                    dict set check file [file join $run_folder relaxed.txt]
+                    lappend runs $run
+                    lappend checks relaxed $check
+                }
+                set index 0
+                foreach value [dict get $search probes] {
+                    lassign [constraint_run $model $corner $thresholds $kind $constrained $related $value probe$index.txt $start] run check
+                    dict set check file [file join $run_folder probe$index.txt]
+                    dict set check index $index
+                    lappend runs $run
+                    lappend checks probe $check
+                    incr index
+                }
+                set title "[dict get $model name] $kind at $corner_name from $start, slews $constrained and $related ns, step [dict get $search runs]"
+                lappend jobs $run_folder [deck $title $corner $model $netlist $runs $constraint_options]
             }
-            set index 0
-            foreach value [dict get $search probes] {
-                lassign [constraint_run $model $corner $thresholds $kind $constrained $related $value probe$index.txt] run check
-                dict set check file [file join $run_folder probe$index.txt]
-                lappend runs $run
-                lappend checks probe $check
-                incr index
-            }
-            set title "[dict get $model name] $kind at $corner_name, slews $constrained and $related ns, step [dict get $search runs]"
-            lappend jobs $run_folder [deck $title $corner $model $netlist $runs $constraint_options]
             lappend steps $key $checks
         }
         if {[llength $jobs] == 0} {
@@ -391,23 +396,31 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
             lassign $key corner_name kind
             set corner [dict get $chain corner]
             set point [lindex [dict get $chain order] [dict get $chain position]]
-            set limit ""
-            set results {}
+            set probes [dict get [dict get $chain search] probes]
+            set verdicts {}
             foreach {role check} $checks {
+                set start [dict get $check start]
                 if {$role eq "relaxed"} {
-                    dict set chain relaxed $point [relaxed_delay $model $corner $check]
+                    dict set chain relaxed $point $start [relaxed_delay $model $corner $check]
                     continue
                 }
+                set limit ""
                 if {[dict get $check criterion] eq "switch"} {
-                    set limit [expr {(1.0 + $push_out) * [dict get $chain relaxed $point]}]
+                    set limit [expr {(1.0 + $push_out) * [dict get $chain relaxed $point $start]}]
                 }
                 if {[catch {judge $model $corner $check $limit} verdict]} {
-                    error "[dict get $model name] $kind at $corner_name, point $point: $verdict"
+                    error "[dict get $model name] $kind at $corner_name from $start, point $point: $verdict"
                 }
-                lappend results [lindex $verdict 0]
+                lappend verdicts [list [dict get $check index] $start {*}$verdict]
+            }
+            if {[catch {probe_results [llength $probes] $verdicts} combined]} {
+                error "[dict get $model name] $kind at $corner_name, point $point: $combined"
+            }
+            lassign $combined results reasons
+            foreach value $probes passed $results reason $reasons {
                 lappend log [format "%s %s %s step %d: %.2f ps %s, %s" $corner_name $kind $point \
-                    [dict get [dict get $chain search] runs] [expr {[dict get $check value] * 1e12}] \
-                    [expr {[lindex $verdict 0] ? "passes" : "fails"}] [lindex $verdict 1]]
+                    [dict get [dict get $chain search] runs] [expr {$value * 1e12}] \
+                    [expr {$passed ? "passes" : "fails"}] $reason]
             }
             if {[catch {search_update [dict get $chain search] $results} search]} {
                 error "[dict get $model name] $kind at $corner_name, point $point: $search"

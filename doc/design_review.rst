@@ -102,3 +102,8 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - high
      - No output passes from another output's path (Cells).
      - ``tests/loads.test``, ``tests/cell.test`` cell-7.1, cell-7.3, cell-7.6.
+   * - I28
+     - Constraint probes started from reset left setup of D falling 4 to 11 ps short.
+     - high
+     - Probe from reset and from a cell long out of reset, and take the worse (Characterisation).
+     - ``tests/char_check.test`` char-check-5.1 and 5.2.

@@ -108,7 +108,7 @@ proc run_search {threshold start half {floor ""}} {
         incr steps
     }
     list [expr {[dict get $search pass] >= $threshold}] \
-        [expr {[dict get $search pass] - $threshold <= $newt::char::search_resolution}] $steps
+        [expr {[dict get $search pass] - $threshold <= [newt::char::search_width [dict get $search pass]]}] $steps
 }
 
 test flop-3.1 "a search inside its first reach ends on the passing side within the resolution" -body {
@@ -137,7 +137,7 @@ test flop-3.4 "a pulse width search halves toward zero and never tries zero" -bo
     set search [newt::char::search_new 0.3e-9 0.1e-9 0.0]
     set search [newt::char::search_update $search {1 1 1}]
     list [expr {[tcl::mathfunc::min {*}[dict get $search probes]] > 0}] [run_search 0.011e-9 0.3e-9 0.1e-9 0.0]
-} -result {1 {1 1 3}}
+} -result {1 {1 1 4}}
 
 test flop-3.5 "a pass below a failure is not taken as the result" -body {
     set search [newt::char::search_new 0.1e-9 0.1e-9]
@@ -152,6 +152,33 @@ test flop-3.6 "a step with a missing result fails" -body {
 test flop-3.7 "table points are searched row by row, each seeded from the points before it" -body {
     list [newt::char::search_order setup_rise] [newt::char::search_order width_clock_high]
 } -result {{{0 0} {{} 0.1e-9} {0 1} {{{0 0} 1.0} 0.05e-9} {0 2} {{{0 1} 1.0} 0.05e-9} {1 0} {{{0 0} 1.0} 0.1e-9} {1 1} {{{1 0} 1.0 {0 1} 1.0 {0 0} -1.0} 0.025e-9} {1 2} {{{1 1} 1.0 {0 2} 1.0 {0 1} -1.0} 0.025e-9} {2 0} {{{1 0} 1.0} 0.1e-9} {2 1} {{{2 0} 1.0 {1 1} 1.0 {1 0} -1.0} 0.025e-9} {2 2} {{{2 1} 1.0 {1 2} 1.0 {1 1} -1.0} 0.025e-9}} {{0 0} {{} 0.1e-9} {1 0} {{{0 0} 1.0} 0.1e-9} {2 0} {{{1 0} 1.0} 0.1e-9}}}
+
+# Brackets just inside and just past the width that closes a search, at a
+# passing end where 5 ps, 5 % and 2 ps each set it, and at one below zero
+test flop-3.8 "a search closes within 5 ps, and within three quarters of 5 % or 2 ps where that is less" -body {
+    set result {}
+    foreach {pass inside past} {200 195.01 194.99 60 57.76 57.74 -60 -62.24 -62.26 10 8.51 8.49} {
+        foreach fail [list $inside $past] {
+            lappend result [newt::char::search_done [dict create fail [expr {$fail * 1e-12}] pass [expr {$pass * 1e-12}]]]
+        }
+    }
+    set result
+} -result {1 0 1 0 1 0 1 0}
+
+# Two probes, each failing from one start only, in either order of the verdicts
+test flop-3.9 "a probe passes only where it passes from both starts" -body {
+    set verdicts {{0 reset 1 early} {0 use 0 late} {1 reset 0 late} {1 use 1 early} {2 use 1 early} {2 reset 1 early}}
+    list [newt::char::probe_results 3 $verdicts] [lindex [newt::char::probe_results 3 [lreverse $verdicts]] 0]
+} -result {{{0 0 1} {{reset: early; use: late} {reset: late; use: early} {reset: early; use: early}}} {0 0 1}}
+
+test flop-3.10 "a missing, doubled or stray verdict fails" -body {
+    set messages {}
+    foreach verdicts {{{0 reset 1 a}} {{0 reset 1 a} {0 use 1 b} {0 use 1 c}} {{0 reset 1 a} {0 use 1 b} {1 use 1 c}} {{0 reset 1 a} {0 nokit 1 b}}} {
+        catch {newt::char::probe_results 1 $verdicts} message
+        lappend messages $message
+    }
+    set messages
+} -result {{probe 0 has no verdict from the use start} {probe 0 has two verdicts from the use start} {a verdict for probe "1" from start "use" belongs to no probe of the step} {a verdict for probe "0" from start "nokit" belongs to no probe of the step}}
 
 # Input waveforms
 test flop-4.1 "a pulse crosses 50 % a width apart, whether or not it reaches the far rail" -body {
@@ -228,6 +255,42 @@ test flop-4.7 "a pulse kind's edges lie the width apart and its reference is the
     }
     set result
 } -result {width_clock_high 0.4 rise width_clock_low 0.4 rise width_clear_clock_high 0.4 fall}
+
+# Starts of a probe
+test flop-4.8 "from the use start RESET_B is high at the operating point and falls only where the run is held" -body {
+    set result {}
+    foreach kind {setup_fall recovery} {
+        foreach start {reset use} {
+            lassign [newt::char::constraint_run $flop $tt $thresholds $kind 0.0186 0.0186 0.2e-9 probe.txt $start] run check
+            lappend result $kind $start [lmap value [lrange [dict get $run sources RESET_B] 0 5] {format %.4g $value}] [dict get $check start]
+        }
+    }
+    set result
+} -result {setup_fall reset {0 0 1e-10 0 1.31e-10 1.2} reset setup_fall use {0 1.2 1 1.2} use recovery reset {0 0 2.82e-09 0 2.851e-09 1.2} reset recovery use {0 1.2 1e-10 1.2 1.31e-10 0} use}
+
+test flop-4.9 "the use start holds the stored state for the operating point, a held run holding 1, and the reset start holds none" -body {
+    lassign [newt::char::constraint_run $flop $tt $thresholds setup_fall 0.0186 0.0186 0.2e-9 probe.txt use] run
+    set setup [dict get $run initial]
+    lassign [newt::char::constraint_run $flop $tt $thresholds removal 0.0186 0.0186 0.2e-9 probe.txt use] run
+    set removal [dict get $run initial]
+    lassign [newt::char::constraint_run $flop $tt $thresholds setup_fall 0.0186 0.0186 0.2e-9 probe.txt reset] run
+    list $setup $removal [dict get $run initial]
+} -result {{xcell.m1 1.2 xcell.m2 0.0 xcell.m3 1.2 xcell.m4 0.0 xcell.s1 1.2 xcell.s2 0.0 xcell.s3 1.2 xcell.s4 0.0 q 1.2 q_n 0.0} {xcell.m1 0.0 xcell.m2 1.2 xcell.m3 0.0 xcell.m4 1.2 xcell.s1 1.2 xcell.s2 0.0 xcell.s3 1.2 xcell.s4 0.0 q 1.2 q_n 0.0} {}}
+
+test flop-4.10 "an unknown start fails" -body {
+    list [catch {newt::char::constraint_run $flop $tt $thresholds setup_fall 0.0186 0.0186 0.2e-9 probe.txt nokit} message] $message
+} -result {1 {unknown start "nokit"; expected reset or use}}
+
+test flop-4.11 "a deck writes the initial conditions of its runs, and refuses runs that hold different ones" -body {
+    lassign [newt::char::constraint_run $flop $tt $thresholds setup_fall 0.0186 0.0186 0.2e-9 a.txt use] first
+    lassign [newt::char::constraint_run $flop $tt $thresholds setup_fall 0.0186 0.0186 0.3e-9 b.txt use] second
+    lassign [newt::char::constraint_run $flop $tt $thresholds setup_fall 0.0186 0.0186 0.3e-9 c.txt reset] other
+    set netlist [file join $work none.spice]
+    set text [newt::char::deck title $tt $flop $netlist [list $first $second]]
+    set lines [lsearch -all -inline -glob [split $text \n] .ic*]
+    list $lines [catch {newt::char::deck title $tt $flop $netlist [list $first $other]} message] $message \
+        [llength [lsearch -all -inline -glob [split [newt::char::deck title $tt $flop $netlist [list $other]] \n] .ic*]]
+} -result {{{.ic v(xcell.m1)=1.2 v(xcell.m2)=0 v(xcell.m3)=1.2 v(xcell.m4)=0 v(xcell.s1)=1.2 v(xcell.s2)=0 v(xcell.s3)=1.2 v(xcell.s4)=0 v(q)=1.2 v(q_n)=0}} 1 {title: the runs of one deck hold different initial conditions} 0}
 
 # Tables
 test flop-5.1 "a constraint table with a missing point fails" -body {

@@ -124,11 +124,11 @@ module newt_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
 		(posedge CLK => (Q_N -: D)) = (0.717726, 0.727198);
 		(negedge RESET_B => (Q_N -: 1'b0)) = 1.20413;
 		$setuphold (posedge CLK, posedge D, 0.303125, -0.251562, notifier, , , delayed_CLK, delayed_D);
-		$setuphold (posedge CLK, negedge D, 0.31875, -0.264063, notifier, , , delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.323437, -0.264844, notifier, , , delayed_CLK, delayed_D);
 		$recrem (posedge RESET_B, posedge CLK, 0.295312, -0.271875, notifier, , , delayed_RESET_B, delayed_CLK);
 		$width (posedge CLK, 0.489062, 0, notifier);
 		$width (negedge CLK, 0.478125, 0, notifier);
-		$width (negedge RESET_B, 1.30313, 0, notifier);
+		$width (negedge RESET_B, 1.31094, 0, notifier);
 	endspecify
 
 endmodule

@@ -92,7 +92,7 @@ A run of the script takes about 140 s, against about 20 s for the first design, 
 
 ## Timing and power against the kit
 
-Our figures come from the Liberty that `char/characterise.tcl` writes from the extracted netlist, and the kit's from its own Liberty of the same corner. Delays are read at an input slew of 0.3294 ns and 0.0648 pF, and constraints at 0.51636 ns on both pins, points that both tables hold. `study/kit_compare.tcl` reads them into the report "Our cells beside the kit's" in `reports/`, which also gives the slews, the tables over every point and the ss figures in full. The figures below are those of the committed report, built from the layout of this issue's redesign. Delays and constraints are in ps.
+Our figures come from the Liberty that `char/characterise.tcl` writes from the extracted netlist, and the kit's from its own Liberty of the same corner. Delays are read at an input slew of 0.3294 ns and 0.0648 pF, and constraints at 0.51636 ns on both pins, points that both tables hold. `study/kit_compare.tcl` reads them into the report "Our cells beside the kit's" in `reports/`, which also gives the slews, the tables over every point and the ss figures in full. The figures below are those of the committed report. Delays and constraints are in ps.
 
 | Arc | Edge | tt | Kit at tt | Ratio | ss | Kit at ss | Ratio |
 |---|---|---|---|---|---|---|---|
@@ -106,14 +106,14 @@ Our figures come from the Liberty that `char/characterise.tcl` writes from the e
 | Constraint | Edge | tt | Kit at tt | ss | Kit at ss |
 |---|---|---|---|---|---|
 | setup of D | rise | 303.1 | 185.9 | 475.0 | 285.2 |
-| setup of D | fall | 318.8 | 170.6 | 478.1 | 236.8 |
+| setup of D | fall | 323.4 | 170.6 | 485.9 | 236.8 |
 | hold of D | rise | -251.6 | -137.5 | -362.5 | -191.0 |
-| hold of D | fall | -264.1 | -94.2 | -357.8 | -101.9 |
+| hold of D | fall | -264.8 | -94.2 | -357.8 | -101.9 |
 | recovery of RESET_B | rise | 295.3 | 191.0 | 468.8 | 292.8 |
-| removal of RESET_B | rise | -271.9 | -178.3 | -421.9 | -267.4 |
+| removal of RESET_B | rise | -271.9 | -178.3 | -420.3 | -267.4 |
 | CLK high | | 489.1 | 852.1 | 650.0 | 852.1 |
 | CLK low | | 478.1 | 852.1 | 650.0 | 852.1 |
-| RESET_B low | | 1303.1 | 852.1 | 1581.2 | 852.1 |
+| RESET_B low | | 1310.9 | 852.1 | 1592.2 | 852.1 |
 
 | Figure | tt | Kit at tt | ss | Kit at ss |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ The issue set two bars, and the cell misses both. It is 2.48 times the kit's are
 
 Over every point of the tables at tt the clock arcs are 1.20 to 2.89 times the kit's, furthest behind with the lightest load, where the cell's own wiring counts most. The reset arcs are the furthest behind, at 2.16 and 2.23 times at the middle point. Over every point RESET_B to Q reaches 3.33 times with the slowest RESET_B edge, because the reset PMOS turns on only as RESET_B nears the low rail, and RESET_B to Q_N reaches 4.07 times with the fastest edge and the lightest load. In both the reset then flips each latch through its 0.3 um keepers. Each clock net also carries 12 to 14 fF of wiring and each master node 7.6 to 11.8 fF (see Layout). Wider slave writers and clock inverters, narrower columns with shorter wires, or an inverted reset net with NMOS pull-downs on the other two nodes of each latch would each shorten these arcs, at some area.
 
-Hold is longer than the kit's in the sense that helps, more negative at every point but two for D rising at tt and one at ss, and removal at six of the nine points. Where they fall short of the kit's at tt, hold is at most 39.2 ps and removal 54.8 ps less negative. The clock's pulse widths are 0.56 and 0.57 times the kit's single figure at tt and 0.76 times at ss, while RESET_B must stay low 1.53 times as long at tt. Setup of D falling is longer than the kit's at every point, and setup of D rising and recovery at all but two and three of the nine, by up to 207.3 ps at tt and 304.4 ps at ss. A capturing clock edge costs less than the kit's at 20 of the 25 points, and 0.78 times at the middle point, but a clock that only holds the value costs 3.08 times the kit's at tt and 3.18 at ss, because both clock nets and all sixteen clock gates swing on every edge. RESET_B loads 12.51 fF, 2.4 times the kit's, most of it the wiring that takes it to the four reset PMOS.
+Hold is longer than the kit's in the sense that helps, more negative at every point but two for D rising at tt and one at ss, and removal at six of the nine points. Where they fall short of the kit's at tt, hold is at most 39.2 ps and removal 54.8 ps less negative. The clock's pulse widths are 0.56 and 0.57 times the kit's single figure at tt and 0.76 times at ss, while RESET_B must stay low 1.54 times as long at tt. Setup of D falling is longer than the kit's at every point, and setup of D rising and recovery at all but two and three of the nine, by up to 207.3 ps at tt and 304.4 ps at ss. A capturing clock edge costs less than the kit's at 20 of the 25 points, and 0.78 times at the middle point, but a clock that only holds the value costs 3.08 times the kit's at tt and 3.18 at ss, because both clock nets and all sixteen clock gates swing on every edge. RESET_B loads 12.51 fF, 2.4 times the kit's, most of it the wiring that takes it to the four reset PMOS.
 
 ## Characterisation
 
@@ -136,7 +136,7 @@ The cell's Liberty groups, runs and the two pass criteria of its constraints are
 
 | Check | What it shows for this cell |
 |---|---|
-| `tests/flop.test` | both pass criteria on made-up waveforms, the searches on a made-up threshold, the input edges of each constraint kind, the storage levels of each leakage state and a made-up clock edge worked by hand |
+| `tests/flop.test` | both pass criteria on made-up waveforms, the searches on a made-up threshold and the width that closes them, the input edges and both starts of each constraint kind, the storage levels of each leakage state and a made-up clock edge worked by hand |
 | `tests/char_check.test` | a hand-written deck, `tests/cases/dff_setup_deck.sp`, finds the setup of D rising at tt with D's slew 2.5074 ns and CLK's 0.0186 ns by its own bisection, and agrees with the Liberty's 721.9 ps within the test's 10 ps in the CI run, and a second, `tests/cases/dff_setup_fall_deck.sp`, holds RESET_B high from the operating point on and judges the setup of D falling at the Liberty's value, with D's slew 0.0186 ns and CLK's 2.5074 ns, at tt and ss |
 | `tests/dice.test` | RESET_B settles all eight storage nodes of the extracted cell, and Q and Q_N, to a stored 0 from either stored value and either clock level, at tt and at ss, and the slave keeps it after the release |
 | `tests/cell.test` | the gate-level description, its 74 devices and its checks |
@@ -152,7 +152,7 @@ The spec row `dice_upsets` allows no flip under a single strike of 100 fC on a s
 | Edge less setup and recovery | 96 | 0 | 0 |
 | Edge less setup | 96 | 0 | 0 |
 
-The struck nodes peak at most 0.98 V above VDD at tt and 0.87 V at ss, and at most 0.96 V below VSS, inside the 2 V limit that marks a node without its junctions. The slowest return to within 10 % of VDD after a mid-phase strike is 837 ps at tt and 1,175 ps at ss, m4 struck downward with CLK high. At the plan's edge time no struck node is further than 0.13 V from its level at tt, or 0.25 V at ss, when the setup window opens. A strike at the edge less the setup time is still flowing when the phase ends, and each such strike left the cell with the right bit after the next edge.
+The struck nodes peak at most 0.98 V above VDD at tt and 0.87 V at ss, and at most 0.96 V below VSS, inside the 2 V limit that marks a node without its junctions. The slowest return to within 10 % of VDD after a mid-phase strike is 837 ps at tt and 1,175 ps at ss, m4 struck downward with CLK high. At the plan's edge time no struck node is further than 0.13 V from its level at tt, or 0.26 V at ss, when the setup window opens. A strike at the edge less the setup time is still flowing when the phase ends, and each such strike left the cell with the right bit after the next edge.
 
 The first design wrote each slave node through a clocked inverter from one master node, and failed this bench. On its extracted netlist the bench found four strikes at each corner after which Q was wrong for a whole phase, each a master node at 0 struck upward while CLK was high, at the edge less the setup time before CLK fell. In that deck at ss, run again with a 5 ps step, m1 was struck 428 ps before CLK fell and peaked at 1.94 V, m4 dropped from 1.08 V to 0.10 V, and when CLK started to fall s3 stood at 1.05 V and s4 at -0.02 V, both wrong. The slave closed on them, and Q stayed at 1.08 V, where 0 was written, until the next rising edge. Wider master PMOS keepers did not cure it. With the four widened from 0.3 um to 0.4, 0.45, 0.5 and 0.6 um in that netlist, scratch runs at tt still found three to five such flips, the upward strikes giving way to downward ones as the PMOS grew. The C-element writers of Circuit were then simulated on the schematic, where the bench found no flip at tt or ss, and drawn.
 

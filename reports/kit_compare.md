@@ -28,14 +28,14 @@ Constraints are read at 0.51636 ns on both pins, in ps.
 | Constraint | Pin | Edge | Ours | Kit |
 |---|---|---|---|---|
 | setup | D | rise | 303.1 | 185.9 |
-| setup | D | fall | 318.8 | 170.6 |
+| setup | D | fall | 323.4 | 170.6 |
 | hold | D | rise | -251.6 | -137.5 |
-| hold | D | fall | -264.1 | -94.2 |
+| hold | D | fall | -264.8 | -94.2 |
 | recovery | RESET_B | rise | 295.3 | 191.0 |
 | removal | RESET_B | rise | -271.9 | -178.3 |
 | pulse width | CLK | high | 489.1 | 852.1 |
 | pulse width | CLK | low | 478.1 | 852.1 |
-| pulse width | RESET_B | low | 1303.1 | 852.1 |
+| pulse width | RESET_B | low | 1310.9 | 852.1 |
 
 Over every point of our tables, each a point of the kit's too, a delay is given as ours over the kit's and a constraint, which may cross zero, as ours less the kit's in ps. A point is written as the input slew and the load in ns and pF, or as the constrained and the related pin's slew in ns.
 
@@ -48,7 +48,7 @@ Over every point of our tables, each a point of the kit's too, a delay is given 
 | RESET_B to Q, ratio | fall | 0 of 25 | 1.58, 0.3294 0.3 | 3.33, 2.5074 0.001 |
 | RESET_B to Q_N, ratio | rise | 0 of 25 | 1.56, 0.3294 0.3 | 4.07, 0.0186 0.001 |
 | setup of D, ps more | rise | 2 of 9 | -42.7, 0.0186 2.5074 | 207.3, 2.5074 0.0186 |
-| setup of D, ps more | fall | 0 of 9 | 134.8, 0.0186 2.5074 | 170.3, 2.5074 0.0186 |
+| setup of D, ps more | fall | 0 of 9 | 141.0, 0.0186 2.5074 | 174.9, 2.5074 0.0186 |
 | hold of D, ps more | rise | 7 of 9 | -303.0, 2.5074 0.0186 | 39.2, 0.0186 2.5074 |
 | hold of D, ps more | fall | 9 of 9 | -265.0, 2.5074 0.0186 | -137.0, 0.0186 0.0186 |
 | recovery of RESET_B, ps more | rise | 3 of 9 | -49.3, 0.0186 2.5074 | 177.1, 0.0186 0.0186 |
@@ -213,14 +213,14 @@ Constraints are read at 0.51636 ns on both pins, in ps.
 | Constraint | Pin | Edge | Ours | Kit |
 |---|---|---|---|---|
 | setup | D | rise | 475.0 | 285.2 |
-| setup | D | fall | 478.1 | 236.8 |
+| setup | D | fall | 485.9 | 236.8 |
 | hold | D | rise | -362.5 | -191.0 |
 | hold | D | fall | -357.8 | -101.9 |
 | recovery | RESET_B | rise | 468.8 | 292.8 |
-| removal | RESET_B | rise | -421.9 | -267.4 |
+| removal | RESET_B | rise | -420.3 | -267.4 |
 | pulse width | CLK | high | 650.0 | 852.1 |
 | pulse width | CLK | low | 650.0 | 852.1 |
-| pulse width | RESET_B | low | 1581.2 | 852.1 |
+| pulse width | RESET_B | low | 1592.2 | 852.1 |
 
 Over every point of our tables, each a point of the kit's too, a delay is given as ours over the kit's and a constraint, which may cross zero, as ours less the kit's in ps. A point is written as the input slew and the load in ns and pF, or as the constrained and the related pin's slew in ns.
 
@@ -232,12 +232,12 @@ Over every point of our tables, each a point of the kit's too, a delay is given 
 | CLK to Q_N, ratio | fall | 0 of 25 | 1.28, 0.3294 0.3 | 2.99, 0.0186 0.001 |
 | RESET_B to Q, ratio | fall | 0 of 25 | 1.48, 0.3294 0.3 | 2.91, 0.0186 0.001 |
 | RESET_B to Q_N, ratio | rise | 0 of 25 | 1.49, 0.3294 0.3 | 3.77, 0.0186 0.001 |
-| setup of D, ps more | rise | 2 of 9 | -40.9, 0.0186 2.5074 | 304.4, 2.5074 0.0186 |
-| setup of D, ps more | fall | 0 of 9 | 210.7, 0.51636 2.5074 | 271.0, 2.5074 0.0186 |
+| setup of D, ps more | rise | 2 of 9 | -41.7, 0.0186 2.5074 | 304.4, 2.5074 0.0186 |
+| setup of D, ps more | fall | 0 of 9 | 219.3, 0.51636 2.5074 | 280.4, 2.5074 0.0186 |
 | hold of D, ps more | rise | 8 of 9 | -398.1, 2.5074 0.0186 | 20.0, 0.0186 2.5074 |
 | hold of D, ps more | fall | 9 of 9 | -380.6, 2.5074 0.0186 | -212.9, 0.0186 0.0186 |
 | recovery of RESET_B, ps more | rise | 3 of 9 | -52.7, 0.51636 2.5074 | 280.7, 0.0186 0.0186 |
-| removal of RESET_B, ps more | rise | 6 of 9 | -248.7, 2.5074 0.0186 | 52.0, 0.0186 2.5074 |
+| removal of RESET_B, ps more | rise | 6 of 9 | -248.7, 2.5074 0.0186 | 50.4, 0.0186 2.5074 |
 | capturing CLK edge, energy ratio | both | 20 of 25 | 0.19, 0.3294 0.3 | 1.53, 0.3294 0.001 |
 
 | Input | Capacitance | Kit capacitance |
