@@ -11,9 +11,9 @@ RUNS = build/runs
 # state that moves an output, one deck for every input and side state that
 # moves none, and one for leakage. newt_and2_1 takes 13, newt_xor2_1 21 and
 # newt_mux2_1 37. newt_dfrbp_1 takes 15 fixed decks a corner, and its
-# constraint searches 581 steps over both corners, with one deck a step
-# for each of the two starts of a probe.
-CHARACTERISE_RUNS = 1334
+# constraint searches 721 decks over both corners, one a step for each
+# start that the step runs.
+CHARACTERISE_RUNS = 893
 
 SHELL = /bin/bash
 .SHELLFLAGS = -euo pipefail -c

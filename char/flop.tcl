@@ -39,13 +39,14 @@ namespace eval newt::char {
     variable search_runs_max 8
     variable search_limit 6e-9
 
-    # Starts of a constraint probe, which must pass from both. From "reset"
-    # RESET_B rises just before the run, as in every other flip-flop run.
-    # From "use" RESET_B is high from the operating point on and initial
-    # conditions set the stored state, so that the stack nodes start where
-    # they settle in a cell long out of reset. They take hundreds of ns to
-    # get there after a reset, and a late D is captured later from there.
-    variable constraint_starts {reset use}
+    # Starts of a constraint probe, searched from the first and checked from
+    # the rest. From "use" RESET_B is high from the operating point on and
+    # initial conditions set the stored state, so that the stack nodes start
+    # where they settle in a cell long out of reset. They take hundreds of
+    # ns to get there after a reset, and a late D is captured later from
+    # there. From "reset" RESET_B rises just before the run, as in every
+    # other flip-flop run.
+    variable constraint_starts {use reset}
 
     # Constraint probes are judged pass or fail with margins of 10 %, so
     # their runs take ngspice's default reltol, which halves their time.
@@ -616,17 +617,63 @@ proc newt::char::search_trail_text {search} {
     }] ", "]
 }
 
+# Starts of a search step
+#
+# A search steps from the first start alone. Once its bracket closes, the
+# passing end runs from the other starts, unless it already passed from all
+# of them, and is taken only if it passes there too. A passing end that
+# fails there counts as a failure, and from then on every step of that
+# point runs from all starts. A step is its starts and the values it tries.
+proc newt::char::step_plan {search everywhere} {
+    variable constraint_starts
+    if {[search_done $search]} {
+        return [list [lrange $constraint_starts 1 end] [list [dict get $search pass]]]
+    }
+    if {$everywhere} {
+        return [list $constraint_starts [dict get $search probes]]
+    }
+    return [list [lrange $constraint_starts 0 0] [dict get $search probes]]
+}
+
+# The search after a step, whether every start runs from now on, the values
+# that passed from every start, and whether the point is closed
+proc newt::char::step_after {search everywhere confirmed starts values results} {
+    variable constraint_starts
+    if {[search_done $search]} {
+        if {[llength $values] != 1 || [lindex $values 0] != [dict get $search pass]} {
+            error "a check of a closed search must try its passing end alone, not \"$values\""
+        }
+        if {[lindex $results 0]} {
+            lappend confirmed [dict get $search pass]
+        } else {
+            dict set search probes $values
+            set search [search_update $search $results]
+            set everywhere 1
+        }
+    } else {
+        set search [search_update $search $results]
+        if {[llength $starts] == [llength $constraint_starts]} {
+            foreach value $values passed $results {
+                if {$passed} {
+                    lappend confirmed $value
+                }
+            }
+        }
+    }
+    set closed [expr {[search_done $search] && [dict get $search pass] in $confirmed}]
+    return [list $search $everywhere $confirmed $closed]
+}
+
 # Verdict of each probe of a step
 #
 # Each verdict is a probe's index, its start, whether it passed and why. A
-# probe passes only where it passes from every start, and the reasons of
-# all starts are kept for the log.
-proc newt::char::probe_results {count verdicts} {
-    variable constraint_starts
+# probe passes only where it passes from every start of the step, and the
+# reasons of all of them are kept for the log.
+proc newt::char::probe_results {count starts verdicts} {
     set found {}
     foreach verdict $verdicts {
         lassign $verdict index start passed reason
-        if {![string is integer -strict $index] || $index < 0 || $index >= $count || $start ni $constraint_starts} {
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count || $start ni $starts} {
             error "a verdict for probe \"$index\" from start \"$start\" belongs to no probe of the step"
         }
         if {[dict exists $found $index $start]} {
@@ -639,7 +686,7 @@ proc newt::char::probe_results {count verdicts} {
     for {set index 0} {$index < $count} {incr index} {
         set passed 1
         set words {}
-        foreach start $constraint_starts {
+        foreach start $starts {
             if {![dict exists $found $index $start]} {
                 error "probe $index has no verdict from the $start start"
             }

@@ -315,7 +315,7 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
         }
         foreach kind $kinds {
             dict set chains [list $name $kind] [dict create corner $corner kind $kind \
-                order [search_order $kind] position 0 search "" results {} relaxed {}]
+                order [search_order $kind] position 0 search "" results {} relaxed {} everywhere 0 confirmed {}]
         }
     }
 
@@ -356,10 +356,12 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
                 dict set chains $key search $search
             }
 
+            lassign [step_plan $search [dict get $chain everywhere]] starts values
+
             # One deck for each start
             set checks {}
             set settings_of_kind [dict get $constraint_kinds $kind]
-            foreach start $constraint_starts {
+            foreach start $starts {
                 set run_folder [file join [dict get $folders $corner_name] constraints \
                     ${kind}_${i}_${j}_step[dict get $search runs]_$start]
                 set runs {}
@@ -371,7 +373,7 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
                     lappend checks relaxed $check
                 }
                 set index 0
-                foreach value [dict get $search probes] {
+                foreach value $values {
                     lassign [constraint_run $model $corner $thresholds $kind $constrained $related $value probe$index.txt $start] run check
                     dict set check file [file join $run_folder probe$index.txt]
                     dict set check index $index
@@ -382,7 +384,7 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
                 set title "[dict get $model name] $kind at $corner_name from $start, slews $constrained and $related ns, step [dict get $search runs]"
                 lappend jobs $run_folder [deck $title $corner $model $netlist $runs $constraint_options]
             }
-            lappend steps $key $checks
+            lappend steps $key [list $starts $values $checks]
         }
         if {[llength $jobs] == 0} {
             break
@@ -391,12 +393,13 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
         newt::ngspice::run_batch $jobs
 
         # Judge every probe and move each search on
-        foreach {key checks} $steps {
+        foreach {key step} $steps {
+            lassign $step starts values checks
             set chain [dict get $chains $key]
             lassign $key corner_name kind
             set corner [dict get $chain corner]
             set point [lindex [dict get $chain order] [dict get $chain position]]
-            set probes [dict get [dict get $chain search] probes]
+            set search [dict get $chain search]
             set verdicts {}
             foreach {role check} $checks {
                 set start [dict get $check start]
@@ -413,25 +416,29 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
                 }
                 lappend verdicts [list [dict get $check index] $start {*}$verdict]
             }
-            if {[catch {probe_results [llength $probes] $verdicts} combined]} {
+            if {[catch {probe_results [llength $values] $starts $verdicts} combined]} {
                 error "[dict get $model name] $kind at $corner_name, point $point: $combined"
             }
             lassign $combined results reasons
-            foreach value $probes passed $results reason $reasons {
+            foreach value $values passed $results reason $reasons {
                 lappend log [format "%s %s %s step %d: %.2f ps %s, %s" $corner_name $kind $point \
-                    [dict get [dict get $chain search] runs] [expr {$value * 1e12}] \
-                    [expr {$passed ? "passes" : "fails"}] $reason]
+                    [dict get $search runs] [expr {$value * 1e12}] [expr {$passed ? "passes" : "fails"}] $reason]
             }
-            if {[catch {search_update [dict get $chain search] $results} search]} {
-                error "[dict get $model name] $kind at $corner_name, point $point: $search"
+            if {[catch {step_after $search [dict get $chain everywhere] [dict get $chain confirmed] $starts $values $results} after]} {
+                error "[dict get $model name] $kind at $corner_name, point $point: $after"
             }
-            if {[search_done $search]} {
+            lassign $after search everywhere confirmed closed
+            if {$closed} {
                 dict set chain results $point [dict get $search pass]
                 dict set chain runs $point [dict get $search runs]
                 dict set chain search ""
+                dict set chain everywhere 0
+                dict set chain confirmed {}
                 dict incr chain position 2
             } else {
                 dict set chain search $search
+                dict set chain everywhere $everywhere
+                dict set chain confirmed $confirmed
             }
             dict set chains $key $chain
         }

@@ -165,16 +165,51 @@ test flop-3.8 "a search closes within 5 ps, and within three quarters of 5 % or 
     set result
 } -result {1 0 1 0 1 0 1 0}
 
+# Searches against a made-up threshold for each start, searched from use
+# and checked from reset
+proc run_starts {thresholds start half} {
+    set search [newt::char::search_new $start $half]
+    set everywhere 0
+    set confirmed {}
+    set decks 0
+    set closed 0
+    while {!$closed} {
+        lassign [newt::char::step_plan $search $everywhere] starts values
+        incr decks [llength $starts]
+        set results [lmap value $values {
+            set passed 1
+            foreach run_start $starts {
+                set passed [expr {$passed && $value >= [dict get $thresholds $run_start]}]
+            }
+            set passed
+        }]
+        lassign [newt::char::step_after $search $everywhere $confirmed $starts $values $results] search everywhere confirmed closed
+    }
+    set worst [tcl::mathfunc::max {*}[dict values $thresholds]]
+    set pass [dict get $search pass]
+    list [expr {$pass >= $worst}] [expr {$pass - $worst <= [newt::char::search_width $pass]}] $everywhere $decks
+}
+
+test flop-3.11 "the constraint passes from both starts, whichever of them sets it" -body {
+    list [run_starts {use 0.123e-9 reset 0.1e-9} 0.1e-9 0.1e-9] [run_starts {use 0.1e-9 reset 0.123e-9} 0.1e-9 0.1e-9] \
+        [run_starts {use 0.123e-9 reset 0.1235e-9} 0.1e-9 0.1e-9]
+} -result {{1 1 0 5} {1 1 1 11} {1 1 1 6}}
+
+test flop-3.12 "the check of a closed search tries its passing end alone" -body {
+    set search [dict create fail 0.1e-9 pass 0.101e-9 probes {} runs 3 trail {} step 0.1e-9 floor ""]
+    newt::char::step_after $search 0 {} reset {0.1005e-9} {1}
+} -returnCodes error -result {a check of a closed search must try its passing end alone, not "0.1005e-9"}
+
 # Two probes, each failing from one start only, in either order of the verdicts
 test flop-3.9 "a probe passes only where it passes from both starts" -body {
     set verdicts {{0 reset 1 early} {0 use 0 late} {1 reset 0 late} {1 use 1 early} {2 use 1 early} {2 reset 1 early}}
-    list [newt::char::probe_results 3 $verdicts] [lindex [newt::char::probe_results 3 [lreverse $verdicts]] 0]
+    list [newt::char::probe_results 3 {reset use} $verdicts] [lindex [newt::char::probe_results 3 {reset use} [lreverse $verdicts]] 0]
 } -result {{{0 0 1} {{reset: early; use: late} {reset: late; use: early} {reset: early; use: early}}} {0 0 1}}
 
 test flop-3.10 "a missing, doubled or stray verdict fails" -body {
     set messages {}
     foreach verdicts {{{0 reset 1 a}} {{0 reset 1 a} {0 use 1 b} {0 use 1 c}} {{0 reset 1 a} {0 use 1 b} {1 use 1 c}} {{0 reset 1 a} {0 nokit 1 b}}} {
-        catch {newt::char::probe_results 1 $verdicts} message
+        catch {newt::char::probe_results 1 {reset use} $verdicts} message
         lappend messages $message
     }
     set messages

@@ -107,16 +107,18 @@ Each constraint is the least time between the 50 % crossings of the constrained 
 
 The probe's load is 1 fF on Q and Q_N. A pulse narrower than its own ramp is cut off where its two ramps meet, so that its 50 % crossings still lie the given width apart.
 
-Every probe runs from two starts and passes only where it passes from both, each judged against a relaxed run from the same start.
+A constraint must hold from two starts, which then take the same preparing edges.
 
 | Start | RESET_B | Stored state at the operating point |
 |---|---|---|
-| reset | low at the operating point, rising at 0.1 ns, or held low where the table above says "in reset" | 0, set by the reset |
 | use | high from the operating point on, falling at 0.1 ns where the table above says "in reset" | the probe's starting value, or 1 before a reset, held on the eight storage nodes and on Q and Q_N by initial conditions while the operating point solves every other node |
+| reset | low at the operating point, rising at 0.1 ns, or held low where the table above says "in reset" | 0, set by the reset |
 
-The reset start is a cell just out of reset. The use start is a cell that has been out of reset for long, whose stack nodes have settled through off devices, which takes them hundreds of ns after a reset. A late fall of D is captured more slowly from the use start, and some recovery, setup of D rising and RESET_B pulse probes at ss fail from the reset start alone, so neither start can stand for the other. Both starts then take the same preparing edges.
+The use start is a cell that has been out of reset for long, whose stack nodes have settled through off devices, which takes them hundreds of ns after a reset. The reset start is a cell just out of reset. A late fall of D is captured more slowly from the use start, and some recovery, setup of D rising and RESET_B pulse probes at ss fail from the reset start alone, so neither start can stand for the other.
 
-The search of each table point assumes that every time longer than the constraint passes. One step runs three probes in one deck for each start, and each start's relaxed run beside them on the first step. While it has no failing and passing probe yet it reaches 1, 2, 4 and 8 steps further out, up to 6 ns either way, and a pulse width halves toward zero instead of reaching below it. Once it has both, each step divides the bracket into four, and the constraint is the passing end of the first bracket that is no wider than 5 ps and no wider than three quarters of what the specification's rule of 5 % or 2 ps allows there. Near zero that is 1.5 ps. A pass below the highest failure is not taken. A search that passes or fails at every time up to 6 ns, or that has not closed after eight steps, stops the characteriser with every probe it tried. Points are searched row by row. The first point of a kind starts from a fixed guess with a half width of 0.1 ns. A row's first point starts from the row above with 0.1 ns, the first row's other points from the point before with 0.05 ns, and every other point from the point before plus the step that the row above took between the same columns, with 25 ps. All searches of both corners run as chains side by side, one step of each chain to a batch, and `build/char/CORNER/CELL/constraints/searches.txt` keeps every probe's verdict.
+A search runs its probes from the use start. Once its bracket closes, its passing end runs from the reset start too, and becomes the constraint only if it passes there. Where it fails, it counts as a failure, and every later step of that table point runs its probes from both starts, a probe passing only where it passes from both. Each start is judged against a relaxed run from the same start.
+
+The search of each table point assumes that every time longer than the constraint passes. One step runs three probes in one deck for each of its starts, with a start's relaxed run beside them the first time that start runs at the point. While it has no failing and passing probe yet it reaches 1, 2, 4 and 8 steps further out, up to 6 ns either way, and a pulse width halves toward zero instead of reaching below it. Once it has both, each step divides the bracket into four, and the constraint is the passing end of the first bracket that is no wider than 5 ps and no wider than three quarters of what the specification's rule of 5 % or 2 ps allows there. Near zero that is 1.5 ps. A pass below the highest failure is not taken. A search that passes or fails at every time up to 6 ns, or that has not closed after eight steps, stops the characteriser with every probe it tried. Points are searched row by row. The first point of a kind starts from a fixed guess with a half width of 0.1 ns. A row's first point starts from the row above with 0.1 ns, the first row's other points from the point before with 0.05 ns, and every other point from the point before plus the step that the row above took between the same columns, with 25 ps. All searches of both corners run as chains side by side, one step of each chain to a batch, and `build/char/CORNER/CELL/constraints/searches.txt` keeps every probe's verdict.
 
 Constraint probes take ngspice's default `reltol=1e-3`, which halves their time, because a probe is judged by a 10 % margin and not read to 5 %. Every other run keeps `reltol=1e-4`.
 
@@ -143,7 +145,7 @@ The state reads the delayed copies of CLK, D and RESET_B that `$setuphold` and `
 |---|---|
 | `tests/char.test` | crossings and 20 to 80 % slews on hand-made waveforms, the slowest side state in both orders, table points just past the kit's first and last, missing, truncated and garbled waveforms and ngspice output, a run with no crossing or too short a window, a made-up run's delay, slew, energy and charge worked by hand, and the stated run count stopping the stage |
 | `tests/char_check.test` | three hand-written decks that ngspice measures itself, each within 2 % of the Liberty: A to X rising, A to X_N falling and A's rising capacitance of newt_and2_1 (`tests/cases/and2_second_deck.sp`), S to X of newt_mux2_1 on both edges with A0 low and A1 high (`tests/cases/mux2_select_deck.sp`), and the rising capacitance of A and of B of newt_xor2_1 (`tests/cases/xor2_capacitance_deck.sp`). A fourth deck searches the setup of D rising of newt_dfrbp_1 by its own bisection in ngspice's control language, with D's slew 2.5074 ns and CLK's 0.0186 ns, and must agree with the Liberty within 10 ps (`tests/cases/dff_setup_deck.sp`). A fifth deck runs newt_dfrbp_1 with RESET_B high from the operating point on, as in a cell long out of reset, and judges the setup of D falling at the Liberty's value with the must-switch criterion, at D slew 0.0186 ns and CLK slew 2.5074 ns, at tt and ss (`tests/cases/dff_setup_fall_deck.sp`) |
-| `tests/flop.test` | the must-switch criterion with a push-out just past and just inside its limit, an output that falls back, Q_N left between the rails and an output that never moves; the must-not-switch criterion with glitches of 0.121 V and 0.119 V on Q and on Q_N; searches on a made-up threshold in both directions, toward a floor of zero and with a pass below a failure; a bracket that never changes sign failing both ways; brackets just inside and just past the width that closes a search, where 5 ps, 5 % and 2 ps each set it; the input edges of every constraint kind; RESET_B and the initial conditions of both starts, an unknown start, and a deck that refuses runs with different initial conditions; a probe that fails from either start alone, with the verdicts in either order, and a missing, doubled or stray verdict; the leakage states and their checks; a made-up clock edge worked by hand and a supply that is not quiet |
+| `tests/flop.test` | the must-switch criterion with a push-out just past and just inside its limit, an output that falls back, Q_N left between the rails and an output that never moves; the must-not-switch criterion with glitches of 0.121 V and 0.119 V on Q and on Q_N; searches on a made-up threshold in both directions, toward a floor of zero and with a pass below a failure; a bracket that never changes sign failing both ways; brackets just inside and just past the width that closes a search, where 5 ps, 5 % and 2 ps each set it; the input edges of every constraint kind; RESET_B and the initial conditions of both starts, an unknown start, and a deck that refuses runs with different initial conditions; a probe that fails from either start alone, with the verdicts in either order, and a missing, doubled or stray verdict; searches on a made-up threshold for each start, with either start's the higher, and the check of a closed search refusing any value but its passing end; the leakage states and their checks; a made-up clock edge worked by hand and a supply that is not quiet |
 | `tests/loads.test` | each output of newt_and2_1 and newt_xor2_1, and CLK to Q and Q_N of newt_dfrbp_1, against its Liberty table at its own load, with that output at the table's first load and the other at its last and the other way round, at the middle input slew, for every input and side state that moves it, at tt and ss, under the rule of 5 % or 2 ps, and prints each cell's case nearest the rule. Its own cases put delays just inside and just past both limits, pick the worst in either order, and fail on a missing crossing, an output off its rail and a cell that the Liberty lacks |
 | `tests/dice.test` | the reset of newt_dfrbp_1 from either stored value and either clock level, read on all eight storage nodes of the extracted netlist at tt and ss |
 | `tests/liberty.test` | the Liberty reader on the kit's own file and on broken cases |
@@ -167,4 +169,4 @@ In the same run signoff passed logic (29 items), liberty (52) and arcs (838) for
 
 ## Limits
 
-Pin capacitance is taken at the first table point only. A flip-flop's hold is searched from Q opposite the old D, with the must-switch criterion. The other start, Q already at the old D, would be judged by the must-not-switch criterion and is not searched, so a glitch that only that start shows would be missed. Removal is the one constraint judged by the must-not-switch criterion. Constraints are found on the passing side, to 5 ps or to three quarters of the rule of 5 % or 2 ps where that is less, at a load of 1 fF, with the solver's default `reltol`, and each search assumes that every longer time passes. A probe runs from the two starts only. A cell that left reset a few tens of ns before the probe, or whose stack nodes were last charged by other data, is not simulated. The reset arcs take the slowest of the four levels of CLK and D at every point; an earlier version of the characteriser simulated D high only, and signoff's arcs check found RESET_B to Q 7 % slower with D low and CLK high.
+Pin capacitance is taken at the first table point only. A flip-flop's hold is searched from Q opposite the old D, with the must-switch criterion. The other start, Q already at the old D, would be judged by the must-not-switch criterion and is not searched, so a glitch that only that start shows would be missed. Removal is the one constraint judged by the must-not-switch criterion. Constraints are found on the passing side, to 5 ps or to three quarters of the rule of 5 % or 2 ps where that is less, at a load of 1 fF, with the solver's default `reltol`, and each search assumes that every longer time passes. Constraints hold from the two starts only. A cell that left reset a few tens of ns before the probe, or whose stack nodes were last charged by other data, is not simulated. The reset arcs take the slowest of the four levels of CLK and D at every point; an earlier version of the characteriser simulated D high only, and signoff's arcs check found RESET_B to Q 7 % slower with D low and CLK high.

@@ -136,7 +136,7 @@ The cell's Liberty groups, runs and the two pass criteria of its constraints are
 
 | Check | What it shows for this cell |
 |---|---|
-| `tests/flop.test` | both pass criteria on made-up waveforms, the searches on a made-up threshold and the width that closes them, the input edges and both starts of each constraint kind, the storage levels of each leakage state and a made-up clock edge worked by hand |
+| `tests/flop.test` | both pass criteria on made-up waveforms, the searches on a made-up threshold, the width that closes them and the check of their passing end from the second start, the input edges and both starts of each constraint kind, the storage levels of each leakage state and a made-up clock edge worked by hand |
 | `tests/char_check.test` | a hand-written deck, `tests/cases/dff_setup_deck.sp`, finds the setup of D rising at tt with D's slew 2.5074 ns and CLK's 0.0186 ns by its own bisection, and agrees with the Liberty's 721.9 ps within the test's 10 ps in the CI run, and a second, `tests/cases/dff_setup_fall_deck.sp`, holds RESET_B high from the operating point on and judges the setup of D falling at the Liberty's value, with D's slew 0.0186 ns and CLK's 2.5074 ns, at tt and ss |
 | `tests/dice.test` | RESET_B settles all eight storage nodes of the extracted cell, and Q and Q_N, to a stored 0 from either stored value and either clock level, at tt and at ss, and the slave keeps it after the release |
 | `tests/cell.test` | the gate-level description, its 74 devices and its checks |
