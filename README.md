@@ -34,32 +34,32 @@ Batches of decks, such as the sweep's, run one ngspice per core, or as many at o
 
 ## CI
 
-`.ci/run` runs the stages below in this order and prints each one's wall time, the processor time of its finished children in core-minutes, and its ngspice run count. The figures are from a clean-clone run of commit c600b38 on this machine's 8 cores, with an empty HOME. Signoff's own ngspice runs are not counted. The signoff row gives only ours, the 20, 22 and 20 runs of the three sizing studies that `make` writes reports from, and the 104 runs of the strike bench, 26 a corner in the run itself and again in the copy of the `feedback_cut` fault.
+`.ci/run` runs the stages below in this order and prints each one's wall time, the processor time of its finished children in core-minutes, and its ngspice run count. The figures are from a clean-clone run of commit a479bf4 on this machine's 8 cores, with an empty HOME. Signoff's own ngspice runs are not counted. The signoff row gives only ours, the 18, 18 and 20 runs of the sizing studies of newt_and2_1, newt_xor2_1 and newt_mux2_1 that `make` writes reports from, and the 104 runs of the strike bench, 26 a corner in the run itself and again in the copy of the `feedback_cut` fault.
 
 | Stage | Command | ngspice runs | Wall on 8 cores | Core-minutes |
 |---|---|---|---|---|
-| install | checks and apt-get | none | 0.2 s | 0.00 |
-| views | `make views-build` | 0 | 151.0 s | 2.56 |
-| char | `make lib` | 746, of a stated 746 | 476.0 s | 45.11 |
-| test | `make test` | 60 | 99.8 s | 2.33 |
-| signoff | `make` | 166 of ours | 591.1 s | 25.57 |
-| total | | | 1318.3 s | 75.58 |
+| install | checks and apt-get | none | 0.5 s | 0.00 |
+| views | `make views-build` | 0 | 227.9 s | 3.78 |
+| char | `make lib` | 893, of a stated 893 | 813.6 s | 74.13 |
+| test | `make test` | 60 | 222.4 s | 6.21 |
+| signoff | `make` | 160 of ours | 1068.7 s | 44.19 |
+| total | | | 2333.3 s | 128.33 |
 
-The views stage is mostly the layout generator of newt_dfrbp_1, which runs on one core. signoff gives each of its benches one core, so the strike bench runs its decks of one corner one after another, about 250 s a corner, and does so again for the `feedback_cut` fault. On 2 cores the run would take at least half of its 75.58 core-minutes, 37.8 minutes, and more where a stage runs on one core. We estimate about 45 minutes, within the hour that CI is allowed, but have not run it on 2 cores.
+The views stage is mostly the layout generator of newt_dfrbp_1, which runs on one core. signoff gives each of its benches one core, so the strike bench runs its decks of one corner one after another, about 450 s a corner, and does so again for the `feedback_cut` fault. On 2 cores the run would take at least half of its 128.33 core-minutes, 64.2 minutes, which is past the hour that CI is allowed, so CI needs more cores than that. The processor times also vary with the machine. The fixed decks of newt_dfrbp_1 at tt took 540.8 core-seconds in this run and 261.0 in the clean-clone run of commit c600b38, with the same decks.
 
-Characterisation runs one batch for each cell and corner, and then the constraint searches of newt_dfrbp_1 at both corners, and prints the processor time that the ngspice runs of each took. In the same run they took 44.30 core-minutes in all, 94 % of it for newt_dfrbp_1.
+Characterisation runs one batch for each cell and corner, and then the constraint searches of newt_dfrbp_1 at both corners, and prints the processor time that the ngspice runs of each took. In the same run they took 72.77 core-minutes in all, 94 % of it for newt_dfrbp_1.
 
 | Cell | Corner | ngspice runs | Core-minutes |
 |---|---|---|---|
-| newt_and2_1 | tt | 13 | 0.21 |
-| newt_xor2_1 | tt | 21 | 0.45 |
-| newt_mux2_1 | tt | 37 | 0.59 |
-| newt_dfrbp_1 | tt | 15 | 4.35 |
-| newt_and2_1 | ss | 13 | 0.25 |
-| newt_xor2_1 | ss | 21 | 0.51 |
-| newt_mux2_1 | ss | 37 | 0.65 |
-| newt_dfrbp_1 | ss | 15 | 4.93 |
-| newt_dfrbp_1 constraints | tt and ss | 574 | 32.36 |
+| newt_and2_1 | tt | 13 | 0.39 |
+| newt_xor2_1 | tt | 21 | 0.83 |
+| newt_mux2_1 | tt | 37 | 1.04 |
+| newt_dfrbp_1 | tt | 15 | 9.01 |
+| newt_and2_1 | ss | 13 | 0.35 |
+| newt_xor2_1 | ss | 21 | 0.83 |
+| newt_mux2_1 | ss | 37 | 1.06 |
+| newt_dfrbp_1 | ss | 15 | 8.76 |
+| newt_dfrbp_1 constraints | tt and ss | 721 | 50.50 |
 
 ## Tools
 

@@ -114,7 +114,7 @@ A constraint must hold from two starts, which then take the same preparing edges
 | use | high from the operating point on, falling at 0.1 ns where the table above says "in reset" | the probe's starting value, or 1 before a reset, held on the eight storage nodes and on Q and Q_N by initial conditions while the operating point solves every other node |
 | reset | low at the operating point, rising at 0.1 ns, or held low where the table above says "in reset" | 0, set by the reset |
 
-The use start is a cell that has been out of reset for long, whose stack nodes have settled through off devices, which takes them hundreds of ns after a reset. The reset start is a cell just out of reset. A late fall of D is captured more slowly from the use start, and some recovery, setup of D rising and RESET_B pulse probes at ss fail from the reset start alone, so neither start can stand for the other.
+The use start is a cell that has been out of reset for long, whose stack nodes have settled through off devices, which takes them hundreds of ns after a reset. The reset start is a cell just out of reset. A late fall of D is captured more slowly from the use start, and some recovery, setup of D rising and RESET_B pulse probes at ss fail from the reset start alone (see Results), so neither start can stand for the other.
 
 A search runs its probes from the use start. Once its bracket closes, its passing end runs from the reset start too, and becomes the constraint only if it passes there. Where it fails, it counts as a failure, and every later step of that table point runs its probes from both starts, a probe passing only where it passes from both. Each start is judged against a relaxed run from the same start.
 
@@ -154,18 +154,18 @@ The state reads the delayed copies of CLK, D and RESET_B that `$setuphold` and `
 
 ## Results
 
-In a clean-clone CI run of commit c600b38 on 8 cores, the characterisation stage ran 746 ngspice runs of a stated 746 in 476.0 s, which includes reading the kit's Liberty of each corner.
+In the clean-clone CI run of commit a479bf4 on 8 cores, the characterisation stage ran 893 ngspice runs of a stated 893 in 813.6 s, which includes reading the kit's Liberty of each corner.
 
 | Cell | Core-seconds at tt | Core-seconds at ss |
 |---|---|---|
-| newt_and2_1 | 12.6 | 15.0 |
-| newt_xor2_1 | 26.8 | 30.6 |
-| newt_mux2_1 | 35.4 | 39.0 |
-| newt_dfrbp_1, fixed decks | 261.0 | 295.9 |
+| newt_and2_1 | 23.4 | 21.1 |
+| newt_xor2_1 | 50.0 | 49.5 |
+| newt_mux2_1 | 62.5 | 63.3 |
+| newt_dfrbp_1, fixed decks | 540.8 | 525.3 |
 
-The constraint searches of newt_dfrbp_1 took 574 decks over both corners in 37 rounds, 1941.5 core-seconds and 335.9 s of wall time.
+The constraint searches of newt_dfrbp_1 took 721 decks over both corners in 49 rounds, 3030.2 core-seconds and 535.5 s of wall time. Of the 132 table points, 4 at ss had a passing end that failed from the reset start, at two points of recovery, one of setup of D rising and one of the RESET_B pulse with CLK low, and were searched on from both starts. In the CI run of commit 34dbdb2, where every probe ran from both starts and the searches took 1162 decks, 59 probes failed from the use start alone, 46 of them setup of D falling, and 4 from the reset start alone, at the same points. Both runs wrote the same Liberty.
 
-In the same run signoff passed logic (29 items), liberty (52) and arcs (838) for the four cells at both corners, and rebuilt found the committed Liberty and Verilog equal to the ones just built. Each cell note, section Timing and power against the kit, sets the cell's arcs beside the kit's.
+In the run of a479bf4 signoff passed logic (29 items), liberty (52) and arcs (652) for the four cells at both corners, and rebuilt found the committed Liberty and Verilog equal to the ones just built. Each cell note, section Timing and power against the kit, sets the cell's arcs beside the kit's.
 
 ## Limits
 

@@ -26,7 +26,7 @@ signoff hands a command bench the extracted netlist of one cell and refuses figu
 
 ## Results
 
-From the `signoff run` of the clean-clone CI run given in the README, at both corners, except the row of newt_xor2_1, which comes from the `signoff run` of the change that brought in its present layout.
+From the `signoff run` of the clean-clone CI run given in the README, at both corners.
 
 | Cell | Tap distance (um) | Set by | Node spacing (um) | Set by |
 |---|---|---|---|---|
@@ -53,11 +53,11 @@ A strike flips the bit when the cell holds a wrong bit once the strike has passe
 
 The bench puts 12 strikes into one transient, 26 decks a corner, which it runs one per core that it is given, and it stops past that count. signoff gives each bench one core, so the decks of a corner run one after another. Twelve strikes in one transient cost about 0.7 s of processor time a strike, against 1.25 s for a deck of one strike, on the first twelve mid-phase strikes of the first design at tt. Every strike prints a line with its peak and recovery time or the readings that failed, and the bench then prints `flips`.
 
-On newt_dfrbp_1 the bench counts no flip at tt or ss. The cell note of newt_dfrbp_1, section Single-node strikes, gives its figures, and how the first design failed the bench and was changed. In the clean-clone CI run given in the README it took 263.0 s of wall time and 251.7 s of processor time at tt, and 255.1 s and 242.8 s at ss.
+On newt_dfrbp_1 the bench counts no flip at tt or ss. The cell note of newt_dfrbp_1, section Single-node strikes, gives its figures, and how the first design failed the bench and was changed. In the clean-clone CI run given in the README it took 449.7 s of wall time and 422.3 s of processor time at tt, and 451.5 s and 424.5 s at ss.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing spec row into a failing one. The figures below are from the `signoff run` of the clean-clone CI run given in the README, except that of `tap_distance`, which comes from the `signoff run` of the change that brought in the present layout of newt_xor2_1.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing spec row into a failing one. The figures below are from the `signoff run` of the clean-clone CI run given in the README.
 
 | Fault | What the patch does | Caught by | Figure under the fault |
 |---|---|---|---|

@@ -132,12 +132,12 @@ Hold is longer than the kit's in the sense that helps, more negative at every po
 
 ## Characterisation
 
-The cell's Liberty groups, runs and the two pass criteria of its constraints are described in the note "Characterisation". In the clean-clone CI run of commit c600b38 on 8 cores, the cell took 15 fixed decks a corner, 261.0 core-seconds at tt and 295.9 at ss, and its constraint searches took 574 decks over both corners in 37 rounds, 1941.5 core-seconds and 335.9 s of wall time. The searches judge 1,806 probes, and `build/char/CORNER/newt_dfrbp_1/constraints/searches.txt` keeps each verdict.
+The cell's Liberty groups, runs and the two pass criteria of its constraints are described in the note "Characterisation". In the clean-clone CI run of commit a479bf4 on 8 cores, the cell took 15 fixed decks a corner, 540.8 core-seconds at tt and 525.3 at ss, and its constraint searches took 721 decks over both corners in 49 rounds, 3030.2 core-seconds and 535.5 s of wall time. The searches gave 1,970 verdicts, 134 of them on a passing end run from the reset start, and `build/char/CORNER/newt_dfrbp_1/constraints/searches.txt` keeps each one.
 
 | Check | What it shows for this cell |
 |---|---|
 | `tests/flop.test` | both pass criteria on made-up waveforms, the searches on a made-up threshold, the width that closes them and the check of their passing end from the second start, the input edges and both starts of each constraint kind, the storage levels of each leakage state and a made-up clock edge worked by hand |
-| `tests/char_check.test` | a hand-written deck, `tests/cases/dff_setup_deck.sp`, finds the setup of D rising at tt with D's slew 2.5074 ns and CLK's 0.0186 ns by its own bisection, and agrees with the Liberty's 721.9 ps within the test's 10 ps in the CI run, and a second, `tests/cases/dff_setup_fall_deck.sp`, holds RESET_B high from the operating point on and judges the setup of D falling at the Liberty's value, with D's slew 0.0186 ns and CLK's 2.5074 ns, at tt and ss |
+| `tests/char_check.test` | a hand-written deck, `tests/cases/dff_setup_deck.sp`, finds the setup of D rising at tt with D's slew 2.5074 ns and CLK's 0.0186 ns by its own bisection, and agrees with the Liberty's 721.9 ps within the test's 10 ps in the CI run of a479bf4, and a second, `tests/cases/dff_setup_fall_deck.sp`, holds RESET_B high from the operating point on and judges the setup of D falling at the Liberty's value, with D's slew 0.0186 ns and CLK's 2.5074 ns, at tt and ss |
 | `tests/dice.test` | RESET_B settles all eight storage nodes of the extracted cell, and Q and Q_N, to a stored 0 from either stored value and either clock level, at tt and at ss, and the slave keeps it after the release |
 | `tests/cell.test` | the gate-level description, its 74 devices and its checks |
 | signoff `logic`, `liberty`, `arcs` | 8 logic, 11 Liberty and 64 arc items of this cell over both corners, every constraint among them worked at its table value and disturbed 30 % short of it |
@@ -152,7 +152,7 @@ The spec row `dice_upsets` allows no flip under a single strike of 100 fC on a s
 | Edge less setup and recovery | 96 | 0 | 0 |
 | Edge less setup | 96 | 0 | 0 |
 
-The struck nodes peak at most 0.98 V above VDD at tt and 0.87 V at ss, and at most 0.96 V below VSS, inside the 2 V limit that marks a node without its junctions. The slowest return to within 10 % of VDD after a mid-phase strike is 837 ps at tt and 1,175 ps at ss, m4 struck downward with CLK high. At the plan's edge time no struck node is further than 0.13 V from its level at tt, or 0.26 V at ss, when the setup window opens. A strike at the edge less the setup time is still flowing when the phase ends, and each such strike left the cell with the right bit after the next edge.
+In the `signoff run` of the clean-clone CI run of commit a479bf4, the struck nodes peak at most 0.98 V above VDD at tt and 0.87 V at ss, and at most 0.96 V below VSS, inside the 2 V limit that marks a node without its junctions. The slowest return to within 10 % of VDD after a mid-phase strike is 837 ps at tt and 1,175 ps at ss, m4 struck downward with CLK high. At the plan's edge time no struck node is further than 0.13 V from its level at tt, or 0.26 V at ss, when the setup window opens. A strike at the edge less the setup time is still flowing when the phase ends, and each such strike left the cell with the right bit after the next edge.
 
 The first design wrote each slave node through a clocked inverter from one master node, and failed this bench. On its extracted netlist the bench found four strikes at each corner after which Q was wrong for a whole phase, each a master node at 0 struck upward while CLK was high, at the edge less the setup time before CLK fell. In that deck at ss, run again with a 5 ps step, m1 was struck 428 ps before CLK fell and peaked at 1.94 V, m4 dropped from 1.08 V to 0.10 V, and when CLK started to fall s3 stood at 1.05 V and s4 at -0.02 V, both wrong. The slave closed on them, and Q stayed at 1.08 V, where 0 was written, until the next rising edge. Wider master PMOS keepers did not cure it. With the four widened from 0.3 um to 0.4, 0.45, 0.5 and 0.6 um in that netlist, scratch runs at tt still found three to five such flips, the upward strikes giving way to downward ones as the PMOS grew. The C-element writers of Circuit were then simulated on the schematic, where the bench found no flip at tt or ss, and drawn.
 
