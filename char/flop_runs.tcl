@@ -304,7 +304,6 @@ proc newt::char::flop_constraints {model corners netlist folders settings {kinds
     variable search_start
     variable push_out
     variable constraint_options
-    variable constraint_starts
 
     # Chains
     set chains {}
