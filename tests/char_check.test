@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 package require newt::ngspice
 package require newt::liberty
+package require newt::char
 
 set work [file join $::root build tests char_check]
 file delete -force $work
@@ -177,12 +178,15 @@ test char-check-4.1 "the setup time of D rising to CLK of newt_dfrbp_1 with a sl
 # with a clock edge and lets D fall the given lead before CLK rises. The
 # note's must-switch criterion judges the run at the Liberty's setup time
 # against the relaxed run beside it.
+proc spec_corner {name} {
+    newt::char::find_corner [newt::char::spec_corners [file join $::root spec newt.limits.toml]] $name
+}
+
 proc setup_fall_deck {corner lead} {
     set netlist [file join $::root build extracted newt_dfrbp_1.spice]
-    set vdd [dict get {tt 1.2 ss 1.08} $corner]
-    set temp [dict get {tt 25 ss 125} $corner]
-    string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$NETLIST} $netlist {$MODELS} mos_$corner \
-        {$TEMP} $temp {$VDD} $vdd {$HALF} [expr {$vdd / 2.0}] {$LEAD} $lead] \
+    set vdd [dict get $corner vdd]
+    string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$NETLIST} $netlist {$MODELS} mos_[dict get $corner process] \
+        {$TEMP} [dict get $corner temp] {$VDD} $vdd {$HALF} [expr {$vdd / 2.0}] {$LEAD} $lead] \
         [read_file [file join $::root tests cases dff_setup_fall_deck.sp]]
 }
 
@@ -213,15 +217,16 @@ proc setup_fall_verdict {relaxed probe vdd} {
     return passes
 }
 
-proc setup_fall_probe {corner liberty_file} {
+proc setup_fall_probe {name liberty_file} {
+    set corner [spec_corner $name]
     set cell [newt::liberty::cell [newt::liberty::read $liberty_file] newt_dfrbp_1]
     set setup [constraint_entry [constraint_table $cell D CLK setup_rising fall] 0.0186 2.5074]
     set runs {}
-    foreach {name lead} [list relaxed 5.21e-9 probe [expr {$setup * 1e-9}]] {
-        set output [newt::ngspice::run [file join $::work setup_fall_${corner}_$name] [setup_fall_deck $corner $lead]]
-        dict set runs $name [newt::ngspice::print_values $output {delay q_stored q_end q_n_end}]
+    foreach {run lead} [list relaxed 5.21e-9 probe [expr {$setup * 1e-9}]] {
+        set output [newt::ngspice::run [file join $::work setup_fall_[dict get $corner name]_$run] [setup_fall_deck $corner $lead]]
+        dict set runs $run [newt::ngspice::print_values $output {delay q_stored q_end q_n_end}]
     }
-    setup_fall_verdict [dict get $runs relaxed] [dict get $runs probe] [dict get {tt 1.2 ss 1.08} $corner]
+    setup_fall_verdict [dict get $runs relaxed] [dict get $runs probe] [dict get $corner vdd]
 }
 
 test char-check-5.1 "setup of D falling at D slew 0.0186 ns and CLK slew 2.5074 ns holds at tt long out of reset" -body {
