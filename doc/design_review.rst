@@ -107,3 +107,8 @@ This table keeps the findings of "Design review of the architecture" and of "Cas
      - high
      - Probe from reset and from a cell long out of reset, and take the worse (Characterisation).
      - ``tests/char_check.test`` char-check-5.1 and 5.2.
+   * - I29
+     - Documents let a strike on CLK_N, a reset at fs with mismatch and corners other than tt and ss pass as covered.
+     - medium
+     - Statements name the nodes and corners they hold for (README, newt_dfrbp_1, Characterisation).
+     - None, documents only.

@@ -1,8 +1,8 @@
 # newt-tally
 
-newt-tally is a small standard-cell library for IHP SG13G2 that carries the counter and hit logic of a hybrid pixel detector readout. Its combinational cells are pass-transistor gates in the DVL and DPL styles, synthesised from truth tables by our Tcl scripts. Its storage cells keep every bit in a DICE latch of four interlocked nodes, so that a particle strike on one node cannot flip the bit. Each cell's layout is a Magic file on the kit's row grid, so that it abuts the kit's own cells, and its cell note says how the layout was made.
+newt-tally is a small standard-cell library for IHP SG13G2 that carries the counter and hit logic of a hybrid pixel detector readout. Its combinational cells are pass-transistor gates in the DVL and DPL styles, synthesised from truth tables by our Tcl scripts. Its storage cells keep every bit in a DICE latch of four interlocked nodes, so that a particle strike on one storage node cannot flip the bit. The internal clock nets are not hardened, and a strike on CLK_N while CLK is low can flip it. Each cell's layout is a Magic file on the kit's row grid, so that it abuts the kit's own cells, and its cell note says how the layout was made.
 
-Four cells are drawn so far: newt_and2_1, a DVL AND with its NAND, newt_xor2_1, a DPL XOR with its XNOR, newt_mux2_1, a DVL multiplexer, and newt_dfrbp_1, a D flip-flop with an asynchronous reset whose master and slave are DICE latches, the slave written through C-elements of two master nodes. Each has a cell note in `doc/`. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see the note "Network synthesis" in `doc/`). Our characteriser writes the Liberty at the tt and ss corners from the extracted netlists, with CLK to Q, setup, hold, recovery, removal and pulse widths for the flip-flop, and the Verilog models with specify delays and timing checks come from the tt Liberty (see the note "Characterisation" in `doc/`). The hardening rules of the specification run inside signoff: `hard/` measures tap distance and node spacing on Magic's extraction of every cell, and a strike bench hits each storage node of newt_dfrbp_1 with 100 fC (see the note "Hardening proofs" in `doc/`). Every other part of the plan is listed in `signoff/pending` until it is built.
+Four cells are drawn so far: newt_and2_1, a DVL AND with its NAND, newt_xor2_1, a DPL XOR with its XNOR, newt_mux2_1, a DVL multiplexer, and newt_dfrbp_1, a D flip-flop with an asynchronous reset whose master and slave are DICE latches, the slave written through C-elements of two master nodes. Each has a cell note in `doc/`. The synthesis scripts build DVL, DPL, static CMOS and CPL networks for any function of two or three inputs, and a sweep in ngspice checks them over every such function (see the note "Network synthesis" in `doc/`). Our characteriser writes the Liberty at the tt and ss corners, the only ones that the library covers, from the extracted netlists, with CLK to Q, setup, hold, recovery, removal and pulse widths for the flip-flop, and the Verilog models with specify delays and timing checks come from the tt Liberty (see the note "Characterisation" in `doc/`). The hardening rules of the specification run inside signoff: `hard/` measures tap distance and node spacing on Magic's extraction of every cell, and a strike bench hits each storage node of newt_dfrbp_1 with 100 fC (see the note "Hardening proofs" in `doc/`). Every other part of the plan is listed in `signoff/pending` until it is built.
 
 ## Building and testing
 

@@ -11,6 +11,8 @@ The corners are read from the locked specification, `spec/newt.limits.toml`, and
 | tt | mos_tt | 1.20 V | 25 C | `newt_tt_1p20V_25C.lib` | `sg13g2_stdcell_typ_1p20V_25C.lib` |
 | ss | mos_ss | 1.08 V | 125 C | `newt_ss_1p08V_125C.lib` | `sg13g2_stdcell_slow_1p08V_125C.lib` |
 
+The cells are characterised and checked at these two corners only. No other supply, temperature or process corner is covered, and the cells can be slower elsewhere, for example the reset of newt_dfrbp_1 when cold.
+
 The header copies the units, the delay and slew thresholds, `default_max_transition`, the nominal values and the operating conditions from the kit's Liberty of the same corner. The characteriser stops if that file's nominal voltage or temperature differs from the corner. Delays run from the input's 50 % crossing to the output's, and slews between the 20 % and 80 % crossings, both as the kit's file gives them.
 
 ## Tables

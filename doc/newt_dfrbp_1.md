@@ -1,6 +1,6 @@
 # newt_dfrbp_1
 
-newt_dfrbp_1 is a D flip-flop of drive strength 1 with an asynchronous active-low reset. Q takes D on the rising edge of CLK, Q_N is its inverse, and RESET_B low clears Q to 0 at once, whatever CLK does. It replaces the kit's sg13g2_dfrbp_1, which keeps one copy of each bit. Both of its latches are DICE latches of four interlocked storage nodes, so that a strike on one node is restored by the other three.
+newt_dfrbp_1 is a D flip-flop of drive strength 1 with an asynchronous active-low reset. Q takes D on the rising edge of CLK, Q_N is its inverse, and RESET_B low clears Q to 0 at once, whatever CLK does, at the tt and ss corners. It replaces the kit's sg13g2_dfrbp_1, which keeps one copy of each bit. Both of its latches are DICE latches of four interlocked storage nodes, so that a strike on one node is restored by the other three.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -38,7 +38,7 @@ Each slave node has a clocked C-element, on while CLK is high. Its clock devices
 
 While CLK is low the master follows D. DB is the NAND of D and RESET_B, so with RESET_B high m1 and m3 take D and m2 and m4 take its inverse. The slave's clocked inverters are off and its latch holds. When CLK rises, the master's writers turn off and the master holds the value that D had, and the slave's writers copy the master, s1 from m2 and m4 and so on, so that s1 and s3 take the stored bit. Q is the inverse of s2 and Q_N the inverse of s1.
 
-While RESET_B is low, the pull-ups hold m2, m4, s2 and s4 high, which is the state of a stored 0 in both latches, and DB is high, so the master's writers also write 0 while CLK is low. Two nodes of one level are enough to set a DICE latch. Q therefore falls and stays low with CLK either low or high, and the flip-flop holds 0 when RESET_B rises.
+While RESET_B is low, the pull-ups hold m2, m4, s2 and s4 high, which is the state of a stored 0 in both latches, and DB is high, so the master's writers also write 0 while CLK is low. Two nodes of one level are enough to set a DICE latch. Q therefore falls and stays low with CLK either low or high, and the flip-flop holds 0 when RESET_B rises. At the fs corner with device mismatch the reset pull-ups can lose to the keepers of the latch that is closed, which then stays between the rails, so RESET_B low fails to clear Q there.
 
 ## Layout
 
@@ -144,7 +144,7 @@ The cell's Liberty groups, runs and the two pass criteria of its constraints are
 
 ## Single-node strikes
 
-The spec row `dice_upsets` allows no flip under a single strike of 100 fC on a storage node. Its bench, described in the note "Hardening proofs", strikes each of the eight storage nodes of the extracted cell upward and downward, in every state of both clock phases, in the middle of the phase, at the closing edge less the setup time and the node's recovery time, and at the closing edge less the setup time alone. signoff runs it at tt and ss.
+The spec row `dice_upsets` allows no flip under a single strike of 100 fC on a storage node. The bench strikes the storage nodes only. A strike on CLK_N while CLK is low opens the slave and can flip the bit. The row's bench, described in the note "Hardening proofs", strikes each of the eight storage nodes of the extracted cell upward and downward, in every state of both clock phases, in the middle of the phase, at the closing edge less the setup time and the node's recovery time, and at the closing edge less the setup time alone. signoff runs it at tt and ss.
 
 | Strike time | Strikes a corner | Flips at tt | Flips at ss |
 |---|---|---|---|
